@@ -1,0 +1,145 @@
+"""Shared driver of the sprig-bridge command benches `trim` and `compliance`.
+
+The production trim procedure (architecture, Benches): full scale into a 10 kohm bench resistor at
+TRIM = 8, one reading (cathodic phase), the code from the designed trim law (scripts/trimlaw.py),
+applied and verified in each phase. The code is always found at typical: a run at another corner
+first turns $SIGNOFF_HEADER to tt models, 27 C, 3.3 V and 1.2 V with the same mismatch seed,
+measures there, and then holds that code at its own corner.
+
+The circuit is the macro's bias, DAC, bridge and command level shifters, with the pads, driven by ideal
+DVDD-level command sources (the sequencer and comparator take no part in a DC reading). Each
+reading is a DC operating point (DC operating points, reltol 1e-6).
+Every figure comes from an ngspice run made here; a run that fails or prints no measurement makes
+the command exit non-zero (no figure is invented).
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import trimlaw  # noqa: E402
+
+PHASE_CMDS = {
+    "cath": ("R_HI", "A_DAC", "DAC_EN"),
+    "anod": ("A_HI", "R_DAC", "DAC_EN"),
+}
+SHIFTERS = [("A_HI", "ahi", "ahi_b"), ("A_LO", "alo", "alo_b"), ("A_VL", "avl", "avl_b"),
+            ("A_DAC", "adac", "adac_b"), ("R_HI", "rhi", "rhi_b"), ("R_LO", "rlo", "rlo_b"),
+            ("R_DAC", "rdac", "rdac_b"), ("DUMP", "dump", "dump_b"), ("DAC_EN", "den", "den_b")]
+STATIC = [f"CODE{k}" for k in range(6)] + [f"TRIM{k}" for k in range(4)]  # DVDD-level, no shifter
+
+
+def need_env(name):
+    v = os.environ.get(name)
+    if not v:
+        sys.exit(f"error: ${name} is not set: this command runs under `signoff`")
+    return v
+
+
+def header_param(text, name):
+    m = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)", text, flags=re.M)
+    if not m:
+        sys.exit(f"error: the header has no .param {name}")
+    return float(m.group(1))
+
+
+def typical_header(text):
+    """The same header turned to the typical corner, keeping the seed and mismatch libraries."""
+    subs = [
+        (r"(cornerMOS(?:lv|hv)\.lib\s+)mos_(?:tt|ss|ff|sf|fs)", r"\1mos_tt", 2),
+        (r"(cornerRES\.lib\s+)res_(?:typ|wcs|bcs)", r"\1res_typ", 1),
+        (r"(cornerCAP\.lib\s+)cap_(?:typ|wcs|bcs)", r"\1cap_typ", 1),
+        (r"(cornerHBT\.lib\s+)hbt_(?:typ|wcs|bcs)", r"\1hbt_typ", 1),
+        (r"(cornerDIO\.lib\s+)dio_(?:tt|ss|ff|sf|fs)", r"\1dio_tt", 1),
+        (r"^\.temp\s+\S+", ".temp 27", 1),
+        (r"^\.param\s+vdd\s*=\s*\S+", ".param vdd=3.3", 1),
+        (r"^\.param\s+dvdd\s*=\s*\S+", ".param dvdd=1.2", 1),
+    ]
+    out = text
+    for pat, rep, want in subs:
+        out, n = re.subn(pat, rep, out, flags=re.M)
+        if n < want:
+            sys.exit(f"error: the header has no line matching {pat}")
+    return out
+
+
+def deck(header, netlist, settings, load, dvdd=None):
+    """Bias, DAC, bridge, shifters and pads at DC: one operating point for each (phase, trim, code)
+    of `settings`. The shifters' latches have a single DC solution here (FEN_N high, the input
+    drives one side down), so an operating point is a true reading."""
+    dv = header_param(header, "dvdd") if dvdd is None else dvdd
+    out = ["* sprig-bridge trim/compliance run (written by benches/trimlib.py)", header.rstrip(),
+           f".include {netlist}",
+           f".include {ROOT}/tests/cases/loads.spice",
+           ".options reltol=1e-6 abstol=1e-13 vntol=1e-7 gmin=1e-15",
+           "VAVDD AVDD 0 {vdd}",
+           f"VDVDD DVDD 0 {dv}",
+           "IREF 0 IREF 10u",
+           "VZ VSS 0 0"]
+    for inp in [x[0] for x in SHIFTERS] + STATIC:
+        out.append(f"V{inp} {inp} 0 0")
+    for inp, o, ob in SHIFTERS:
+        out.append(f"XL{inp} {inp} {o} {ob} VSS VSS AVDD DVDD AVDD VSS sb_lshift")
+    out += [
+        "XBI IREF VBN VCN VSET VLG TRIM0 TRIM1 TRIM2 TRIM3 DVDD AVDD VSS sb_bias",
+        "XDA D VBN VCN den den_b CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DVDD AVDD VSS sb_dac",
+        "XBR ELA ELR D VLG VBN ahi_b alo avl adac rhi_b rlo rdac dump_b AVDD VSS sb_bridge",
+        "XPA ELA AVDD VSS sb_pad",
+        "XPR ELR AVDD VSS sb_pad",
+        "VSENSE EM ELA 0",
+    ]
+    if load == "r10k":
+        out.append("RB ELR EM 10k")
+    else:  # a 2.2 V source as the electrode, poled so that it opposes the phase's current
+        out.append("VE ELR EM 2.2")
+    out.append(".control")
+    for i, (ph, trim, code) in enumerate(settings):
+        for inp in [x[0] for x in SHIFTERS] + STATIC:
+            if inp.startswith("CODE"):
+                bit = (code >> int(inp[4:])) & 1
+            elif inp.startswith("TRIM"):
+                bit = (trim >> int(inp[4:])) & 1
+            else:
+                bit = 1 if inp in PHASE_CMDS[ph] else 0
+            out.append(f"alter V{inp} dc = {dv if bit else 0}")
+        if load != "r10k":
+            out.append(f"alter VE dc = {2.2 if ph == 'cath' else -2.2}")
+        out.append("op")
+        out.append("let isense = i(VSENSE)")
+        out.append(f'echo "RESULT {ph} {i} $&isense"')
+    out += [".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def run(text, name, workdir):
+    """Run one deck; returns {(phase, index): |current| in A}. Exits non-zero on any failure."""
+    workdir = Path(workdir)
+    p = workdir / f"{name}.sp"
+    p.write_text(text)
+    spiceinit = workdir / ".spiceinit"
+    if not spiceinit.exists():
+        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n" + "".join(
+            f"osdi {osdi}/{f}\n" for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    r = subprocess.run(["ngspice", "-b", p.name], cwd=workdir, capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    (workdir / f"{name}.log").write_text(log)
+    res = {}
+    for m in re.finditer(r"^RESULT (\w+) (\d+) (.*)$", log, flags=re.M):
+        try:
+            res[(m.group(1), int(m.group(2)))] = abs(float(m.group(3)))
+        except ValueError:
+            sys.exit(f"error: {name}: unparsed measurement {m.group(0)!r} (see {workdir}/{name}.log)")
+    if r.returncode != 0 or not res or re.search(r"^(Error|.*fatal)", log, flags=re.M | re.I):
+        sys.exit(f"error: ngspice run {name} failed (see {workdir}/{name}.log)")
+    return res
+
+
+def tt_code(header, netlist, workdir):
+    """The production procedure at typical: the reading at TRIM = 8 and the code it gives."""
+    r = run(deck(typical_header(header), netlist, [("cath", 8, 63)], "r10k"), "tt_read", workdir)
+    reading = r[("cath", 0)]
+    return reading, trimlaw.code_for(reading)

@@ -1,0 +1,28 @@
+# The project's main commands (README). Each runs its benches through `signoff sim`, which loads
+# the kit's models for the corner; `make check` is CI's test.
+CONFIG := signoff/sprig_bridge.toml
+SEEDS ?= 20
+
+.PHONY: typ trim trim-code check
+# make typ: one cathodic-then-anodic pulse pair at typical into each of the four loads
+typ: cosim
+	@mkdir -p build
+	signoff sim $(CONFIG) pulse --corner tt --samples 0 --at load=0,1,2,3 | tee build/typ.log
+	python3 scripts/typ_summary.py build/typ.log
+
+# make trim SEEDS=20: the production trim procedure on mismatch samples at every corner
+trim:
+	signoff sim $(CONFIG) trim --samples $(SEEDS)
+
+# make trim-code MEASURED=93.1e-6: the trim code for one full-scale reading at TRIM = 8
+trim-code:
+	@test -n "$(MEASURED)" || { echo "usage: make trim-code MEASURED=93.1e-6"; exit 2; }
+	python3 scripts/trimlaw.py $(MEASURED)
+
+# make check: CI's test. Builds the co-simulation library, runs the whole sign-off and prints
+# the list of what is not met yet. Only a last signoff line of SIGNOFF PASS is signed off.
+check: cosim
+	signoff run $(CONFIG); rc=$$?; \
+	echo "---- signoff/pending: what is not met or not built yet ----"; \
+	grep -vE '^\s*(#|$$)' signoff/pending; \
+	exit $$rc

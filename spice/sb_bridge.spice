@@ -1,0 +1,30 @@
+* sb_bridge: H-bridge of sprig-bridge, all sg13_hv.
+* Per electrode: HI (PMOS to AVDD), LO (NMOS to VSS), DAC (NMOS to D). On ELA also VL (NMOS to V_LO)
+* where V_LO is an NMOS source follower from AVDD with its gate at VLG (from sb_bias) and a small
+* standby sink, so V_LO is a low-impedance rail that sources the DAC's current in DISCH (design
+* review R1). DUMP is a weak PMOS from D to AVDD that keeps the DAC's cascodes alive while neither
+* DAC switch is closed (armed IDLE cycle and GAP).
+* Gates come from sb_lshift outputs at AVDD level: the PMOS gates are active low (the shifter's OUTB).
+* Switch resistances at ss_hot (Ron*W from `make tables`, 3.0 V gate): NMOS ~2.7 kohm*um with its
+* source near 0.5 V, PMOS ~8.8 kohm*um. Budget (architecture, Budgets): HI, DAC, VL <= 1 kohm; and
+* V_LO - VSET >= I_FS*(R_DAC + R_VL - R_HI) + droop + 30 mV, so R_DAC + R_VL - R_HI is kept near 0.
+* The HI switches are no wider than that needs: a 36 um HI switch turning off with its electrode at
+* AVDD kicked it 60 mV above AVDD through its gate overlap (pulse bench, overrail_v; docs/failures.md).
+* Sizes and their numbers: scripts/size_bridge.py prints them.
+*
+* Pins: ELA, ELR (electrodes), D (DAC output), VLG (V_LO follower gate), VBN (unit gate, for the
+*       standby sink), AHI_B, RHI_B, DUMP_B (active-low PMOS gates), ALO, RLO, AVL, ADAC, RDAC
+*       (NMOS gates), AVDD, VSS.
+.subckt sb_bridge ELA ELR D VLG VBN AHI_B ALO AVL ADAC RHI_B RLO RDAC DUMP_B AVDD VSS
+XAHI ELA AHI_B AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; A_HI: 8.8k*um/20u = 440 ohm at ss_hot, 44 mV at FS; narrow: its turn-off kicks a node at AVDD up by ~30 mV
+XRHI ELR RHI_B AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; R_HI: as A_HI
+XALO ELA ALO VSS VSS sg13_hv_nmos w=16u l=0.5u     ; A_LO: 170 ohm; carries FS in DISCH-1, where ELA sits 17 mV below VSS
+XRLO ELR RLO VSS VSS sg13_hv_nmos w=8u l=0.5u      ; R_LO: idle and short only
+XADAC ELA ADAC D VSS sg13_hv_nmos w=12u l=0.5u     ; A_DAC: 2.7k*um/12u = 225 ohm, 23 mV at FS
+XRDAC ELR RDAC D VSS sg13_hv_nmos w=12u l=0.5u     ; R_DAC: as A_DAC
+XAVL ELA AVL VLO VSS sg13_hv_nmos w=12u l=0.5u     ; A_VL: 225 ohm; R_DAC + R_VL - R_HI ~ 0 at ss_hot
+XFOL AVDD VLG VLO VSS sg13_hv_nmos w=100u l=0.5u   ; V_LO follower: 1 uA/um at FS, droop ~0.15 V from standby to FS
+XVS1 VLO VBN VSS VSS sg13_hv_nmos w=4u l=4u        ; standby sink, one unit (1.6 uA): V_LO defined when idle
+XVS2 VLO VBN VSS VSS sg13_hv_nmos w=4u l=4u        ; second unit: 3.2 uA in all
+XDUMP D DUMP_B AVDD AVDD sg13_hv_pmos w=2u l=1u    ; DUMP: weak, ~10 kohm: holds D ~1 V under AVDD at FS
+.ends sb_bridge

@@ -1,0 +1,92 @@
+* sb_comp: BELOW detector of sprig-bridge (architecture, blocks and R2 of the design review).
+* PMOS-input StrongARM comparing D against VSET, strobed by a self-timed relaxation loop that runs
+* only while armed = EN_H & RDAC_H & !DUMP_H (sensed at AVDD level) and only after a blanking delay
+* (>= 20 ns at ff_hot); a decision D < VSET sets a set-only latch, cleared while EN_H is low;
+* BELOW is the latch through one inverter on DVDD. All devices hv, all logic on AVDD except the
+* output inverter. Not armed: no strobe, every node held by a gate, only leakage.
+* Near gate: while armed, a small continuous-time pair (~1.4 uA) lets the strobe run only while D is
+* within ~60 mV above VSET (or below it). A regulated discharge spends tens of microseconds with D far
+* above VSET; strobing there decides nothing, costs power and, in simulation, most of a pulse run's
+* time points (design review R8). The StrongARM still makes every decision; the gate only starts it
+* early enough: at the ~37 mV/us of the most capacitive load, ~1.6 us (>15 strobes) before D reaches VSET.
+* Strobe: CKN low = evaluate (tail on, resets off), CKN high = reset. Evaluate lasts while DL
+* ramps from 0 V to the NMOS detector's threshold (~0.9 V, ~55 ns); reset lasts the slow pull-down
+* of DRN (~1.5 ns, long enough to empty the StrongARM and DL). Sizes and their numbers:
+* scripts/size_comp.py.
+.subckt sb_comp D VSET EN_H RDAC_H DUMP_H BELOW DVDD AVDD VSS
+* --- arming: ARMN = NAND3(EN_H, RDAC_H, !DUMP_H), low when armed (static AVDD logic, minimum size)
+XDIP DMPN DUMP_H AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u   $ inverter for DUMP_H; drives two gates only
+XDIN DMPN DUMP_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XAP1 ARMN EN_H AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u     $ any input off disarms at once (one PMOS, < 1 ns)
+XAP2 ARMN RDAC_H AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u
+XAP3 ARMN DMPN AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u
+XAN1 ARMN DMPN A1 VSS sg13_hv_nmos w=1u l=0.5u          $ stack of three: 1u keeps the arming edge ~1 ns
+XAN2 A1 RDAC_H A2 VSS sg13_hv_nmos w=1u l=0.5u
+XAN3 A2 EN_H VSS VSS sg13_hv_nmos w=1u l=0.5u
+* --- blanking: BLK charged by a long PMOS (current ~4 uA, nearly corner-free at full gate drive)
+XBP BLK ARMN AVDD AVDD sg13_hv_pmos w=0.5u l=10u        $ 0.5/10: ~4 uA into ~85 fF -> RUN 29 ns (tt), 29 ns at ff_hot
+XBN BLK ARMN VSS VSS sg13_hv_nmos w=1u l=0.5u           $ disarm empties BLK in < 1 ns: strobes stop at once
+XBC AVDD BLK AVDD AVDD sg13_hv_pmos w=4u l=4u           $ 16 um2 PMOS in inversion: ~75 fF timing capacitor
+XB1P RUNN BLK AVDD AVDD sg13_hv_pmos w=0.5u l=1u        $ RUNN = NAND(BLK, NEAR); L=1u limits the crowbar of the slow BLK ramp
+XB1Q RUNN NEAR AVDD AVDD sg13_hv_pmos w=0.5u l=1u
+XB1N RUNN BLK B1 VSS sg13_hv_nmos w=0.5u l=1u
+XB1M B1 NEAR VSS VSS sg13_hv_nmos w=0.5u l=1u
+* --- near gate: PMOS pair with a 3:1 width ratio, so the two halves balance with D ~60 mV above VSET
+XNT TN ARMN AVDD AVDD sg13_hv_pmos w=0.5u l=30u         $ tail ~1.4 uA, on only while armed (gate ARMN low)
+XND NO D TN AVDD sg13_hv_pmos w=12u l=1u                $ D side, 3x wider: takes the larger share until D is ~60 mV above VSET
+XNV NV VSET TN AVDD sg13_hv_pmos w=4u l=1u              $ VSET side; 4 um2 each side: sigma(dVt) ~3 mV, far under the 60 mV
+XNM1 NV NV VSS VSS sg13_hv_nmos w=0.5u l=2u             $ mirror load: NO high when the D side carries more
+XNM2 NO NV VSS VSS sg13_hv_nmos w=0.5u l=2u
+XNI1P NON NO AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u       $ two inverters square up NO into NEAR
+XNI1N NON NO VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XNI2P NEAR NON AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u
+XNI2N NEAR NON VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XB2P RUN RUNN AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u      $ RUN drives two gates of the DRN NAND
+XB2N RUN RUNN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+* --- strobe latch: CKN = INV(P) drives the StrongARM; P = weak INV(CKN) that the detectors overturn
+XCP CKN P AVDD AVDD sg13_hv_pmos w=1u l=0.5u            $ CKN load ~45 fF: 0.5 ns edges; small keeps crowbar low
+XCN CKN P VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XPP P CKN AVDD AVDD sg13_hv_pmos w=0.5u l=4u            $ holds P high in evaluate, ~10 uA: the DL detector wins at ~0.9 V
+XPN P CKN VSS VSS sg13_hv_nmos w=0.5u l=2u              $ holds P low in reset; XRT (1u) overturns it
+XPR P RUNN VSS VSS sg13_hv_nmos w=0.5u l=0.5u           $ not running: P low, CKN high (reset), nothing moves
+* --- evaluate timer: DL ramps while CKN is low; the NMOS detector ends evaluate
+XRL R1 VSS AVDD AVDD sg13_hv_pmos w=0.5u l=30u          $ current limiter ~1.4 uA at full drive (gate at VSS: no gate charge moves)
+XRS DL CKN R1 AVDD sg13_hv_pmos w=0.5u l=0.5u           $ switch: ramp only while evaluating
+XRN DL CKN VSS VSS sg13_hv_nmos w=2u l=0.5u             $ empties DL (~90 fF from 0.9 V) in ~0.3 ns, well inside the reset
+XRC AVDD DL AVDD AVDD sg13_hv_pmos w=5u l=4u            $ ~90 fF: 0.9 V at 1.4 uA = ~55 ns evaluate (tt)
+XDN P DL VSS VSS sg13_hv_nmos w=1u l=0.5u               $ detector: beats XPP near Vtn (~0.9 V); no other device sees the slow ramp
+* --- reset timer and re-arm: DRN = NAND(RUN, CKN) with a slow pull-down; XRT lifts P to end the reset
+XD3P DRN RUN AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u
+XD4P DRN CKN AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u       $ DRN back high within ~0.3 ns of evaluate start
+XD4N DRN CKN D3 VSS sg13_hv_nmos w=0.5u l=8u            $ slow fall (L=8u): reset ~1.5 ns with CKN at the rail
+XD3N D3 RUN VSS VSS sg13_hv_nmos w=0.5u l=0.5u          $ RUN at the bottom: D3 stays at 0 while running
+XRT P DRN AVDD AVDD sg13_hv_pmos w=1u l=0.5u            $ re-arm, ~4x XPN; also starts the first strobe when RUN rises
+* --- StrongARM, PMOS input; X nodes and outputs reset low while CKN is high
+XMT T CKN AVDD AVDD sg13_hv_pmos w=1u l=2u              $ tail ~30 uA: input pair at ~1 uA/um, gm/Id ~7, gain ~11 over the latch offset
+XM1 XD D T AVDD sg13_hv_pmos w=16u l=1u                 $ input pair: 16 um2 each, sigma(dVt) = 4.5mV*sqrt(2)/4 = 1.6 mV
+XM2 XV VSET T AVDD sg13_hv_pmos w=16u l=1u              $ separate instance: own mismatch draw
+XM3 OD OV XD AVDD sg13_hv_pmos w=2u l=1u                $ latch PMOS, 2 um2: ~4.5 mV before the preamp gain
+XM4 OV OD XV AVDD sg13_hv_pmos w=2u l=1u
+XM5 OD OV VSS VSS sg13_hv_nmos w=2u l=1u                $ latch NMOS, 2 um2: ~7 mV before the preamp gain
+XM6 OV OD VSS VSS sg13_hv_nmos w=2u l=1u
+XR1 XD CKN VSS VSS sg13_hv_nmos w=0.5u l=0.5u           $ resets: ~20 fF each emptied in < 0.3 ns
+XR2 XV CKN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XR3 OD CKN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XR4 OV CKN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XI1P SETN OD AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u       $ OD high = D below VSET: SETN low sets the latch
+XI1N SETN OD VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XI2P DUMMY OV AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u      $ equal load on OV with its Miller swing (a gate-only dummy left 1.8 mV offset)
+XI2N DUMMY OV VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+* --- set-only latch: Q = NAND(SETN, QB), QB = NAND(EN_H, Q); EN_H low forces QB high, Q low
+XLP1 Q SETN AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u
+XLP2 Q QB AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u
+XLN1 Q SETN L1 VSS sg13_hv_nmos w=1u l=0.5u
+XLN2 L1 QB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XLP3 QB EN_H AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u       $ asynchronous clear, < 1 ns
+XLP4 QB Q AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u
+XLN3 QB EN_H L2 VSS sg13_hv_nmos w=1u l=0.5u
+XLN4 L2 Q VSS VSS sg13_hv_nmos w=1u l=0.5u
+* --- DVDD output: BELOW = NOT QB; gate at AVDD level, PMOS off with its gate above DVDD
+XOP BELOW QB DVDD DVDD sg13_hv_pmos w=2u l=0.5u         $ Vgs only -1.08 V at ss_cold: 2u gives ~10 uA, < 5 ns into 20 fF
+XON BELOW QB VSS VSS sg13_hv_nmos w=1u l=0.5u           $ gate at AVDD: strong clear
+.ends

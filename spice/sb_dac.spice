@@ -1,0 +1,119 @@
+* sb_dac: 6-bit binary-weighted cascoded NMOS current DAC of sprig-bridge (100 uA full scale).
+* 63 equal unit sinks, one separate instance each so that every unit takes its own mismatch draw,
+* grouped 1, 2, 4, 8, 16, 32. Each group has one cascode sized in proportion (same current density
+* as a unit cascode). A group is switched at its cascode gate, which a PMOS pass takes to VCNE (on)
+* or an NMOS takes to VSS (off). Those two carry gate charge only: no switch sits in the current
+* path, so their DVDD-level gates cannot move the current (design review R10; the trim bench
+* prints fs_dvdd_pct). The select gates come from CODE at DVDD level through a DVDD inverter each,
+* so the static CODE bits need no level shifters. The PMOS pass has its well on VCNE: with its gate
+* at 0 V it passes VCN (~1.1 V) fully; with its gate at DVDD (>= 1.08 V) it is off (|Vgs| < 0.3 V).
+* VCNE is VCN while EN (DAC_EN at AVDD level) is high, else VSS: the DAC then draws nothing.
+* Sizes and their numbers: scripts/size_dac.py prints them; the unit lines are one instance each on purpose.
+*
+* Pins: D (DAC output, to the bridge's DAC switches), VBN (unit gate), VCN (cascode gate),
+*       EN/ENB (DAC_EN, AVDD level, true and complement), C0..C5 (CODE bits at DVDD level), DVDD,
+*       AVDD, VSS (the DAC's source star; sb_bias references the same net).
+.subckt sb_dac D VBN VCN EN ENB C0 C1 C2 C3 C4 C5 DVDD AVDD VSS
+* enable: VCNE follows VCN only while EN is high
+XEP VCN EN VCNE VSS sg13_hv_nmos w=1u l=0.5u   ; pass: carries only gate charge, minimum practical size
+XEN VCNE ENB VSS VSS sg13_hv_nmos w=1u l=0.5u  ; pull-down: holds the cascode gates off when disabled
+* group 0: 1 unit(s)
+XI0P C0B C0 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's complement
+XI0N C0B C0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XS0P G0 C0B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
+XS0N G0 C0B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
+XC0 D G0 X0 VSS sg13_hv_nmos w=16u l=1u ng=1 ; cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V, keeps R_out high
+XU0_0 X0 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+* group 1: 2 unit(s)
+XI1P C1B C1 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's complement
+XI1N C1B C1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XS1P G1 C1B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
+XS1N G1 C1B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
+XC1 D G1 X1 VSS sg13_hv_nmos w=32u l=1u ng=2 ; cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V, keeps R_out high
+XU1_0 X1 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU1_1 X1 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+* group 2: 4 unit(s)
+XI2P C2B C2 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's complement
+XI2N C2B C2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XS2P G2 C2B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
+XS2N G2 C2B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
+XC2 D G2 X2 VSS sg13_hv_nmos w=64u l=1u ng=4 ; cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V, keeps R_out high
+XU2_0 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU2_1 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU2_2 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU2_3 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+* group 3: 8 unit(s)
+XI3P C3B C3 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's complement
+XI3N C3B C3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XS3P G3 C3B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
+XS3N G3 C3B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
+XC3 D G3 X3 VSS sg13_hv_nmos w=128u l=1u ng=8 ; cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V, keeps R_out high
+XU3_0 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU3_1 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU3_2 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU3_3 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU3_4 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU3_5 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU3_6 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU3_7 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+* group 4: 16 unit(s)
+XI4P C4B C4 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's complement
+XI4N C4B C4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XS4P G4 C4B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
+XS4N G4 C4B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
+XC4 D G4 X4 VSS sg13_hv_nmos w=256u l=1u ng=16 ; cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V, keeps R_out high
+XU4_0 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_1 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_2 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_3 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_4 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_5 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_6 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_7 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_8 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_9 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_10 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_11 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_12 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_13 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_14 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_15 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+* group 5: 32 unit(s)
+XI5P C5B C5 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's complement
+XI5N C5B C5 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XS5P G5 C5B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
+XS5N G5 C5B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
+XC5 D G5 X5 VSS sg13_hv_nmos w=512u l=1u ng=32 ; cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V, keeps R_out high
+XU5_0 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_1 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_2 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_3 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_4 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_5 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_6 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_7 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_8 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_9 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_10 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_11 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_12 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_13 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_14 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_15 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_16 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_17 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_18 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_19 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_20 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_21 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_22 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_23 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_24 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_25 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_26 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_27 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_28 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_29 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_30 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_31 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+.ends sb_dac

@@ -1,0 +1,155 @@
+* sb_guard: FORCE_IDLE while DVDD is absent or low, or while no CLK edge came for 2-4 us;
+* the clock fault is latched until RST_N goes low. All devices sg13_hv; MIM capacitors.
+*
+* Pins: DVDD, CLK, RST_N (DVDD level in); VBN (unit gate from sb_bias: a W=4/L=4 hv NMOS
+* carries ~1.59 uA); FORCE, FORCE_N (AVDD level out, FORCE high = every shifter to IDLE);
+* CLK_FAULT (DVDD level, high = watchdog fired, held until RST_N low); GUARD_N (DVDD level,
+* low while forcing); AVDD, VSS.
+*
+* 1. DVDD detector (AVDD domain). Node X is a current comparator: the pull-up is I_FIX, a PMOS
+*    mirror (1.45:1) of a VBN-referenced 118 nA; the pull-down is a stack of six W=0.6/L=4 NMOS
+*    with their gates on DVDD, in series with MNV (gate VBN). X low = DVDD present.
+*    The stack runs at ~7 uA per square when it carries I_FIX, near its zero-temperature-
+*    coefficient point: a fixed current there gives the smallest spread of the DVDD at which it
+*    sinks I_FIX over tt, ss_cold, ss_hot, ff_hot (~0.11 V; no MOS-only circuit removes the common
+*    threshold shift of the slow and fast corners). Required: FORCE for DVDD < 0.9 V, release for
+*    DVDD >= 1.08 V; simulated at 5 mV/us 0.93-1.02 V falling, 0.96-1.05 V rising, sigma ~4 mV.
+*    No VBN (IREF absent): I_FIX is gone, but so is the pull-down (MNV off), and a weak,
+*    always-on pull-up (a diode stack of one PMOS and three NMOS, mirrored 1:4 down) holds X
+*    high: FORCE stays high until VBN is there, whatever DVDD does. The watchdog, which needs
+*    VBN, could not see a stopped clock without it, so forcing then is the safe state.
+*    A MIM from X to AVDD lifts X with AVDD during the power-up ramp, before either pull-up runs.
+* 2. Clock watchdog, both CLK edges count. Two MIM ramps CA and CB, each charged by a VBN-
+*    mirrored ~60 nA: CA is shorted while CLK is high, CB while CLK is low. A running 1 MHz
+*    clock resets each every 0.5 us (ramp peak ~0.25 V); a clock stopped at either level lets
+*    one ramp cross its inverter's threshold ~3 us after the last edge: TO high.
+* 3. Fault latch Q (set dominant): set by S = SB or TO (SB = X buffered: DVDD low or no VBN),
+*    reset by RST_N low (through a DVDD-level inverter) only while S is low. S is high at the
+*    operating point and through power-up, so the latch starts set: the power-up state is FORCE
+*    high and CLK_FAULT high until RST_N goes low with DVDD and CLK present.
+* 4. FORCE = S or Q (AVDD level), FORCE_N its complement; GUARD_N = not FORCE and
+*    CLK_FAULT = Q, each by an hv inverter powered from DVDD (AVDD-level gate, DVDD output).
+* Static current: bias 118 nA + I_FIX 171 nA + 2 x 59 nA ramps + weak stack
+* (~15 nA at tt) = ~0.42 uA from AVDD, ~1.4 uW at 3.3 V; no logic gate rests between its rails.
+
+.subckt sb_guard DVDD CLK RST_N VBN FORCE FORCE_N CLK_FAULT GUARD_N AVDD VSS
+
+* ---- bias: VBN -> 118 nA -> PMOS rail VBP
+* two series W=1.5/L=10 (W/L 1.5/20) against the unit 4/4 at VBN: 1.59 uA x 0.075 = 119 nA,
+* 118 nA simulated. 30 um2 of gate: sigma(I)/I ~1.7 % at gm/ID ~15 (a 0.3/5 device gave 8 %
+* and a 17 mV sigma on the DVDD trip)
+XMR1  vbp  VBN  mr   VSS  sg13_hv_nmos w=1.5u l=10u ng=1
+XMR2  mr   VBN  VSS  VSS  sg13_hv_nmos w=1.5u l=10u ng=1
+* PMOS diode, long for mirror matching (moderate inversion at 118 nA)
+XMPD  vbp  vbp  AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1
+
+* ---- DVDD detector
+* I_FIX = 1.45:1 mirror of the bias (~171 nA): sets the trip (centred between ff_hot and
+* ss_hot); at a DVDD ramp of 5 mV/us the node lags ~10 mV, at 20 mV/us ~20 mV
+XMPF  x    vbp  AVDD AVDD sg13_hv_pmos w=1.45u l=8u ng=1
+* sense stack: 6 x W=0.6/L=4 (W/L 1/40): 171 nA at ~7 uA/sq, near zero-TC (L=4 per device
+* gave the smallest corner spread); separate devices so their mismatch averages (sigma VT
+* 3.9 mV each, ~1.6 mV on the stack)
+XMS1  x    DVDD s1   VSS  sg13_hv_nmos w=0.6u l=4u ng=1
+XMS2  s1   DVDD s2   VSS  sg13_hv_nmos w=0.6u l=4u ng=1
+XMS3  s2   DVDD s3   VSS  sg13_hv_nmos w=0.6u l=4u ng=1
+XMS4  s3   DVDD s4   VSS  sg13_hv_nmos w=0.6u l=4u ng=1
+XMS5  s4   DVDD s5   VSS  sg13_hv_nmos w=0.6u l=4u ng=1
+XMS6  s5   DVDD sv   VSS  sg13_hv_nmos w=0.6u l=4u ng=1
+* MNV: the pull-down needs VBN; W/L 2 = 3.2 uA capability at VBN, so it drops only mV at 171 nA
+XMNV  sv   VBN  VSS  VSS  sg13_hv_nmos w=2u l=1u ng=1
+* hysteresis: while X is high (forcing) a further ~3 % of I_FIX (four series W=0.3/L=10 on VBP)
+* is switched onto X (xb low), so X snaps once it starts to move; ~10 mV of DVDD
+XMH1  h1   vbp  AVDD AVDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMH2  h2   vbp  h1   AVDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMH3  h3   vbp  h2   AVDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMH4  h4   vbp  h3   AVDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMH5  x    xb   h4   AVDD sg13_hv_pmos w=0.3u l=0.5u ng=1
+* weak always-on pull-up (VBN-free): diode stack P + 3N, 0.9 nA (ss_cold, 3.0 V) .. 64 nA
+* (ff_hot, 3.6 V); its 1:4 copy (four series W=0.3/L=10) beats the off pull-down's leakage
+* (< 0.3 pA) by > 500x and adds at most ~16 nA (9 %) to I_FIX, in the direction that helps ff_hot
+XMW1  gw   gw   AVDD AVDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMW2  gw   gw   w1   VSS  sg13_hv_nmos w=0.3u l=10u ng=1
+XMW3  w1   w1   w2   VSS  sg13_hv_nmos w=0.3u l=10u ng=1
+XMW4  w2   w2   VSS  VSS  sg13_hv_nmos w=0.3u l=10u ng=1
+XMWO1 o1   gw   AVDD AVDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMWO2 o2   gw   o1   AVDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMWO3 o3   gw   o2   AVDD sg13_hv_pmos w=0.3u l=10u ng=1
+XMWO4 x    gw   o3   AVDD sg13_hv_pmos w=0.3u l=10u ng=1
+* power-up lift: 6 fF MIM from X to AVDD, about the node's other capacitance: X follows half the
+* AVDD ramp, above the low threshold of the first inverter, before either pull-up runs
+XCX   AVDD x    cap_cmim w=2u l=2u
+* X -> SB (buffered); first inverter with a low threshold (~0.9 V at 3.3 V: strong NMOS, weak
+* PMOS) so X needs to rise little before the hysteresis takes over
+XI1N  xb   x    VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1
+XI1P  xb   x    AVDD AVDD sg13_hv_pmos w=0.3u l=1u ng=1
+XI2N  sb   xb   VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1
+XI2P  sb   xb   AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
+
+* ---- clock watchdog
+* CLKB: hv inverter on DVDD (1.08 V: ~0.3 V of overdrive, ample at 1 MHz)
+XCKN  clkb CLK  VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1
+XCKP  clkb CLK  DVDD DVDD sg13_hv_pmos w=1.5u l=0.5u ng=1
+* ramp currents: two series copies of the bias PMOS = ~60 nA each
+XMCA1 ma   vbp  AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1
+XMCA2 ca   vbp  ma   AVDD sg13_hv_pmos w=1u l=8u ng=1
+XMCB1 mb   vbp  AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1
+XMCB2 cb   vbp  mb   AVDD sg13_hv_pmos w=1u l=8u ng=1
+* resets: W=1/L=0.5 with a 1.08 V gate sink uA, empty 0.25 V off the ramp in ns
+XMRA  ca   CLK  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1
+XMRB  cb   clkb VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1
+* ramp capacitors: T = C * Vth / I = 106 fF * ~1.6 V / 57 nA ~ 3 us
+XCA   ca   VSS  cap_cmim w=8.4u l=8.4u
+XCB   cb   VSS  cap_cmim w=8.4u l=8.4u
+* threshold inverters (~1.45 V at 3.3 V), L=1 for a steadier threshold
+XTAN  tan  ca   VSS  VSS  sg13_hv_nmos w=0.5u l=1u ng=1
+XTAP  tan  ca   AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1
+XTBN  tbn  cb   VSS  VSS  sg13_hv_nmos w=0.5u l=1u ng=1
+XTBP  tbn  cb   AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1
+* TO = nand(tan, tbn): high once either ramp crossed
+XTO1  to   tan  tm   VSS  sg13_hv_nmos w=1u l=0.5u ng=1
+XTO2  tm   tbn  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1
+XTO3  to   tan  AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
+XTO4  to   tbn  AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
+
+* ---- S = SB or TO; SN = nor(SB, TO)
+XSN1  sn   sb   VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1
+XSN2  sn   to   VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1
+XSN3  sp   sb   AVDD AVDD sg13_hv_pmos w=2u l=0.5u ng=1
+XSN4  sn   to   sp   AVDD sg13_hv_pmos w=2u l=0.5u ng=1
+XSI1  s    sn   VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1
+XSI2  s    sn   AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
+
+* ---- RST = not RST_N, hv inverter on DVDD
+XRTN  rst  RST_N VSS VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1
+XRTP  rst  RST_N DVDD DVDD sg13_hv_pmos w=1.5u l=0.5u ng=1
+
+* ---- fault latch: cross-coupled, weak PMOS (W=0.3/L=8, ~2 uA) so that the reset, gated at
+* DVDD level (RST ~1.0 V at release on a rising DVDD, ss_cold), still overpowers it
+XQN   q    qb   VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1
+XQP   q    qb   AVDD AVDD sg13_hv_pmos w=0.3u l=8u ng=1
+XQBN  qb   q    VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1
+XQBP  qb   q    AVDD AVDD sg13_hv_pmos w=0.3u l=8u ng=1
+* set (AVDD-level gate S)
+XQS   qb   s    VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1
+* reset: RST and SN in series (set dominant): W=2/L=0.5 sinks ~10 uA at 1.0 V, ss_cold
+XQR1  q    rst  qr   VSS  sg13_hv_nmos w=2u l=0.5u ng=1
+XQR2  qr   sn   VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1
+
+* ---- FORCE = S or Q; F0 = nor(S, Q)
+XF1   f0   s    VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1
+XF2   f0   q    VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1
+XF3   fp   s    AVDD AVDD sg13_hv_pmos w=2u l=0.5u ng=1
+XF4   f0   q    fp   AVDD sg13_hv_pmos w=2u l=0.5u ng=1
+* output drivers: each shifter's FORCE gate is ~2 fF; 2/5 um drives 100 fF in ~0.2 ns
+XFON  FORCE   f0    VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1
+XFOP  FORCE   f0    AVDD AVDD sg13_hv_pmos w=5u l=0.5u ng=1
+XFNN  FORCE_N FORCE VSS  VSS  sg13_hv_nmos w=2u l=0.5u ng=1
+XFNP  FORCE_N FORCE AVDD AVDD sg13_hv_pmos w=5u l=0.5u ng=1
+
+* ---- DVDD-level outputs: hv inverters on DVDD with AVDD-level gates (PMOS off at gate AVDD)
+XGN   GUARD_N   FORCE VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1
+XGP   GUARD_N   FORCE DVDD DVDD sg13_hv_pmos w=1.5u l=0.5u ng=1
+XCFN  CLK_FAULT qb    VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1
+XCFP  CLK_FAULT qb    DVDD DVDD sg13_hv_pmos w=1.5u l=0.5u ng=1
+.ends sb_guard

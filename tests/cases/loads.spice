@@ -1,0 +1,23 @@
+* sprig-bridge bench loads: the four Randles electrode loads of the plan and the electrode pad.
+* Randles: Rs in series with Cdl || Rct. Chosen by the bench parameter `load`:
+*   0 deep       1 kohm, 1 uF,   1 Mohm   large contact: BELOW at once
+*   1 cortical  12 kohm, 5 nF,  10 Mohm   reaches compliance
+*   2 capacitive 2 kohm, 2.7 nF, 1 Gohm   the most capacitive (90 % of the end voltage on Cdl)
+*   3 resistive 20 kohm, 220 nF, 50 kohm  mostly ohmic
+*   4 overdriven 2 kohm, 1 nF,   1 Gohm   driven past compliance at code 16, pw 200 (a review case)
+* Node M is the Cdl node on the A side; a bench reads net charge as cdl * V(CDL voltage).
+.subckt randles A B load=2
+.param rs  = {load==0 ? 1k  : load==1 ? 12k : load==2 ? 2k   : load==3 ? 20k   : 2k}
+.param cdl = {load==0 ? 1u  : load==1 ? 5n  : load==2 ? 2.7n : load==3 ? 220n  : 1n}
+.param rct = {load==0 ? 1meg : load==1 ? 10meg : load==2 ? 1g : load==3 ? 50k : 1g}
+RS A M {rs}
+CDL M B {cdl}
+RCT M B {rct}
+.ends randles
+
+* Electrode pad: 1 pF and the kit's 2 kV ESD diodes to AVDD and VSS (sg13g2_esd.lib).
+.subckt sb_pad PAD AVDD VSS
+CPAD PAD VSS 1p
+XDH AVDD PAD VSS diodevdd_2kv
+XDL AVDD PAD VSS diodevss_2kv
+.ends sb_pad

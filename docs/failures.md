@@ -1,0 +1,95 @@
+# Design failures met on the way
+
+Each entry: what failed, the run that showed it, its cause, and the fix.
+
+## F1. VSET margin collapsed at ff_hot with a high-resistance poly string
+- Seen: `signoff sim … vset --corner ff_hot` (first cut of sb_bias with rhigh resistors): VSET
+  0.292 V, D_min 0.243 V, vset_margin_mv 31.7 (row: at least 60); the units' drain voltage x swung
+  from 0.25 V (ff_hot) to 0.50 V (ss_cold).
+- Cause: x = I_b * R_Y is set by the resistor string, and rhigh's corner and temperature spread
+  moved it by a factor of two; at ff_hot the units sat at the edge of saturation, so the DAC's
+  dropout rose to meet VSET.
+- Fix: the string is rppd (smaller spread), and R_S doubled to 10.4 kohm (VSET about 100 mV above
+  x). Same bench afterwards: x 0.31-0.38 V, vset_margin_mv 122-184 at the four corners (nominal).
+
+## F2. A mid-trim reference chain with a loop that could sit at zero
+- Seen: while writing sb_bias (no simulation needed): the trim elements' cascode gates were first
+  taken from VCN, which comes from the resistor string, which is fed by the PMOS mirror of the
+  trim elements' own current: with VCN at 0 every current is 0, a second stable state.
+- Cause: a bias loop with no start-up path.
+- Fix: the trim mirror is a plain cascode mirror of IREF (its cascode gates sit on the IREF pin),
+  so the chain IREF -> trim -> PMOS mirror -> string -> VCN has no loop.
+
+## F3. Level shifter with OUT taken from the far side
+- Seen: benches/lshift.sp at tt with OUT = inv(QB): rise 1.0 ns, fall 3.3 ns.
+- Cause: the DVDD inverter's delay and the weak cross-coupled PMOS pull-up fell on the same edge.
+- Fix: OUT = buf(Q), OUTB = buf(QB), which puts them on opposite edges: 1.96 / 1.89 ns at tt,
+  2.54 / 3.06 ns at ss_cold (DVDD 1.08 V), budget 20 ns.
+
+## F4. Comparator strobe oscillators that drew current or stopped
+- Seen: benches/comp.sp. A Schmitt relaxation oscillator drew 20-35 uA of crowbar while its ramp sat
+  between the thresholds; a precharged detector with a NAND settled into a DC point (CKN ~1.16 V)
+  and stopped, having no hysteresis.
+- Fix: a single NMOS reads the ramp and overturns a weak latch that drives CKN; a NAND with a slow
+  pull-down re-arms it.
+
+## F5. Comparator offset from an unequal output load and a starved input pair
+- Seen: benches/comp.sp, offset_mv +1.8 mV systematic with a gate-only dummy on OV; sigma 3.9 mV
+  (10 samples) with a 200 uA tail.
+- Cause: the SETN inverter on OD adds Miller capacitance that a gate-only dummy does not; the big
+  tail put the input pair at gm/ID ~2, so the latch's offset was barely divided.
+- Fix: a full dummy inverter on OV (0.06 mV systematic); a ~30 uA tail, a 16 x 1 um pair and
+  2 um2 latch devices: sigma 2.13 mV over 10 samples at tt (budget 3 mV; 10 samples leave the margin thin).
+
+## F6. A StrongARM strobed through the whole discharge phase costs more time points than R8 allows
+- Seen: benches/comp.sp prints points_per_strobe: 124 at reltol 1e-4, 275 at 1e-5, 720 at 1e-5 with
+  chgtol 1e-16; ~40 us of strobing at ~58 ns is ~690 strobes, so 86 k to 500 k points for the
+  comparator alone. A first pulse run at tt with a 2 ns largest step had not finished after 30 min.
+  At reltol 1e-4 a decided StrongARM can also flip within one long step (a false BELOW at ss_cold,
+  offsets scattered from +1 to +12 mV in the comparator bench).
+- Cause: each decision and reset is a regenerative event the integrator must resolve in picoseconds,
+  and the strobe ran for the whole discharge although D is far above VSET for most of it.
+- Fix: a near gate in sb_comp (a 1.4 uA PMOS pair with a 3:1 width ratio) lets the strobe run only
+  while D is within ~60 mV of VSET; the pulse deck's largest step is 50 ns. The StrongARM still makes
+  every decision, and a numerically false decision can then only come within ~60 mV of VSET, where
+  an early handover still lands ELR under AVDD (V_LO - VSET is ~130-160 mV).
+
+## F7. Trim selects leaked the reference current away with DVDD
+- Seen: `signoff sim … trim --corner tt`: fs_dvdd_pct 0.20 % once the TRIM selects took DVDD-level
+  gates (minimum-length PMOS passes).
+- Cause: an off pass sits at |Vgs| = V(IREF) - DVDD ~0.5 V; its subthreshold leakage comes out of the
+  IREF node and moves with DVDD.
+- Fix: L = 4 um passes: fs_dvdd_pct 0.0066 % (same run).
+
+## F8. Sequencer: stale synchroniser, the co-simulation shim's memory and a wide input vector
+- Seen: benches/seq.sp (co-simulation smoke deck).
+- Stale synchroniser: the DISCH-1 BELOW stayed in the two flops for two more edges and set off the
+  registered handover right after the re-arm. Fix: the synchroniser is cleared on DISCH entry and in
+  the COMP_EN-low cycle.
+- The d_cosim shim keeps its last outputs in a static table, so a second run in one ngspice session
+  lost outputs that were already 1. Fix: the wrapper holds its outputs at 0 until the first rising
+  clock; it is built with `--x-initial 0` (`--x-initial-edge` fired every trigger at the first eval).
+- A single 47-bit input vector crashed ngspice: the shim shifts a 32-bit int. Fix: two input vectors
+  (15 and 32 bits), whose order `make cosim` checks.
+
+## F9. Guard: narrow bias device, bias mismatch and a lagging DVDD detector
+- Seen: benches/guard.sp.
+- A 0.3 um-wide hv NMOS at VBN carried 170 nA, not the 120 nA its W/L predicts (narrow-width
+  effect): bias 40 % high, DVDD trip at 1.085 V. Fix: the bias is sized from simulation (two series
+  W=1.5/L=10 devices).
+- A 0.3 x 5 um bias device gave ~8 % current mismatch, a trip sigma of 17 mV. Fix: 30 um2 of bias
+  gate and a six-device 0.6/4 sense stack: sigma ~4 mV (16 samples of an own deck, not through signoff).
+- The detector lagged a 20 mV/us DVDD ramp by 45-60 mV, so it released at 1.096 V at ss_hot. Fix:
+  more current, a small hysteresis, re-centring; the bench ramps DVDD at 5 mV/us.
+- Lowering the first inverter's threshold left FORCE stuck high at ss_hot (below X's low level
+  near the trip). Reverted.
+
+## F10. HI switch turn-off lifted the electrodes above AVDD
+- Seen: `signoff sim build/dev/pulse4.toml pulse --corner tt` (a development configuration with the
+  cells of this repository): overrail_v 0.061 V (row: at most 0.05 V), ELA 61 mV and ELR 42 mV above
+  AVDD, while net charge was 0.0046 % and the handover came 46.2 us into the anodic phase.
+- Cause: A_HI turns off at the end of the armed cycle with ELA at AVDD (R_HI at the end of CATH with
+  ELR near AVDD); its gate swings 3.3 V and its overlap capacitance (~25 fF for 36 um) kicks the
+  ~1.2 pF electrode node up by ~70 mV before anything else holds it.
+- Fix: HI switches 20 um wide (440 ohm at ss_hot, inside the 1 kohm budget; R_DAC + R_VL - R_HI
+  falls to ~0, which only helps the V_LO margin).

@@ -37,6 +37,7 @@ XND NO D TN AVDD sg13_hv_pmos w=12u l=1u                $ D side, 3x wider: take
 XNV NV VSET TN AVDD sg13_hv_pmos w=4u l=1u              $ VSET side; 4 um2 each side: sigma(dVt) ~3 mV, far under the 60 mV
 XNM1 NV NV VSS VSS sg13_hv_nmos w=0.5u l=2u             $ mirror load: NO high when the D side carries more
 XNM2 NO NV VSS VSS sg13_hv_nmos w=0.5u l=2u
+XNR NO ARMN VSS VSS sg13_hv_nmos w=0.5u l=0.5u          $ not armed: the tail is off, so NO is held low (no half-level on NON's inverter)
 XNI1P NON NO AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u       $ two inverters square up NO into NEAR
 XNI1N NON NO VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XNI2P NEAR NON AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u

@@ -93,3 +93,10 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   ~1.2 pF electrode node up by ~70 mV before anything else holds it.
 - Fix: HI switches 20 um wide (440 ohm at ss_hot, inside the 1 kohm budget; R_DAC + R_VL - R_HI
   falls to ~0, which only helps the V_LO margin).
+
+## F11. The near gate's floating node drew 28 uA while the comparator was not armed
+- Seen: `signoff sim signoff/sprig_bridge.toml comp --corner tt`: iidle 27.8 uA (0.013 uA before the
+  near gate), iavg 36 uA while armed.
+- Cause: with the tail off, the pair's output node NO floated to a half level and the inverter after
+  it conducted from rail to rail.
+- Fix: NO is held low while the comparator is not armed (one NMOS on ARMN).

@@ -30,7 +30,29 @@ A seven-state SystemVerilog sequencer runs it from a 1 MHz clock at 1.08-1.32 V.
 
 ## Results
 
-RESULTS_TABLE
+First-cut figures (schematic, no layout yet). Each names the run that made it; every row of the
+specification over all corners and mismatch samples is judged by `make check`, whose open items
+are listed in `signoff/pending`.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| net charge per pulse pair, `capacitive`, full scale | 0.0051 % | <= 1 % (stretch 0.3 %) | `signoff sim signoff/sprig_bridge.toml pulse --corner tt --samples 0`, commit 28ac549 |
+| net charge, `capacitive`, code 1 (forced last-cycle handover) | 0.35 % | <= 1 % | same run, `at code=1` |
+| current error 1 us after CATH start / anodic start / handover | 0.64 / 0.68 / 0.64 % | <= 5 % | same run |
+| supply power during a full-scale phase | 0.531 mW | <= 1 mW | same run |
+| largest excursion beyond a rail, `capacitive` / load driven past compliance | 0.046 / 0.046 V | <= 0.05 V | same run, `at load=4` for the second |
+| handover, `capacitive`, from the anodic phase's start | 46.2 us | (about 45 us planned) | same run |
+| electrode current 1 us before each phase's end | 99.31 / 99.36 uA | 100 uA set, TRIM 8 | same run |
+| accepted time points of a pulse run | 46 437 | <= 150 000 (design review R8) | same run |
+| full-scale error after trim, 20 samples x 4 corners | -0.79 ... +0.63 % | +-2 % | `make check` trim bench, commit 28ac549 (CI clone, trim finished; run stopped during pulse) |
+| full-scale error before trim (TRIM 8), same samples | -2.41 ... +0.58 % | reported | same run |
+| trim-code INL / largest step, same samples | 0.062 % / 1.26 % | 0.15 % / 1.4 % | same run |
+| full-scale spread over DVDD 1.08-1.32 V, 20 samples at tt | 0.0073 % | 0.5 % | same run |
+| current error with 2.2 V across the electrode, ss_cold | 0.80 % | <= 5 % | `signoff sim signoff/sprig_bridge.toml compliance --corner ss_cold`, commit 28ac549 |
+| VSET above the 1 % dropout after offset and latency, nominal | 122-184 mV | >= 60 mV | `signoff sim ... vset --corner X` (tt, ss_cold, ss_hot, ff_hot), before commit 28ac549 with the same sb_bias and sb_dac sizes |
+| comparator offset sigma, 10 samples at tt | 2.13 mV | 3 mV | benches/comp.sp through a development configuration with this sb_comp before its near gate |
+| level shifter delay, ss_cold at DVDD 1.08 V | 2.54 / 3.06 ns | 20 ns | benches/lshift.sp, development configuration |
+| guard clock timeout, four corners | 2.81-2.89 us | 2-4 us | benches/guard.sp, development configuration |
 
 ## Set-up and the two commands
 

@@ -100,3 +100,15 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - Cause: with the tail off, the pair's output node NO floated to a half level and the inverter after
   it conducted from rail to rail.
 - Fix: NO is held low while the comparator is not armed (one NMOS on ARMN).
+
+## F12. The clock watchdog sets the pulse bench's cost
+- Seen: time points of `signoff sim … pulse --corner tt` (46 k in all) counted per microsecond:
+  ~315 per us throughout, against ~44 per us with the guard replaced by an ideal stand-in in the
+  same macro; a 16 us slice of the macro gave 2523 points with sb_guard, 351 without. Each clock edge
+  costs ~135 accepted points through the guard's DVDD inverter and its ramp resets, and a pulse run
+  has 235 edges. An RC filter (250 kohm, 400 fF) on the guard's clock input cut it by only ~24 %;
+  abstol 1e-9 stopped the run at power-up ("timestep too small" at a pad diode).
+- Cause: every edge drives a regenerative event (the DVDD inverter, a MIM ramp emptied in ~1 ns)
+  that the integrator resolves in picoseconds at the deck's tolerances.
+- Not fixed yet: the pulse run takes ~11 min, which puts the whole CI over design review R8's
+  60 minutes (on the open list). A watchdog whose edges move charge smoothly is the next step.

@@ -8,7 +8,7 @@ will cover it). Figures name the run that made them; see the README's table.
 | # | finding | what covers it | status |
 |---|---|---|---|
 | R1 | over-rail at the handover with ELA on VSS | sb_bridge's V_LO follower and VL switch; pulse prints `overrail_v`; project row `pulse_overrail_tt` (max 0.05 V); planted fault `tests/faults/r1_ela_disch_on_vss.patch` must fail it | covered at typical; other corners not yet (issue: corners and mismatch) |
-| R2 | premature handover at DISCH entry | sb_comp arms from R_DAC's gate high and DUMP low at AVDD level, then blanks >= 20 ns; pulse prints `d_min_armed_v`, `handover_us`; planted fault `tests/faults/r2_comp_armed_from_comp_en.patch` (armed from COMP_EN alone, R_DAC's shifter slowed ~25 ns) must fail `pulse_overrail_overdriven` | partly: the gap = 0 run and the ss_cold run are not yet (issue: corners and mismatch) |
+| R2 | premature handover at DISCH entry | sb_comp arms from R_DAC's gate high and DUMP low at AVDD level, then blanks >= 20 ns; pulse prints `d_min_armed_v`, `handover_us`; planted fault `tests/faults/r2_comp_armed_from_comp_en.patch` (armed from COMP_EN alone, R_DAC's shifter slowed ~25 ns) aimed at `pulse_overrail_overdriven` | partly: the planted fault is **not caught** (the 34-70 ns blanking, near gate included, outlasts the 25 ns slowdown; on the open list); the gap = 0 run and the ss_cold run are not yet |
 | R3 | VSET overlaps the DAC's dropout | VSET from a cascode-replica follower at the DAC units' drain voltage plus R_S's drop (sb_bias); bench `vset` prints `d_min_v`, `vset_v`, `vset_margin_mv`; project row `vset_margin` (min 60 mV, 4 corners x 10 samples). The margin takes the comparator's offset from its 3 mV budget (4 sigma), not from the comparator's own samples | partly: the comparator's measured offset is not yet in this bench |
 | R4 | power-up with DVDD absent | sb_guard forces every shifter to the IDLE row and holds sb_seq in reset (GUARD_N); the pulse bench powers up from 0 V through the guard | not yet: bench `powerup` (20 samples, `max_vcdl_mv`, `charge_pc`) comes with the error cases (issue: corners and mismatch) |
 | R5 | low-code net charge from the pads | armed IDLE cycle in sb_seq; forced handover in the anodic phase's last cycle when BELOW never rose (issue 4, case 1); project row `pulse_net_charge_code1` (code 1, typical) | partly: codes 8 and 63 at ff_hot not yet |
@@ -20,7 +20,7 @@ will cover it). Figures name the run that made them; see the README's table.
 | R11 | no budget for the model row | the model takes the trim procedure's code (scripts/trimlaw.py holds the law for both) | not yet: the model (issue 3) |
 | R12 | shared VSS under the DAC | the netlist has one VSS; the DAC's source star is a layout rule | not yet: the 5 ohm planted pulse run comes with the layout |
 
-## Second review (issue 4)
+## Second review (issue 4; its cases are written up in doc/design_review.rst)
 
 | case | what was done | status |
 |---|---|---|

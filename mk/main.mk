@@ -8,7 +8,7 @@ SEEDS ?= 20
 typ: cosim
 	@mkdir -p build
 	signoff sim $(CONFIG) pulse --corner tt --samples 0 --at load=0,1,2,3 | tee build/typ.log
-	python3 scripts/typ_summary.py build/typ.log
+	python3 scripts/typ_summary.py build/signoff/sprig_bridge.sim.pulse/spec/pulse
 
 # make trim SEEDS=20: the production trim procedure on mismatch samples at every corner
 trim:

@@ -71,22 +71,23 @@ def main():
     line("XCX cap_cmim", "2 x 2 um (6 fF)", "lifts X with AVDD during power-up")
 
     # ---- watchdog
-    print("\nclock watchdog (both CLK edges)")
+    print("\nclock watchdog (rising CLK edges, one ramp)")
     i_w = i_ref / 2
     v_th = 1.6      # threshold of the 0.5/1 - 1/1 inverter at 3.3 V (simulated ~1.5-1.7 V)
     c = i_w * T_TIMEOUT / v_th
     side = math.sqrt(c / CMIM_F_PER_UM2)
-    line("XMCA1-2, XMCB1-2 hv_pmos", "2 x 1/8 um in series", "half the bias: I_W ~%.0f nA per ramp" % (i_w * 1e9))
-    line("XCA, XCB cap_cmim", "8.4 x 8.4 um (106 fF)",
-         "C = I_W * T / V_th = %.0f nA * %.1f us / %.1f V = %.0f fF (%.1f um square); trimmed to "
-         "2.9 us simulated" % (i_w * 1e9, T_TIMEOUT * 1e6, v_th, c * 1e15, side))
-    ramp_peak = i_w * 0.5e-6 / c
-    line("  ramp peak at 1 MHz", "%.2f V" % ramp_peak, "far below the inverter threshold: no crowbar")
-    idw = gmid.id_per_w_at_vgs(N, 0.5, 1.08, 1.0)
-    line("XMRA, XMRB hv_nmos", "1/0.5 um", "gate at 1.08 V: %.1f uA (tt); empties %.0f fF from %.2f V "
-         "in %.1f ns" % (idw * 1e6, c * 1e15, ramp_peak, c * ramp_peak / idw * 1e9))
-    line("XCKN/XCKP (CLKB, on DVDD)", "0.5/0.5, 1.5/0.5 um", "hv inverter at 1.08 V: ~0.3 V overdrive is "
-         "ample at 1 MHz")
+    line("XMCA1-2 hv_pmos", "2 x 1/8 um in series", "half the bias: I_W ~%.0f nA" % (i_w * 1e9))
+    line("XCA cap_cmim", "8.4 x 8.4 um (106 fF)",
+         "C = I_W * T / V_th = %.0f nA * %.1f us / %.1f V = %.0f fF (%.1f um square); the bench "
+         "gives 2.45-3.00 us" % (i_w * 1e9, T_TIMEOUT * 1e6, v_th, c * 1e15, side))
+    ramp_peak = i_w * 1.0e-6 / c
+    line("  ramp peak at 1 MHz", "%.2f V" % ramp_peak, "reset once a period: far below the inverter threshold")
+    line("XCZ cap_cmim, XRZ rhigh", "8.4 x 8.4 um, 0.5 x 368 um",
+         "edge detector: 106 fF onto ~1.0 Mohm (735 sq x 1.36 kohm), tau ~0.11 us; a rising edge "
+         "lifts Z by ~1 V")
+    idw = gmid.id_per_w_at_vgs(N, 0.5, 1.0, 1.0) * 4
+    line("XMRA hv_nmos", "4/0.5 um", "gate at ~1.0 V: %.1f uA (tt); empties %.0f fF from %.2f V "
+         "in %.1f ns, inside the spike" % (idw * 1e6, c * 1e15, ramp_peak, c * ramp_peak / idw * 1e9))
 
     # ---- latch and outputs
     print("\nlatch and outputs")

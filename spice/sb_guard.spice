@@ -19,18 +19,17 @@
 *    high: FORCE stays high until VBN is there, whatever DVDD does. The watchdog, which needs
 *    VBN, could not see a stopped clock without it, so forcing then is the safe state.
 *    A MIM from X to AVDD lifts X with AVDD during the power-up ramp, before either pull-up runs.
-* 2. Clock watchdog, both CLK edges count. Two MIM ramps CA and CB, each charged by a VBN-
-*    mirrored ~60 nA: CA is shorted while CLK is high, CB while CLK is low. A running 1 MHz
-*    clock resets each every 0.5 us (ramp peak ~0.25 V); a clock stopped at either level lets
-*    one ramp cross its inverter's threshold ~3 us after the last edge: TO high.
+* 2. Clock watchdog: one MIM ramp charged by a VBN-mirrored ~60 nA and emptied by each rising
+*    CLK edge through an RC edge detector (ramp peak ~0.6 V at 1 MHz); a clock stopped at either
+*    level lets the ramp cross its inverter's threshold ~2.5-3 us after the last edge: TO high.
 * 3. Fault latch Q (set dominant): set by S = SB or TO (SB = X buffered: DVDD low or no VBN),
 *    reset by RST_N low (through a DVDD-level inverter) only while S is low. S is high at the
 *    operating point and through power-up, so the latch starts set: the power-up state is FORCE
 *    high and CLK_FAULT high until RST_N goes low with DVDD and CLK present.
 * 4. FORCE = S or Q (AVDD level), FORCE_N its complement; GUARD_N = not FORCE and
 *    CLK_FAULT = Q, each by an hv inverter powered from DVDD (AVDD-level gate, DVDD output).
-* Static current: bias 118 nA + I_FIX 171 nA + 2 x 59 nA ramps + weak stack
-* (~15 nA at tt) = ~0.42 uA from AVDD, ~1.4 uW at 3.3 V; no logic gate rests between its rails.
+* Static current: bias 118 nA + I_FIX 171 nA + 59 nA ramp + weak stack
+* (~15 nA at tt) = ~0.36 uA from AVDD, ~1.4 uW at 3.3 V; no logic gate rests between its rails.
 
 .subckt sb_guard DVDD CLK RST_N VBN FORCE FORCE_N CLK_FAULT GUARD_N AVDD VSS
 
@@ -86,31 +85,30 @@ XI1P  xb   x    AVDD AVDD sg13_hv_pmos w=0.3u l=1u ng=1
 XI2N  sb   xb   VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1
 XI2P  sb   xb   AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
 
-* ---- clock watchdog
-* CLKB: hv inverter on DVDD (1.08 V: ~0.3 V of overdrive, ample at 1 MHz)
-XCKN  clkb CLK  VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1
-XCKP  clkb CLK  DVDD DVDD sg13_hv_pmos w=1.5u l=0.5u ng=1
-* ramp currents: two series copies of the bias PMOS = ~60 nA each
+* ---- clock watchdog: rising CLK edges empty one ramp
+* Edge detector: CLK couples through a 106 fF MIM onto Z, which a ~1 Mohm rhigh resistor returns to
+* VSS (tau ~0.11 us). A rising edge lifts Z by ~1 V for tens of ns and turns XMRA on, emptying the
+* ramp; a falling edge sends Z below VSS, which keeps XMRA off. A clock stopped at either level
+* sends no more spikes, and the ramp crosses its threshold ~2.5-3 us after the last edge. There is
+* no inverter and no second ramp: each edge moves charge through RC paths only, so a macro-level
+* transient spends few time points on it (docs/failures.md, F12).
+XCZ   CLK  z    cap_cmim w=8.4u l=8.4u
+* 1.0 Mohm: 735 squares of rhigh
+XRZ   z    VSS  VSS  rhigh w=0.5u l=368u
+* ramp current: two series copies of the bias PMOS = ~60 nA
 XMCA1 ma   vbp  AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1
 XMCA2 ca   vbp  ma   AVDD sg13_hv_pmos w=1u l=8u ng=1
-XMCB1 mb   vbp  AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1
-XMCB2 cb   vbp  mb   AVDD sg13_hv_pmos w=1u l=8u ng=1
-* resets: W=1/L=0.5 with a 1.08 V gate sink uA, empty 0.25 V off the ramp in ns
-XMRA  ca   CLK  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1
-XMRB  cb   clkb VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1
-* ramp capacitors: T = C * Vth / I = 106 fF * ~1.6 V / 57 nA ~ 3 us
+* reset: W=4/L=0.5 with ~1 V on its gate sinks ~10 uA: empties 0.6 V off 106 fF in < 10 ns, well
+* inside a spike; its gate adds only ~5 fF to Z
+XMRA  ca   z    VSS  VSS  sg13_hv_nmos w=4u l=0.5u ng=1
+* ramp capacitor: reset every 1 us it peaks near 0.6 V; T = C * Vth / I = 106 fF * ~1.5 V / 57 nA
 XCA   ca   VSS  cap_cmim w=8.4u l=8.4u
-XCB   cb   VSS  cap_cmim w=8.4u l=8.4u
-* threshold inverters (~1.45 V at 3.3 V), L=1 for a steadier threshold
+* threshold inverter (~1.45 V at 3.3 V), L=1 for a steadier threshold
 XTAN  tan  ca   VSS  VSS  sg13_hv_nmos w=0.5u l=1u ng=1
 XTAP  tan  ca   AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1
-XTBN  tbn  cb   VSS  VSS  sg13_hv_nmos w=0.5u l=1u ng=1
-XTBP  tbn  cb   AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1
-* TO = nand(tan, tbn): high once either ramp crossed
-XTO1  to   tan  tm   VSS  sg13_hv_nmos w=1u l=0.5u ng=1
-XTO2  tm   tbn  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1
+* TO = not(tan): high once the ramp crossed
+XTO1  to   tan  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1
 XTO3  to   tan  AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
-XTO4  to   tbn  AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 * ---- S = SB or TO; SN = nor(SB, TO)
 XSN1  sn   sb   VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1

@@ -30,29 +30,45 @@ A seven-state SystemVerilog sequencer runs it from a 1 MHz clock at 1.08-1.32 V.
 
 ## Results
 
-First-cut figures (schematic, no layout yet). Each names the run that made it; every row of the
-specification over all corners and mismatch samples is judged by `make check`, whose open items
-are listed in `signoff/pending`.
+First-cut figures (schematic, no layout yet). Each names the run that made it. Every row of the
+specification over all corners and mismatch samples is judged by `make check`; what it does not
+meet yet is listed in `signoff/pending`. A whole `make check` has not been timed end to end yet.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| net charge per pulse pair, `capacitive`, full scale | 0.0051 % | <= 1 % (stretch 0.3 %) | `signoff sim signoff/sprig_bridge.toml pulse --corner tt --samples 0`, commit 28ac549 |
-| net charge, `capacitive`, code 1 (forced last-cycle handover) | 0.35 % | <= 1 % | same run, `at code=1` |
-| current error 1 us after CATH start / anodic start / handover | 0.64 / 0.68 / 0.64 % | <= 5 % | same run |
-| supply power during a full-scale phase | 0.531 mW | <= 1 mW | same run |
-| largest excursion beyond a rail, `capacitive` / load driven past compliance | 0.046 / 0.046 V | <= 0.05 V | same run, `at load=4` for the second |
-| handover, `capacitive`, from the anodic phase's start | 46.2 us | (about 45 us planned) | same run |
-| electrode current 1 us before each phase's end | 99.31 / 99.36 uA | 100 uA set, TRIM 8 | same run |
-| accepted time points of a pulse run | 46 437 | <= 150 000 (design review R8) | same run |
-| full-scale error after trim, 20 samples x 4 corners | -0.79 ... +0.63 % | +-2 % | `make check` trim bench, commit 28ac549 (CI clone, trim finished; run stopped during pulse) |
-| full-scale error before trim (TRIM 8), same samples | -2.41 ... +0.58 % | reported | same run |
-| trim-code INL / largest step, same samples | 0.062 % / 1.26 % | 0.15 % / 1.4 % | same run |
-| full-scale spread over DVDD 1.08-1.32 V, 20 samples at tt | 0.0073 % | 0.5 % | same run |
+| net charge per pulse pair, `capacitive`, full scale | 0.0070 % | <= 1 % (stretch 0.3 %) | A: `signoff sim signoff/sprig_bridge.toml pulse --corner tt --samples 0` on the final cells |
+| net charge, `capacitive`, code 1 (forced last-cycle handover) | 0.36 % | <= 1 % | A, `at code=1` |
+| current error 1 us after CATH start / anodic start / handover | 0.64 / 0.68 / 0.64 % | <= 5 % | A |
+| supply power during a full-scale phase | 0.472 mW | <= 1 mW | A |
+| largest excursion beyond a rail, `capacitive` / load driven past compliance | 0.046 / 0.046 V | <= 0.05 V | A; A `at load=4` |
+| handover, `capacitive`, from the anodic phase's start | 46.2 us | (about 45 us planned) | A |
+| electrode current 1 us before each phase's end | 99.31 / 99.36 uA | 100 uA set, TRIM 8 | A |
+| accepted time points of a pulse run | 33 124 | <= 150 000 (design review R8) | A |
+| net charge / settling / over-rail, `capacitive`, nominal ss_cold and ff_hot | 0.017 / 0.82 % / 0.038 V; 0.023 / 0.53 % / 0.054 V | 1 % / 5 % / (0.05 V at tt) | B: `signoff sim ... pulse --corner ss_cold` and `--corner ff_hot`, `--samples 0 --at load=2`, cells of commit 066e653 (before the guard's one-ramp watchdog) |
+| full-scale error after trim, 20 samples x 4 corners | -0.79 ... +0.63 % | +-2 % | C: the trim bench of `make check` on a CI clone of commit 7dff5be (the run was stopped during the pulse benches) |
+| full-scale error before trim (TRIM 8), same samples | -2.41 ... +0.58 % | reported | C |
+| trim-code INL / largest step, same samples | 0.062 % / 1.26 % | 0.15 % / 1.4 % | C |
+| full-scale spread over DVDD 1.08-1.32 V, 20 samples at tt | 0.0073 % | 0.5 % | C |
 | current error with 2.2 V across the electrode, ss_cold | 0.80 % | <= 5 % | `signoff sim signoff/sprig_bridge.toml compliance --corner ss_cold`, commit 28ac549 |
-| VSET above the 1 % dropout after offset and latency, nominal | 122-184 mV | >= 60 mV | `signoff sim ... vset --corner X` (tt, ss_cold, ss_hot, ff_hot), before commit 28ac549 with the same sb_bias and sb_dac sizes |
-| comparator offset sigma, 10 samples at tt | 2.13 mV | 3 mV | benches/comp.sp through a development configuration with this sb_comp before its near gate |
-| level shifter delay, ss_cold at DVDD 1.08 V | 2.54 / 3.06 ns | 20 ns | benches/lshift.sp, development configuration |
-| guard clock timeout, four corners | 2.81-2.89 us | 2-4 us | benches/guard.sp, development configuration |
+| VSET above the 1 % dropout after offset and latency, nominal four corners | 122-184 mV | >= 60 mV | `signoff sim` of benches/vset.sp at each corner in a development configuration with the same sb_bias and sb_dac |
+| comparator strobe period / blanking, tt, ss_cold, ss_hot, ff_hot | 57.7 / 72.1 / 88.2 / 51.3 ns; 46-70 ns | 100 ns; >= 20 ns | `signoff sim signoff/sprig_bridge.toml comp --corner X --samples 0`, commit 7dff5be |
+| comparator offset sigma, 10 samples at tt | 2.13 mV | 3 mV | benches/comp.sp in a development configuration, sb_comp before its near gate |
+| level shifter delay, ss_cold at DVDD 1.08 V | 2.54 / 3.06 ns | 20 ns | benches/lshift.sp in a development configuration |
+| guard clock timeout / DVDD trip / power, four corners | 2.45-3.00 us / 0.93-1.02 V / 1.0-1.6 uW | 2-4 us / >= 0.9 V / 5 uW | `signoff sim signoff/sprig_bridge.toml guard --corner X --samples 0`, final cells |
+
+`make typ` (cells of commit 066e653, before the guard's one-ramp watchdog):
+
+| load | net charge % | over-rail V | handover us | I cath uA | I anod uA | no_handover |
+|---|---|---|---|---|---|---|
+| deep | 0.0832 | 0.0435 | 4.058 | 99.403 | 99.403 | 0 |
+| cortical | 0.1072 | 0.0498 | 4.047 | 99.330 | 99.373 | 0 |
+| capacitive | 0.0051 | 0.0463 | 46.210 | 99.310 | 99.364 | 0 |
+| resistive | 5.0123 | 0.0502 | 4.046 | 99.368 | 99.369 | 0 |
+
+The `resistive` load loses ~5 % of the anodic charge: its 2 V across Rs leaves no room for the
+discharge path, BELOW fires at once, and the two synchronised steps of the discharge (ELA on VSS,
+then on V_LO) take ~4 us before the bridge takes over (docs/failures.md, F13). The specification's
+net-charge row is for the most capacitive load; this is still a defect to mend.
 
 ## Set-up and the two commands
 

@@ -110,5 +110,19 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   abstol 1e-9 stopped the run at power-up ("timestep too small" at a pad diode).
 - Cause: every edge drives a regenerative event (the DVDD inverter, a MIM ramp emptied in ~1 ns)
   that the integrator resolves in picoseconds at the deck's tolerances.
-- Not fixed yet: the pulse run takes ~11 min, which puts the whole CI over design review R8's
-  60 minutes (on the open list). A watchdog whose edges move charge smoothly is the next step.
+- Fix, in part: the watchdog is now one ramp emptied by an RC edge detector on rising CLK edges
+  (a 106 fF MIM onto a 1 Mohm rhigh return): no inverter, no second ramp. The same 16 us slice gave
+  1608 points (from 2523), and a whole pulse run 33 k points (from 46 k, `signoff sim … pulse
+  --corner tt`); the guard bench still meets every row at the four corners (timeout 2.45-3.00 us).
+  A pulse run still takes ~8 min, which keeps the whole CI above R8's 60 minutes (on the open list).
+
+## F13. A mostly resistive load starves the discharge path for ~4 us
+- Seen: `make typ` (cells of commit 066e653): `resistive` (20 kohm + 220 nF || 50 kohm) ends with
+  5.0 % net charge; the other loads 0.005-0.11 %.
+- Cause: 100 uA through Rs = 20 kohm needs 2 V, which the discharge path (ELA on VSS, then on V_LO,
+  with D under it) cannot give: D is driven to the rail and the DAC is starved. BELOW fires at once,
+  but the two synchronised discharge steps (second review, case 2) take ~4 clock cycles before the
+  bridge takes over, and that time's charge is lost.
+- Not fixed yet: the sub-phase step and the handover must not wait for the two-flop synchroniser
+  when BELOW is already high at the start of the discharge (for example, hand over in the first
+  cycle when BELOW rises within the blanking of DISCH-1). On the open list.

@@ -13,7 +13,7 @@ will cover it). Figures name the run that made them; see the README's table.
 | R4 | power-up with DVDD absent | sb_guard forces every shifter to the IDLE row and holds sb_seq in reset (GUARD_N); the pulse bench powers up from 0 V through the guard | not yet: bench `powerup` (20 samples, `max_vcdl_mv`, `charge_pc`) comes with the error cases (issue: corners and mismatch) |
 | R5 | low-code net charge from the pads | armed IDLE cycle in sb_seq; forced handover in the anodic phase's last cycle when BELOW never rose (issue 4, case 1); project row `pulse_net_charge_code1` (code 1, typical) | partly: codes 8 and 63 at ff_hot not yet |
 | R6 | CODE and timing bypass the sequencer | sb_seq registers code, trim and the four counts on an accepted start, ignores changes while busy and flags `cfg_err` | not yet: the RTL bench that randomises them while busy (issue 3) |
-| R7 | a stopped clock holds a phase | sb_guard's watchdog (both clock edges, 2-4 us) forces IDLE and latches CLK_FAULT until RST_N | not yet: bench `clockloss` (issue: corners and mismatch) |
+| R7 | a stopped clock holds a phase | sb_guard's watchdog (rising clock edges through an RC edge detector, 2.45-3.00 us over corners) forces IDLE and latches CLK_FAULT until RST_N | not yet: bench `clockloss` (issue: corners and mismatch) |
 | R8 | no simulation budget | pulse ends 1 us after BRIDGE, prints `tran_points`; strobe period <= 100 ns; convergence of net charge over reltol recorded in docs/failures.md | partly: `tran_points` at ss_hot and ff_hot come with the corner runs |
 | R9 | binary trim carry error | 15 equal trim elements (bit 0: 1, bit 1: 2, bits 3:2 three segments of 4); trim bench prints `trim_inl_pct`, `trim_step_max_pct`; project rows `trim_inl` (0.15 %), `trim_step` (1.4 %) | covered (20 samples, every corner) |
 | R10 | DVDD-gated CODE switches move full scale | DAC groups and trim elements are switched at their cascode gates by AVDD-level shifters: no switch in the current path; trim bench prints `fs_dvdd_pct`; project row `fs_dvdd` (0.5 %) | covered at typical |

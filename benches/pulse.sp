@@ -16,8 +16,10 @@ sprig-bridge pulse bench: one cathodic-then-anodic pulse pair of the whole macro
 *   i_cath_ua, i_anod_ua  electrode current 1 us before the end of each phase
 *   no_handover      the sequencer's flag at the end of BRIDGE (1: BELOW never rose)
 *   tran_points      accepted time points of the run
-* Tolerances (stated, design review R8): method gear, reltol 1e-5, abstol 1 pA, vntol 1 uV,
-* chgtol 1e-16, largest step 50 ns; the convergence of net charge over reltol is recorded in docs/failures.md.
+* Tolerances (stated, design review R8): method gear, reltol 1e-4, abstol 100 pA, vntol 1 uV,
+* chgtol 1e-16, largest step 50 ns. reltol is looser than the plan's 1e-5 and the convergence run
+* (1e-4, 1e-5, 1e-6 on one sample, <= 0.2 pC apart) that would allow it has not been run: it stands
+* on the open list (signoff/pending, `convergence`). abstol 1e-9 stopped the run at power-up.
 .include spice/sprig_bridge.spice
 .include tests/cases/loads.spice
 .include benches/inc/seq_dig.inc

@@ -51,7 +51,7 @@ meet yet is listed in `signoff/pending`. A whole `make check` has not been timed
 | full-scale spread over DVDD 1.08-1.32 V, 20 samples at tt | 0.0073 % | 0.5 % | C |
 | current error with 2.2 V across the electrode, ss_cold | 0.80 % | <= 5 % | `signoff sim signoff/sprig_bridge.toml compliance --corner ss_cold`, commit 28ac549 |
 | VSET above the 1 % dropout after offset and latency, nominal four corners | 122-184 mV | >= 60 mV | `signoff sim` of benches/vset.sp at each corner in a development configuration with the same sb_bias and sb_dac |
-| comparator strobe period / blanking, tt, ss_cold, ss_hot, ff_hot | 57.7 / 72.1 / 88.2 / 51.3 ns; 46-70 ns | 100 ns; >= 20 ns | `signoff sim signoff/sprig_bridge.toml comp --corner X --samples 0`, commit 7dff5be |
+| comparator strobe period / blanking, tt, ss_cold, ss_hot, ff_hot | 57.7 / 72.1 / 88.2 / 51.3 ns; 46 / 55 / 70 / 44 ns | 100 ns; >= 20 ns | `signoff sim signoff/sprig_bridge.toml comp --corner X --samples 0`, commit 7dff5be |
 | comparator offset sigma, 10 samples at tt | 2.13 mV | 3 mV | benches/comp.sp in a development configuration, sb_comp before its near gate |
 | level shifter delay, ss_cold at DVDD 1.08 V | 2.54 / 3.06 ns | 20 ns | benches/lshift.sp in a development configuration |
 | guard clock timeout / DVDD trip / power, four corners | 2.45-3.00 us / 0.93-1.02 V / 1.0-1.6 uW | 2-4 us / >= 0.9 V / 5 uW | `signoff sim signoff/sprig_bridge.toml guard --corner X --samples 0`, final cells |

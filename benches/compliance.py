@@ -25,7 +25,7 @@ def main():
     r = run(deck(header, netlist, [("cath", code, 63), ("anod", code, 63)], "src2v2"), "compliance", work)
     print(f"trim_code = {code}")
     for i, ph in enumerate(("cath", "anod")):
-        print(f"current_error_pct = {abs(r[(ph, i)] / SETTING - 1) * 100:.4f}")
+        print(f"current_error_pct = {abs(trimlib.error_pct(r[(ph, i)], SETTING)):.4f}")
     return 0
 
 

@@ -33,14 +33,11 @@ def main():
     settings += [("cath", k, 63) for k in range(16)]
     r = run(deck(header, netlist, settings, "r10k"), "corner", work)
     for i in (0, 1):
-        print(f"untrimmed_error_pct = {(r[(settings[i][0], i)] / TARGET - 1) * 100:.4f}")
+        print(f"untrimmed_error_pct = {trimlib.error_pct(r[(settings[i][0], i)], TARGET):.4f}")
     for i in (2, 3):
-        print(f"trimmed_error_pct = {(r[(settings[i][0], i)] / TARGET - 1) * 100:.4f}")
+        print(f"trimmed_error_pct = {trimlib.error_pct(r[(settings[i][0], i)], TARGET):.4f}")
     # trim law linearity: every code, cathodic phase
-    fs = [r[("cath", 4 + k)] for k in range(16)]
-    mid = (fs[7] + fs[8]) / 2
-    inl = max(abs(fs[k] - (fs[0] + (fs[15] - fs[0]) * k / 15)) for k in range(16)) / mid * 100
-    step = max(abs(fs[k + 1] - fs[k]) for k in range(15)) / mid * 100
+    inl, step = trimlib.trim_linearity([r[("cath", 4 + k)] for k in range(16)])
     print(f"trim_inl_pct = {inl:.4f}")
     print(f"trim_step_max_pct = {step:.4f}")
     if corner == "tt":
@@ -48,7 +45,7 @@ def main():
         for dv in (1.08, 1.20, 1.32):
             r = run(deck(header, netlist, [("cath", code, 63)], "r10k", dvdd=dv), f"dvdd{dv:.2f}", work)
             vals.append(r[("cath", 0)])
-        print(f"fs_dvdd_pct = {(max(vals) - min(vals)) / (sum(vals) / 3) * 100:.4f}")
+        print(f"fs_dvdd_pct = {trimlib.spread_pct(vals):.4f}")
     return 0
 
 

@@ -28,7 +28,7 @@ PHASE_CMDS = {
 }
 SHIFTERS = [("A_HI", "ahi", "ahi_b"), ("A_LO", "alo", "alo_b"), ("A_VL", "avl", "avl_b"),
             ("A_DAC", "adac", "adac_b"), ("R_HI", "rhi", "rhi_b"), ("R_LO", "rlo", "rlo_b"),
-            ("R_DAC", "rdac", "rdac_b"), ("DUMP", "dump", "dump_b"), ("DAC_EN", "den", "den_b")]
+            ("R_DAC", "rdac", "rdac_b"), ("DUMP", "dmp", "dmp_b"), ("DAC_EN", "den", "den_b")]
 STATIC = [f"CODE{k}" for k in range(6)] + [f"TRIM{k}" for k in range(4)]  # DVDD-level, no shifter
 
 
@@ -86,7 +86,7 @@ def deck(header, netlist, settings, load, dvdd=None):
     out += [
         "XBI IREF VBN VCN VSET VLG TRIM0 TRIM1 TRIM2 TRIM3 DVDD AVDD VSS sb_bias",
         "XDA D VBN VCN den den_b CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DVDD AVDD VSS sb_dac",
-        "XBR ELA ELR D VLG VBN ahi_b alo avl adac rhi_b rlo rdac dump_b AVDD VSS sb_bridge",
+        "XBR ELA ELR D VLG VBN ahi_b alo avl adac rhi_b rlo rdac dmp_b AVDD VSS sb_bridge",
         "XPA ELA AVDD VSS sb_pad",
         "XPR ELR AVDD VSS sb_pad",
         "VSENSE EM ELA 0",
@@ -114,8 +114,51 @@ def deck(header, netlist, settings, load, dvdd=None):
     return "\n".join(out) + "\n"
 
 
+# VSENSE runs from the load to ELA: the cathodic current (ELR -> load -> ELA -> DAC) reads positive,
+# the anodic one negative
+PHASE_SIGN = {"cath": 1.0, "anod": -1.0}
+
+
+def phase_current(phase, sensed):
+    """The current in the phase's own direction: a bridge that drives the wrong way reads negative."""
+    if phase not in PHASE_SIGN:
+        raise ValueError(f"unknown phase {phase!r}")
+    return PHASE_SIGN[phase] * sensed
+
+
+def error_pct(current, target):
+    """Signed error of a current from its target, in % (a reversed current gives about -200 %)."""
+    if not target > 0:
+        raise ValueError(f"the target must be positive, not {target!r}")
+    return (current / target - 1) * 100
+
+
+def trim_linearity(fs):
+    """INL against the endpoint line and the largest step between adjacent codes, both in % of the
+    mid-range full scale, from the full scale at each trim code 0..15."""
+    if len(fs) != 16:
+        raise ValueError(f"need the full scale at 16 trim codes, got {len(fs)}")
+    if min(fs) <= 0:
+        raise ValueError("a full-scale current at some trim code is not positive")
+    mid = (fs[7] + fs[8]) / 2
+    inl = max(abs(fs[k] - (fs[0] + (fs[15] - fs[0]) * k / 15)) for k in range(16)) / mid * 100
+    step = max(abs(fs[k + 1] - fs[k]) for k in range(15)) / mid * 100
+    return inl, step
+
+
+def spread_pct(values):
+    """(largest - smallest) / mean, in %."""
+    if not values:
+        raise ValueError("no values to spread")
+    mean = sum(values) / len(values)
+    if not mean > 0:
+        raise ValueError("the mean of the values is not positive")
+    return (max(values) - min(values)) / mean * 100
+
+
 def run(text, name, workdir):
-    """Run one deck; returns {(phase, index): |current| in A}. Exits non-zero on any failure."""
+    """Run one deck; returns {(phase, index): current in the phase's direction, A}. Exits non-zero
+    on any failure."""
     workdir = Path(workdir)
     p = workdir / f"{name}.sp"
     p.write_text(text)
@@ -130,7 +173,7 @@ def run(text, name, workdir):
     res = {}
     for m in re.finditer(r"^RESULT (\w+) (\d+) (.*)$", log, flags=re.M):
         try:
-            res[(m.group(1), int(m.group(2)))] = abs(float(m.group(3)))
+            res[(m.group(1), int(m.group(2)))] = phase_current(m.group(1), float(m.group(3)))
         except ValueError:
             sys.exit(f"error: {name}: unparsed measurement {m.group(0)!r} (see {workdir}/{name}.log)")
     if r.returncode != 0 or not res or re.search(r"^(Error|.*fatal)", log, flags=re.M | re.I):

@@ -24,10 +24,21 @@ def fs_at(code, fs_read, read_code=READ_CODE):
     return fs_read * (N_BASE + code) / (N_BASE + read_code)
 
 
+def reading_range(read_code=READ_CODE, target=TARGET):
+    """Readings at `read_code` that some code 0..15 brings within half a step of the target."""
+    low = (N_BASE + read_code) * target / (N_BASE + 15.5)
+    high = (N_BASE + read_code) * target / (N_BASE - 0.5)
+    return low, high
+
+
 def code_for(measured, read_code=READ_CODE, target=TARGET):
     """The trim code (0..15) for one full-scale reading taken at `read_code`."""
-    if not measured > 0:
-        raise ValueError(f"a full-scale reading must be positive, not {measured!r}")
+    if not isinstance(measured, (int, float)) or measured != measured:
+        raise ValueError(f"a full-scale reading must be a number, not {measured!r}")
+    low, high = reading_range(read_code, target)
+    if not low <= measured <= high:
+        raise ValueError(f"reading {measured:g} A is outside the trim range "
+                         f"{low * 1e6:.2f}-{high * 1e6:.2f} uA: the circuit is out of trim")
     k = (N_BASE + read_code) * target / measured - N_BASE
     return int(max(0, min(15, round(k))))
 
@@ -37,7 +48,13 @@ def main(argv):
         print("usage: trimlaw.py MEASURED_AMPERES   (full scale read at TRIM = 8)", file=sys.stderr)
         return 2
     try:
-        measured = float(argv[1])
+        text = argv[1].strip()
+        if not text:
+            raise ValueError("the reading is empty")
+        try:
+            measured = float(text)
+        except ValueError:
+            raise ValueError(f"the reading {text!r} is not a number") from None
         code = code_for(measured)
     except ValueError as e:
         print(f"error: {e}", file=sys.stderr)

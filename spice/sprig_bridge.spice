@@ -14,7 +14,7 @@ XLADC A_DAC adac adac_b FORCE VSS FORCE_N DVDD AVDD VSS sb_lshift
 XLRHI R_HI rhi rhi_b FORCE VSS FORCE_N DVDD AVDD VSS sb_lshift
 XLRLO R_LO rlo rlo_b VSS FORCE FORCE_N DVDD AVDD VSS sb_lshift
 XLRDC R_DAC rdac rdac_b FORCE VSS FORCE_N DVDD AVDD VSS sb_lshift
-XLDMP DUMP dump dump_b FORCE VSS FORCE_N DVDD AVDD VSS sb_lshift
+XLDMP DUMP dmp dmp_b FORCE VSS FORCE_N DVDD AVDD VSS sb_lshift
 XLCEN COMP_EN cen cen_b FORCE VSS FORCE_N DVDD AVDD VSS sb_lshift
 XLDEN DAC_EN den den_b FORCE VSS FORCE_N DVDD AVDD VSS sb_lshift
 * CODE and TRIM are static during a pulse (registered by sb_seq on an accepted start): they drive
@@ -22,7 +22,7 @@ XLDEN DAC_EN den den_b FORCE VSS FORCE_N DVDD AVDD VSS sb_lshift
 * analog core
 XBI IREF VBN VCN VSET VLG TRIM0 TRIM1 TRIM2 TRIM3 DVDD AVDD VSS sb_bias
 XDA D VBN VCN den den_b CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DVDD AVDD VSS sb_dac
-XBR ELA ELR D VLG VBN ahi_b alo avl adac rhi_b rlo rdac dump_b AVDD VSS sb_bridge
+XBR ELA ELR D VLG VBN ahi_b alo avl adac rhi_b rlo rdac dmp_b AVDD VSS sb_bridge
 * handover comparator: armed from COMP_EN, R_DAC's gate and DUMP at AVDD level (design review R2)
-XCP D VSET cen rdac dump BELOW DVDD AVDD VSS sb_comp
+XCP D VSET cen rdac dmp BELOW DVDD AVDD VSS sb_comp
 .ends sprig_bridge

@@ -19,9 +19,14 @@ trim-code:
 	@test -n "$(MEASURED)" || { echo "usage: make trim-code MEASURED=93.1e-6"; exit 2; }
 	python3 scripts/trimlaw.py $(MEASURED)
 
-# make check: CI's test. Builds the co-simulation library, runs the whole sign-off and prints
-# the list of what is not met yet. Only a last signoff line of SIGNOFF PASS is signed off.
+NETLISTS := spice/*.spice benches/*.sp benches/inc/*.inc tests/cases/loads.spice
+
+# make check: CI's test. The measurement code's own tests and the netlists' name check first, then
+# the co-simulation library, the whole sign-off and the list of what is not met yet. Only a last
+# signoff line of SIGNOFF PASS is signed off.
 check: cosim
+	python3 -m pytest -q -p no:cacheprovider tests/unit
+	python3 scripts/netcase.py $(NETLISTS)
 	signoff run $(CONFIG); rc=$$?; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; \
 	grep -vE '^\s*(#|$$)' signoff/pending; \

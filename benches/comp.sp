@@ -5,11 +5,17 @@ sb_comp bench: strobe period, blanking, no strobe unarmed, latency, offset, supp
 * 2.5-10.5 us: eight arm/ramp/clear segments, D falling through VSET at 40 mV/us, the crossing
 *   moved by 13 ns each time across the strobe phase: worst latency.
 * 10.5-20.2 us: D ramps from VSET + 12 mV to VSET - 12 mV at 2.5 mV/us (about 0.2 mV a strobe): trip point.
+* HOK: V_LO is 0.55 V until 20.25 us. hok_delay_ns is BELOW to HOK in the trip-point segment (D
+* below V_LO); hok_early is HOK's peak while armed without BELOW (1-2 us, D below V_LO);
+* hok_false is HOK's peak in 20.3-21.3 us, re-armed with D at 0.40 V (BELOW sets) and V_LO at
+* 0.30 V, below D: HOK must stay low.
 VA avdd 0 {vdd}
 VDV dvdd 0 {dvdd}
 VSET vset 0 0.45
-XDUT d vset en rd du below dvdd avdd 0 sb_comp
+VVLO vlo 0 PWL(0 0.55 20250n 0.55 20260n 0.30)
+XDUT d vset vlo en rd du below hok dvdd avdd 0 sb_comp
 CB below 0 20f
+CH hok 0 20f
 VEN en 0 PWL(
 + 0n 0 200n 0 201n {vdd} 600n {vdd} 601n 0 1000n 0
 + 1001n {vdd} 2000n {vdd} 2001n 0 2500n 0 2501n {vdd} 3300n {vdd}
@@ -18,7 +24,7 @@ VEN en 0 PWL(
 + 6301n 0 6500n 0 6501n {vdd} 7300n {vdd} 7301n 0 7500n 0
 + 7501n {vdd} 8300n {vdd} 8301n 0 8500n 0 8501n {vdd} 9300n {vdd}
 + 9301n 0 9500n 0 9501n {vdd} 10300n {vdd} 10301n 0 10500n 0
-+ 10501n {vdd})
++ 10501n {vdd} 20250n {vdd} 20251n 0 20300n 0 20301n {vdd})
 VRD rd 0 PWL(0n 0 400n 0 401n {vdd})
 VDU du 0 PWL(0n 0 400n 0 401n {vdd} 700n {vdd} 701n 0)
 VDI d 0 PWL(
@@ -28,12 +34,12 @@ VDI d 0 PWL(
 + 6039n 0.4420 6350n 0.4420 6370n 0.4620 6552n 0.4620 7052n 0.4420 7350n 0.4420
 + 7370n 0.4620 7565n 0.4620 8065n 0.4420 8350n 0.4420 8370n 0.4620 8578n 0.4620
 + 9078n 0.4420 9350n 0.4420 9370n 0.4620 9591n 0.4620 10091n 0.4420 10350n 0.4420
-+ 10370n 0.4620 10600n 0.4620 20200n 0.4380)
++ 10370n 0.4620 10600n 0.4620 20200n 0.4380 20260n 0.4380 20270n 0.4000)
 .options method=gear reltol=1e-5 abstol=1e-12 vntol=1e-6
 .control
 set num_threads=1
-save avdd dvdd en d below xdut.ckn i(VA)
-tran 10n 20.3u
+save avdd dvdd en d below hok xdut.ckn i(VA)
+tran 10n 21.3u
 let vh = v(avdd)[0]/2
 let dh = v(dvdd)[0]/2
 * strobes = CKN falling through AVDD/2; count them while not armed
@@ -102,5 +108,17 @@ echo "iavg_ua = $&iavg_ua"
 echo "points_per_strobe = $&points_per_strobe"
 echo "iidle_ua = $&iidle_ua"
 echo "clear_ns = $&clear_ns"
+meas tran thok when v(hok)=$&dh rise=1 td=10500n
+let hok_delay_ns = (thok - ttrip)*1e9
+meas tran hmax1 max v(hok) from=1000n to=2000n
+let hok_early = hmax1 gt dh
+meas tran hmax2 max v(hok) from=20300n to=21300n
+let hok_false = hmax2 gt dh
+meas tran tb3 when v(below)=$&dh rise=1 td=20300n
+let below_last_ns = (tb3 - 20300n)*1e9
+echo "hok_delay_ns = $&hok_delay_ns"
+echo "hok_early = $&hok_early"
+echo "hok_false = $&hok_false"
+echo "below_last_ns = $&below_last_ns"
 .endc
 .end

@@ -4,17 +4,25 @@ sprig-bridge pulse bench: one cathodic-then-anodic pulse pair of the whole macro
 * the kit's ESD diodes) on ELA and ELR, and a Randles load chosen by `load` (tests/cases/loads.spice;
 * 2 = capacitive, the most capacitive). Full scale by default (code 63), TRIM 8 (the code the trim
 * procedure picks at typical for the nominal circuit), pw 50, gap 10 cycles.
+* The sequencer's outputs leave through the source resistance of a kit buf_1 (2.8 kohm: the
+* slope of sg13g2_buf_1's typical delay table) and CLK, RST_N and START through the same, so an
+* output that fights its driver shows up in the supply current.
 * Prints (magnitudes where the row is a lone max):
-*   net_charge_pct   |Cdl * V(Cdl)| at the end of BRIDGE, as a share of the cathodic phase charge
+*   net_charge_pct   |Cdl * (V(Cdl) at the end of BRIDGE - V(Cdl) at the start of CATH)|, as a
+*                    share of the cathodic phase charge; Cdl is load_cdl(load) of the load table
 *   settle_error_pct |I/I_set - 1| 1 us after CATH starts, 1 us after the anodic phase starts and
 *                    1 us after the handover (three values); I_set = 100 uA * code / 63
 *   power_mw         AVDD*I(AVDD) + DVDD*I(DVDD) + AVDD*IREF averaged over each phase, the larger
+*   iavdd_max_ua     the AVDD current averaged over each state of the pulse (IDLE before START,
+*                    the armed cycle, CATH, GAP, the anodic phase), the largest; the five parts
+*                    are printed as iavdd_idle_ua ... iavdd_anodic_ua
 *   overrail_v       the largest excursion of ELA, ELR or D above AVDD or below VSS (0 if none),
 *                    and its six parts (above_avdd_ela_v ... below_vss_d_v; signed, for diagnosis)
 *   d_min_armed_v    the lowest D from the anodic phase's start to the handover
+*   below_us         from the anodic phase's start to BELOW (ELA leaves VSS for V_LO)
 *   handover_us      from the anodic phase's start to the handover (A_HI rising)
 *   i_cath_ua, i_anod_ua  electrode current 1 us before the end of each phase
-*   no_handover      the sequencer's flag at the end of BRIDGE (1: BELOW never rose)
+*   no_handover      the sequencer's flag at the end of BRIDGE (1: HANDOVER_OK never rose)
 *   tran_points      accepted time points of the run
 * Tolerances (stated, design review R8): method gear, reltol 1e-4, abstol 100 pA, vntol 1 uV,
 * chgtol 1e-16, largest step 50 ns. reltol is looser than the plan's 1e-5 and the convergence run
@@ -24,7 +32,7 @@ sprig-bridge pulse bench: one cathodic-then-anodic pulse pair of the whole macro
 .include tests/cases/loads.spice
 .include benches/inc/seq_dig.inc
 .param code=63 load=2 pw=50 gap=10 trim=8
-.param cdl_of_load = {load==0 ? 1u : load==1 ? 5n : load==2 ? 2.7n : load==3 ? 220n : 1n}
+.param rdrv=2.8k
 .options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-16
 * supplies and reference ramp up from 0 in the first microsecond and the run starts from all nodes
 * at 0 (uic): the shifters, latches and guard come up through power-up as on a die, never from a
@@ -33,18 +41,23 @@ VAVDD AVDD 0 PWL(0 0 1u {vdd})
 VDVDD DVDD 0 PWL(0 0 0.2u 0 1.2u {dvdd})
 IREF 0 IREF PWL(0 0 1u 10u)
 * clock: rising edges at 0.5 us + n us
-VCLK CLK 0 PULSE(0 {dvdd} 0.5u 2n 2n 0.498u 1u)
-VRST RST_N 0 PWL(0 0 2u 0 2.002u {dvdd})
+VCLK CLKS 0 PULSE(0 {dvdd} 0.5u 2n 2n 0.498u 1u)
+RCLK CLKS CLK {rdrv}
+VRST RSTS 0 PWL(0 0 2u 0 2.002u {dvdd})
+RRST RSTS RST_N {rdrv}
 * start is sampled at the 5.5 us edge (reset release is synchronised): armed 5.5-6.5 us, CATH 6.5-56.5,
 * GAP to 66.5, anodic phase to 116.5 us; the run ends 1 us after BRIDGE
-VSTART START 0 PWL(0 0 4.9u 0 4.902u {dvdd} 5.9u {dvdd} 5.902u 0)
-VCDL CDLV 0 {cdl_of_load}
+VSTART STARTS 0 PWL(0 0 4.9u 0 4.902u {dvdd} 5.9u {dvdd} 5.902u 0)
+RSTART STARTS START {rdrv}
+VCDL CDLV 0 {load_cdl(load)}
 VCODE CODEV 0 {code}
-XSEQ CLK RST_N GUARD_N START BELOW A_HI A_LO A_VL A_DAC R_HI R_LO R_DAC DUMP COMP_EN
+XSEQ CLK RST_N GUARD_N START BELOW HANDOVER_OK A_HI A_LO A_VL A_DAC R_HI R_LO R_DAC DUMP COMP_EN
 + DAC_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BUSY ST0 ST1 ST2
 + HANDOVER NO_HANDOVER CFG_ERR DVDD sb_seq_dig code={code} trim={trim} pw={pw} gap={gap} pdis=5 sdis=5
++ rdrv={rdrv}
 XDUT AVDD 0 DVDD IREF ELA ELR CLK RST_N A_HI A_LO A_VL A_DAC R_HI R_LO R_DAC DUMP COMP_EN DAC_EN
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BELOW CLK_FAULT GUARD_N sprig_bridge
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BELOW HANDOVER_OK CLK_FAULT GUARD_N
++ sprig_bridge
 XPADA ELA AVDD 0 sb_pad
 XPADR ELR AVDD 0 sb_pad
 * electrode current, positive from ELA into the load (the anodic direction)
@@ -52,7 +65,7 @@ VSENSE ELA EA 0
 XLOAD EA ELR randles load={load}
 .control
 save v(ELA) v(ELR) v(XDUT.D) v(AVDD) v(DVDD) i(VAVDD) i(VDVDD) i(VSENSE) v(XLOAD.M) v(A_DAC) v(R_DAC)
-+ v(A_HI) v(NO_HANDOVER) v(CDLV) v(CODEV)
++ v(A_HI) v(A_VL) v(NO_HANDOVER) v(CDLV) v(CODEV) v(START)
 tran 2n 117.5u 0 50n uic
 let npts = length(time)
 meas tran dvm avg v(DVDD) from=1.5u to=2u
@@ -65,8 +78,9 @@ meas tran t_a1 when v(R_DAC)=th fall=1
 meas tran t_h when v(A_HI)=th rise=2
 meas tran qc integ i(VSENSE) from=$&t_c0 to=$&t_c1
 let vcdlt = v(XLOAD.M) - v(ELR)
-meas tran vcdl find vcdlt at=$&t_a1
-let net = abs(cdl*vcdl/qc)*100
+meas tran vcdl0 find vcdlt at=$&t_c0
+meas tran vcdl1 find vcdlt at=$&t_a1
+let net = abs(cdl*(vcdl1 - vcdl0)/qc)*100
 meas tran codev find v(CODEV) at=1u
 let iset = 100e-6*codev/63
 let ts1 = t_c0 + 1u
@@ -90,6 +104,32 @@ meas tran p_a avg ptot from=$&t_a0 to=$&t_a1
 let pmw = p_c*1e3
 if p_a > p_c
   let pmw = p_a*1e3
+end
+* supply current by state: IDLE before START (3-4.5 us), the armed cycle, CATH, GAP, anodic
+meas tran t_arm when v(A_HI)=th rise=1
+let t_arm1 = t_arm + 0.9u
+meas tran ia_idle avg i(VAVDD) from=3u to=4.5u
+meas tran ia_arm avg i(VAVDD) from=$&t_arm to=$&t_arm1
+meas tran ia_cath avg i(VAVDD) from=$&t_c0 to=$&t_c1
+meas tran ia_gap avg i(VAVDD) from=$&t_c1 to=$&t_a0
+meas tran ia_anod avg i(VAVDD) from=$&t_a0 to=$&t_a1
+let ia1 = abs(ia_idle)*1e6
+let ia2 = abs(ia_arm)*1e6
+let ia3 = abs(ia_cath)*1e6
+let ia4 = abs(ia_gap)*1e6
+let ia5 = abs(ia_anod)*1e6
+let iamax = ia1
+if ia2 > iamax
+  let iamax = ia2
+end
+if ia3 > iamax
+  let iamax = ia3
+end
+if ia4 > iamax
+  let iamax = ia4
+end
+if ia5 > iamax
+  let iamax = ia5
 end
 let orv = 0
 let o1 = vecmax(v(ELA)-v(AVDD))
@@ -118,6 +158,8 @@ if o6 > orv
 end
 meas tran dmina min v(XDUT.D) from=$&t_a0 to=$&t_h
 let hus = (t_h - t_a0)*1e6
+meas tran t_vl when v(A_VL)=th rise=1
+let bus = (t_vl - t_a0)*1e6
 let tnh = t_a1 - 0.5u
 meas tran nhv find v(NO_HANDOVER) at=$&tnh
 let nh = floor(nhv/dvm + 0.5)
@@ -126,6 +168,12 @@ echo "settle_error_pct = $&e1"
 echo "settle_error_pct = $&e2"
 echo "settle_error_pct = $&e3"
 echo "power_mw = $&pmw"
+echo "iavdd_max_ua = $&iamax"
+echo "iavdd_idle_ua = $&ia1"
+echo "iavdd_armed_ua = $&ia2"
+echo "iavdd_cath_ua = $&ia3"
+echo "iavdd_gap_ua = $&ia4"
+echo "iavdd_anodic_ua = $&ia5"
 echo "overrail_v = $&orv"
 echo "above_avdd_ela_v = $&o1"
 echo "above_avdd_elr_v = $&o2"
@@ -134,6 +182,7 @@ echo "below_vss_ela_v = $&o4"
 echo "below_vss_elr_v = $&o5"
 echo "below_vss_d_v = $&o6"
 echo "d_min_armed_v = $&dmina"
+echo "below_us = $&bus"
 echo "handover_us = $&hus"
 echo "i_cath_ua = $&icu"
 echo "i_anod_ua = $&iau"

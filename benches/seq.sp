@@ -4,27 +4,28 @@ sb_seq smoke: the sequencer through d_cosim, an ideal comparator, two runs
 * (synchronised: START counts from the edge at 5 us), START 4.6-5.4 us, code=63 trim=8 pw=50
 * gap=10 pdis=5 sdis=5. Expected: armed 5-6 us, CATH 6-56, GAP 56-66, DISCH from 66,
 * BRIDGE to 116, PASSIVE 116-122, SHORT 122-127, IDLE.
-* Comparator: an ideal set-only latch, set by a trigger edge while COMP_EN is high and cleared
-* while COMP_EN is low (as sb_comp's latch is). Run 1: trigger at 70.3 us (DISCH-1) and at
-* 90.3 us (DISCH-2): BELOW rises, falls with COMP_EN's one low cycle, rises again, and the
-* handover follows. Run 2: no trigger: the phase ends on the forced last-cycle handover.
+* Comparator: two ideal set-only latches, BELOW and HANDOVER_OK, each set by its trigger edge
+* while COMP_EN is high and cleared while COMP_EN is low (as sb_comp's latches are). Run 1: BELOW
+* at 70.3 us moves ELA from VSS to V_LO, HANDOVER_OK at 90.3 us hands over. Run 2: no trigger:
+* the phase ends on the forced last-cycle handover.
 * Figures and what they should be (tolerances):
 *   cath_us, nh_cath_us      50 +- 0.01       gap_us                     10 +- 0.01
 *   disch1_to_vl_ns          <= 5 (one d_cosim evaluation: bridges 0.5 ns, d_cosim 0.5 ns, ramp;
 *                            adc_bridge sees a crossing at the next accepted time point)
-*   handover_ns              <= 5             comp_off_us (COMP_EN low)  1 +- 0.01
-*   bridge_end_us            116 +- 0.01 (absolute)   anodic_us, nh_anodic_us  50 +- 0.01
+*   handover_ns              <= 5 (HANDOVER_OK -> A_HI)
+*   bridge_end_us            116 +- 0.01 (absolute)   anodic_us (once per run)  50 +- 0.01
 *   a_hi_min_v, a_vl_min_v   = dvdd (no glitch while held through the hand-offs)
-*   overlap_count, nh_overlap_count   0 (accepted time points at which A_HI+A_LO, R_HI+R_LO,
+*   overlap_count (once per run)   0 (accepted time points at which A_HI+A_LO, R_HI+R_LO,
 *                            A_HI+A_VL or A_LO+A_VL are both above V(DVDD)/2)
-*   no_handover 0 (run 1), nh_no_handover 1, nh_forced_us 49 +- 0.01 (A_HI from DISCH start)
+*   no_handover 0 (run 1), nh_no_handover 1 (run 2), nh_forced_us 49 +- 0.01 (A_HI from DISCH start)
+*   comp_en_min_v = dvdd (COMP_EN stays high from DISCH's start to the handover)
 *   nh_a_lo_idle_v (A_LO in reset), nh_code5_v (CODE5 in CATH) = dvdd: run 2's outputs are
 *                            right although the shim's static output table still holds run 1's
 *                            last values (the library is not unloaded by reset)
 *   nh_below_v 0             tran_points: accepted time points of run 1
 * Simulator: gear, reltol 1e-4, vntol 1 uV, abstol 1 pA, steps at most 10 ns; source corners
 * and XSPICE events are break points; an adc_bridge sees a crossing at the next accepted time
-* point, which puts up to 0.5 ns on a 1 ns edge (comp_off_us reads 0.9997).
+* point, which puts up to 0.5 ns on a 1 ns edge.
 
 .options method=gear reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-16
 .include inc/seq_dig.inc
@@ -37,8 +38,8 @@ VSTA start 0 PWL(0 0 4.6u 0 4.601u {dvdd} 5.4u {dvdd} 5.401u 0)
 
 * Ideal comparator. below_on = 0 removes both trigger edges (run 2).
 .param below_on=1 tb1=70.3u tb2=90.3u
-VTRG trig 0 PWL(0 0 {tb1} 0 {tb1+1n} {below_on} {tb1+0.2u} {below_on} {tb1+0.201u} 0
-+ {tb2} 0 {tb2+1n} {below_on})
+VTRG trig 0 PWL(0 0 {tb1} 0 {tb1+1n} {below_on} {tb1+0.2u} {below_on} {tb1+0.201u} 0)
+VTRH trih 0 PWL(0 0 {tb2} 0 {tb2+1n} {below_on})
 .model cmp_trg adc_bridge (in_low=0.5 in_high=0.5 rise_delay=0.1n fall_delay=0.1n)
 .model cmp_cen adc_bridge (in_low={dvdd/2} in_high={dvdd/2} rise_delay=0.1n fall_delay=0.1n)
 .model cmp_inv d_inverter (rise_delay=0.1n fall_delay=0.1n input_load=1e-12)
@@ -46,21 +47,22 @@ VTRG trig 0 PWL(0 0 {tb1} 0 {tb1+1n} {below_on} {tb1+0.2u} {below_on} {tb1+0.201
 .model cmp_ff d_dff (clk_delay=0.1n set_delay=0.1n reset_delay=0.1n rise_delay=0.1n
 + fall_delay=0.1n)
 .model cmp_out dac_bridge (out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=1n t_fall=1n)
-Atrg [trig] [trig_d] cmp_trg
+Atrg [trig trih] [trig_d trih_d] cmp_trg
 Acen [comp_en] [cen_d] cmp_cen
 Ainv cen_d cenb_d cmp_inv
 Aone one_d cmp_one
 Aff one_d trig_d NULL cenb_d below_d NULL cmp_ff
-Abl [below_d] [below] cmp_out
+Afh one_d trih_d NULL cenb_d hok_d NULL cmp_ff
+Abl [below_d hok_d] [below handover_ok] cmp_out
 
-XSEQ clk rst_n guard_n start below a_hi a_lo a_vl a_dac r_hi r_lo r_dac dump comp_en
+XSEQ clk rst_n guard_n start below handover_ok a_hi a_lo a_vl a_dac r_hi r_lo r_dac dump comp_en
 + dac_en code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 busy st0 st1 st2
 + handover no_handover cfg_err dvdd
 + sb_seq_dig code=63 trim=8 pw=50 gap=10 pdis=5 sdis=5
 
 .control
 set num_threads=1
-save clk below a_hi a_lo a_vl a_dac r_hi r_lo r_dac comp_en no_handover code5 dvdd
+save clk below handover_ok a_hi a_lo a_vl a_dac r_hi r_lo r_dac comp_en no_handover code5 dvdd
 tran 10n 130u
 meas tran vd find v(dvdd) at=1u
 let h = vd/2
@@ -73,21 +75,19 @@ let cath_us = (t_cath_f - t_cath_r)*1e6
 let gap_us = (t_dis - t_cath_f)*1e6
 let anodic_us = (t_ano_end - t_dis)*1e6
 let bridge_end_us = t_ano_end*1e6
-* DISCH-1: BELOW -> A_VL (asynchronous); COMP_EN's one low cycle
+* BELOW -> A_VL and HANDOVER_OK -> A_HI (asynchronous); A_HI and A_VL held without glitch
 meas tran t_b1 when v(below)=h rise=1
 meas tran t_vl when v(a_vl)=h rise=1
-meas tran t_cen_f when v(comp_en)=h fall=1
-meas tran t_cen_r when v(comp_en)=h rise=2
 let disch1_to_vl_ns = (t_vl - t_b1)*1e9
-let comp_off_us = (t_cen_r - t_cen_f)*1e6
-* DISCH-2: second BELOW -> A_HI (the handover); A_HI and A_VL held without glitch
-meas tran t_b2 when v(below)=h rise=2
+meas tran t_b2 when v(handover_ok)=h rise=1
 meas tran t_hi when v(a_hi)=h rise=2
 let handover_ns = (t_hi - t_b2)*1e9
 meas tran m_a_hi_min min v(a_hi) from=t_hi+2n to=t_ano_end-2n
 let a_hi_min_v = m_a_hi_min
 meas tran m_a_vl_min min v(a_vl) from=t_vl+2n to=t_b2
 let a_vl_min_v = m_a_vl_min
+meas tran m_cen_min min v(comp_en) from=t_dis+2n to=t_hi
+let comp_en_min_v = m_cen_min
 meas tran nho_v find v(no_handover) at=115.5u
 let no_handover = nho_v gt h
 * Forbidden pairs, on every accepted time point
@@ -98,7 +98,7 @@ let tran_points = length(time)
 echo "cath_us = $&cath_us"
 echo "gap_us = $&gap_us"
 echo "disch1_to_vl_ns = $&disch1_to_vl_ns"
-echo "comp_off_us = $&comp_off_us"
+echo "comp_en_min_v = $&comp_en_min_v"
 echo "handover_ns = $&handover_ns"
 echo "a_hi_min_v = $&a_hi_min_v"
 echo "a_vl_min_v = $&a_vl_min_v"
@@ -132,14 +132,14 @@ let nh_no_handover = n_nho_v gt h2
 let nh_below_v = n_below_max
 let ov2 = ((v(a_hi) gt h2) and (v(a_lo) gt h2)) or ((v(r_hi) gt h2) and (v(r_lo) gt h2))
 let ov2 = ov2 or ((v(a_hi) gt h2) and (v(a_vl) gt h2)) or ((v(a_lo) gt h2) and (v(a_vl) gt h2))
-let nh_overlap_count = mean(ov2)*length(ov2)
+let overlap_count2 = mean(ov2)*length(ov2)
 echo "nh_a_lo_idle_v = $&nh_a_lo_idle_v"
 echo "nh_code5_v = $&nh_code5_v"
 echo "nh_cath_us = $&nh_cath_us"
 echo "nh_below_v = $&nh_below_v"
 echo "nh_forced_us = $&nh_forced_us"
-echo "nh_anodic_us = $&nh_anodic_us"
+echo "anodic_us = $&nh_anodic_us"
 echo "nh_no_handover = $&nh_no_handover"
-echo "nh_overlap_count = $&nh_overlap_count"
+echo "overlap_count = $&overlap_count2"
 .endc
 .end

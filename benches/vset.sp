@@ -30,7 +30,7 @@ BC3 C3 0 V = v(DVDD)*(floor(v(CODE)/8+0.001) - 2*floor(v(CODE)/16+0.001))
 BC4 C4 0 V = v(DVDD)*(floor(v(CODE)/16+0.001) - 2*floor(v(CODE)/32+0.001))
 BC5 C5 0 V = v(DVDD)*(floor(v(CODE)/32+0.001) - 2*floor(v(CODE)/64+0.001))
 XB IREF VBN VCN VSET VLG T0 T1 T2 T3 DVDD AVDD 0 sb_bias
-XBR ELA ELR DX VLG VBN AVDD 0 AVDD 0 AVDD 0 0 AVDD AVDD 0 sb_bridge
+XBR ELA ELR DX VLG VLO VBN AVDD 0 AVDD 0 AVDD 0 0 AVDD AVDD 0 sb_bridge
 IFS ELA 0 100u
 RDX DX 0 1meg
 XD D VBN VCN EN ENB C0 C1 C2 C3 C4 C5 DVDD AVDD 0 sb_dac
@@ -40,7 +40,7 @@ let vs = v(VSET)
 let vset = vs[0]
 let xs = v(XD.X5)
 let x5 = xs[0]
-let vl = v(XBR.VLO)
+let vl = v(VLO)
 let vlo = vl[0]
 let vlvs = (vlo - vset)*1000
 let cur = -i(VD)

@@ -14,7 +14,7 @@ COSIM_INC  := $(COSIM_DIR)/sb_seq_cosim.inc
 COSIM_SRC  := rtl/sb_seq.sv rtl/sb_seq_cosim.sv
 COSIM_VLNG := /usr/local/share/ngspice/scripts/vlnggen
 # The ports as the d_cosim shim will see them (see rtl/sb_seq_cosim.sv): din_a, din_b, dout.
-COSIM_PORTS := VL_DATA(16,din_a,14,0) VL_DATA(,din_b,31,0) VL_DATA(,dout,26,0)
+COSIM_PORTS := VL_DATA(16,din_a,15,0) VL_DATA(,din_b,31,0) VL_DATA(,dout,26,0)
 
 .PHONY: cosim cosim-clean
 cosim: $(COSIM_LIB) $(COSIM_INC)

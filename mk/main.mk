@@ -4,11 +4,10 @@ CONFIG := signoff/sprig_bridge.toml
 SEEDS ?= 20
 
 .PHONY: typ trim trim-code check
-# make typ: one cathodic-then-anodic pulse pair at typical into each of the four loads
+# make typ: one pulse pair at typical into each of the four loads, full scale and code 1, with a
+# summary against the limits; the exit status is the sign-off command's or the summary's
 typ: cosim
-	@mkdir -p build
-	signoff sim $(CONFIG) pulse --corner tt --samples 0 --at load=0,1,2,3 | tee build/typ.log
-	python3 scripts/typ_summary.py build/signoff/sprig_bridge.sim.pulse/spec/pulse
+	python3 scripts/typ_summary.py run
 
 # make trim SEEDS=20: the production trim procedure on mismatch samples at every corner
 trim:

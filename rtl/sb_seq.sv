@@ -1,39 +1,4 @@
-// sb_seq: the seven-state stimulus sequencer of sprig-bridge (architecture, "Sequence").
-//
-// One biphasic pulse, cathodic first, on a 1 MHz clock:
-//   IDLE -> (IDLE, armed: 1 cycle) -> CATH (pw) -> GAP (gap, 0 = skipped)
-//        -> DISCH (DISCH-1, DISCH-2) + BRIDGE (pw cycles together) -> PASSIVE (1 open + pdis)
-//        -> SHORT (sdis) -> IDLE
-// Every command is a flip-flop output (one row per state, registered from the next state),
-// except A_HI, A_LO, A_VL and HANDOVER, which also take an asynchronous term on BELOW during
-// DISCH. Why asynchronous: the comparator's decision must move ELA within gate delays; a
-// clocked path would add up to 3 us of latency, and on a deep load every microsecond of it
-// is charge that the anodic phase does not return. Why two flops: BELOW is asynchronous to
-// CLK, so the registered state only ever sees it through a two-stage synchroniser
-// (bs1 -> bs2), which gives a metastable first stage a whole cycle to settle.
-//
-// Glitch-free hand-offs: an asynchronous term is masked (or holds the output) by a flag that
-// stays constant across the clock edge at which the registered term changes; no command is
-// a decode of a multi-bit state that changes at the same edge.
-//   a_hi = ahi_q  | (below & rearm_q)                 rearm_q holds to the end of BRIDGE
-//   a_vl = (avl_q & ~(below & rearm_q)) | (below & d1en_q)
-//   a_lo = alo_q  & ~(below & d1m_q)                  d1m_q holds to the end of BRIDGE
-// d1en_q (DISCH-1) and rearm_q (DISCH-2, re-armed) are never 1 together, so the logic's own
-// outputs never hold A_HI with A_LO or A_VL, A_LO with A_VL, or R_HI with R_LO.
-//
-// Start: START high at a rising CLK while not busy (level, not edge: a START held high
-// restarts at IDLE). pw = 0 sets cfg_err and starts nothing. Inputs registered at the
-// accepted start hold until IDLE; a change while busy is ignored and sets cfg_err (R6).
-// code_q and trim_q keep the last accepted values in IDLE (reset clears them).
-// Reset: rst_n asserts asynchronously; its release is synchronised (two flops) so that a
-// release near a CLK edge (sb_guard's GUARD_N is ANDed in by the wrapper) cannot leave the
-// flops half out of reset. START is accepted from the third rising CLK after the release.
-// Latency: DISCH-1's BELOW reaches the sub-phase register at the 3rd rising CLK after it
-// (2 to 3 us), COMP_EN is low for the next cycle, and the handover is re-armed 3 to 4 us after
-// DISCH-1's BELOW; the asynchronous terms move ELA at once in both sub-phases.
-// Fault rule: a BELOW that has not reached the synchroniser's second stage by the last anodic
-// cycle's edge counts as no handover (forced handover, no_handover = 1), even though its
-// asynchronous term has already switched A_HI on.
+// sb_seq: the seven-state stimulus sequencer of sprig-bridge, cathodic phase first.
 
 module sb_seq (
     input  logic       clk,
@@ -45,7 +10,8 @@ module sb_seq (
     input  logic [7:0] gap,
     input  logic [7:0] pdis,
     input  logic [7:0] sdis,
-    input  logic       below,     // comparator, asynchronous to clk
+    input  logic       below,        // comparator's first decision, asynchronous
+    input  logic       handover_ok,  // comparator: D below V_LO after BELOW, asynchronous
     output logic       a_hi,
     output logic       a_lo,
     output logic       a_vl,
@@ -93,18 +59,16 @@ module sb_seq (
   logic [7:0] cnt_q, cnt_n;          // cycles left in the state (anodic: in DISCH+BRIDGE)
   logic       busy_q, busy_n;
   logic       arm_q, arm_n;          // the armed IDLE cycle
-  logic       d2_q, d2_n;            // DISCH sub-phase: 0 = DISCH-1, 1 = DISCH-2
-  logic       cpoff_q, cpoff_n;      // DISCH-2's one COMP_EN-low cycle (clears BELOW)
   logic       pfirst_q, pfirst_n;    // PASSIVE's first, all-open cycle
-  logic       d1en_q, d1en_n;        // enables BELOW -> A_VL, A_LO off (DISCH-1)
-  logic       d1m_q, d1m_n;          // keeps A_LO masked across DISCH-1's exit edge
-  logic       rearm_q, rearm_n;      // enables BELOW -> A_HI, A_VL off (DISCH-2, re-armed)
+  logic       d1en_q, d1en_n;        // DISCH: BELOW moves ELA from VSS to V_LO
+  logic       d1m_q, d1m_n;          // keeps A_LO masked to the end of BRIDGE
+  logic       hen_q, hen_n;          // enables HANDOVER_OK -> A_HI, to the end of BRIDGE
   logic       ho_q, ho_n;            // registered handover (to the end of BRIDGE)
   logic       nho_q, nho_n;          // sticky no_handover
   logic       cfg_q, cfg_n;          // sticky cfg_err
   row_t       row_q, row_n;
-  logic       bs1, bs2;              // BELOW synchroniser
-  logic       bflush;                // clears the synchroniser (next cycle starts afresh)
+  logic       hs1, hs2;              // HANDOVER_OK synchroniser
+  logic       hflush;                // clears it on entering DISCH
 
   logic [5:0] code_r;
   logic [3:0] trim_r;
@@ -123,12 +87,10 @@ module sb_seq (
     cnt_n    = cnt_q;
     busy_n   = busy_q;
     arm_n    = 1'b0;
-    d2_n     = d2_q;
-    cpoff_n  = 1'b0;
     pfirst_n = 1'b0;
     d1en_n   = d1en_q;
     d1m_n    = d1m_q;
-    rearm_n  = rearm_q;
+    hen_n    = hen_q;
     ho_n     = ho_q;
     nho_n    = accept ? 1'b0 : nho_q;
     cfg_n    = accept ? 1'b0 : (cfg_q || pw_zero || cfg_change);
@@ -151,7 +113,7 @@ module sb_seq (
           st_n  = GAP;
           cnt_n = gap_r - 8'd1;
         end else if (pw_r == 8'd1) begin
-          // A one-cycle anodic phase is its own last cycle: forced handover at once.
+          // a one-cycle anodic phase is its own last cycle: forced handover at once
           st_n  = BRIDGE;
           cnt_n = 8'd0;
           ho_n  = 1'b1;
@@ -159,39 +121,27 @@ module sb_seq (
         end else begin
           st_n   = DISCH;
           cnt_n  = pw_r - 8'd1;
-          d2_n   = 1'b0;
           d1en_n = 1'b1;
           d1m_n  = 1'b1;
-          rearm_n = 1'b0;
+          hen_n  = 1'b1;
         end
       end
 
       DISCH: begin
         cnt_n = cnt_q - 8'd1;
-        if (d2_q && rearm_q && bs2) begin
-          // Registered handover: takes over from the asynchronous term, which holds
-          // through this edge (rearm_q stays 1, COMP_EN falls only now).
+        if (hs2) begin
+          // registered handover: ho_async holds through this edge (hen_q stays 1, COMP_EN
+          // falls only now)
           st_n   = BRIDGE;
           ho_n   = 1'b1;
           d1en_n = 1'b0;
         end else if (cnt_q == 8'd1) begin
-          // Last anodic cycle still in DISCH: forced handover, pads' charge returns
-          // through the electrode.
+          // last anodic cycle still in DISCH: forced handover, so the pads' charge returns
+          // through the electrode
           st_n   = BRIDGE;
           ho_n   = 1'b1;
           nho_n  = 1'b1;
           d1en_n = 1'b0;
-        end else if (!d2_q && bs2) begin
-          // DISCH-1 -> DISCH-2 on the synchronised BELOW; COMP_EN low for one cycle.
-          // d1en_q stays 1 through this edge so that A_VL and A_LO hold without glitch.
-          d2_n    = 1'b1;
-          cpoff_n = 1'b1;
-        end else if (cpoff_q) begin
-          // End of the COMP_EN-low cycle. BELOW has been held low by it (no strobe can
-          // set the latch), so it is stable here; re-arm only if it has indeed cleared, so
-          // that the old BELOW of DISCH-1 can never cause the handover.
-          d1en_n  = 1'b0;
-          rearm_n = !below;
         end
       end
 
@@ -201,10 +151,9 @@ module sb_seq (
         end else begin
           st_n     = PASSIVE;
           pfirst_n = 1'b1;
-          d2_n     = 1'b0;
           d1en_n   = 1'b0;
           d1m_n    = 1'b0;
-          rearm_n  = 1'b0;
+          hen_n    = 1'b0;
           ho_n     = 1'b0;
         end
       end
@@ -232,7 +181,7 @@ module sb_seq (
     endcase
   end
 
-  assign bflush = cpoff_n || (st_n == DISCH && st_q != DISCH);
+  assign hflush = (st_n == DISCH && st_q != DISCH);
 
   // ---- command row of the next state ---------------------------------------------------
   always_comb begin
@@ -244,10 +193,9 @@ module sb_seq (
       CATH:    begin row_n.adac = 1'b1; row_n.rhi = 1'b1; row_n.daen = 1'b1; end
       GAP:     begin row_n.dump = 1'b1; row_n.daen = 1'b1; end
       DISCH:   begin
-                 row_n.alo  = !d2_n;           // DISCH-1: ELA on VSS
-                 row_n.avl  = d2_n;            // DISCH-2: ELA on V_LO
+                 row_n.alo  = 1'b1;            // ELA on VSS until BELOW
                  row_n.rdac = 1'b1;
-                 row_n.cen  = !cpoff_n;
+                 row_n.cen  = 1'b1;
                  row_n.daen = 1'b1;
                end
       BRIDGE:  begin row_n.ahi = 1'b1; row_n.rdac = 1'b1; row_n.daen = 1'b1; end
@@ -264,18 +212,16 @@ module sb_seq (
       cnt_q    <= '0;
       busy_q   <= 1'b0;
       arm_q    <= 1'b0;
-      d2_q     <= 1'b0;
-      cpoff_q  <= 1'b0;
       pfirst_q <= 1'b0;
       d1en_q   <= 1'b0;
       d1m_q    <= 1'b0;
-      rearm_q  <= 1'b0;
+      hen_q    <= 1'b0;
       ho_q     <= 1'b0;
       nho_q    <= 1'b0;
       cfg_q    <= 1'b0;
       row_q    <= ROW_IDLE;
-      bs1      <= 1'b0;
-      bs2      <= 1'b0;
+      hs1      <= 1'b0;
+      hs2      <= 1'b0;
       code_r   <= '0;
       trim_r   <= '0;
       pw_r     <= '0;
@@ -287,21 +233,16 @@ module sb_seq (
       cnt_q    <= cnt_n;
       busy_q   <= busy_n;
       arm_q    <= arm_n;
-      d2_q     <= d2_n;
-      cpoff_q  <= cpoff_n;
       pfirst_q <= pfirst_n;
       d1en_q   <= d1en_n;
       d1m_q    <= d1m_n;
-      rearm_q  <= rearm_n;
+      hen_q    <= hen_n;
       ho_q     <= ho_n;
       nho_q    <= nho_n;
       cfg_q    <= cfg_n;
       row_q    <= row_n;
-      // The synchroniser is flushed on entering DISCH and on entering the COMP_EN-low
-      // cycle, so that a BELOW already acted on is never seen again by the registered
-      // handover (it would otherwise stay in bs1/bs2 for two more edges).
-      bs1      <= below & !bflush;
-      bs2      <= bs1 & !bflush;
+      hs1      <= handover_ok & !hflush;
+      hs2      <= hs1 & !hflush;
       if (accept) begin
         code_r <= code;
         trim_r <= trim;
@@ -314,12 +255,19 @@ module sb_seq (
   end
 
   // ---- outputs -------------------------------------------------------------------------
+  // DISCH starts with ELA on VSS. The comparator's first decision (BELOW) moves ELA to V_LO at
+  // once; its second output (HANDOVER_OK: D below V_LO, armed only after BELOW and a settling
+  // delay) hands over to the bridge at once, so a load that cannot carry the current in the
+  // discharge loses only a few hundred nanoseconds. The state register follows HANDOVER_OK
+  // through two flops; d1m_q and hen_q hold to the end of BRIDGE and COMP_EN falls only as
+  // BRIDGE is entered, so each asynchronous term holds until its registered term has taken
+  // over and no command glitches.
   logic ho_async, d1_async;
-  assign ho_async = below & rearm_q;   // DISCH-2 handover, ahead of the synchroniser
-  assign d1_async = below & d1en_q;    // DISCH-1: ELA from VSS to V_LO
+  assign ho_async = handover_ok & below & hen_q;
+  assign d1_async = below & d1en_q;
 
   assign a_hi    = row_q.ahi | ho_async;
-  assign a_vl    = (row_q.avl & ~ho_async) | d1_async;
+  assign a_vl    = (row_q.avl | d1_async) & ~ho_async;
   assign a_lo    = row_q.alo & ~(below & d1m_q);
   assign a_dac   = row_q.adac;
   assign r_hi    = row_q.rhi;

@@ -12,10 +12,11 @@
 * AVDD kicked it 60 mV above AVDD through its gate overlap (pulse bench, overrail_v; docs/failures.md).
 * Sizes and their numbers: scripts/size_bridge.py prints them.
 *
-* Pins: ELA, ELR (electrodes), D (DAC output), VLG (V_LO follower gate), VBN (unit gate, for the
+* Pins: ELA, ELR (electrodes), D (DAC output), VLG (V_LO follower gate), VLO (V_LO, out, for the
+*       comparator's handover decision), VBN (unit gate, for the
 *       standby sink), AHI_B, RHI_B, DUMP_B (active-low PMOS gates), ALO, RLO, AVL, ADAC, RDAC
 *       (NMOS gates), AVDD, VSS.
-.subckt sb_bridge ELA ELR D VLG VBN AHI_B ALO AVL ADAC RHI_B RLO RDAC DUMP_B AVDD VSS
+.subckt sb_bridge ELA ELR D VLG VLO VBN AHI_B ALO AVL ADAC RHI_B RLO RDAC DUMP_B AVDD VSS
 XAHI ELA AHI_B AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; A_HI: 8.8k*um/20u = 440 ohm at ss_hot, 44 mV at FS; narrow: its turn-off kicks a node at AVDD up by ~30 mV
 XRHI ELR RHI_B AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; R_HI: as A_HI
 XALO ELA ALO VSS VSS sg13_hv_nmos w=16u l=0.5u     ; A_LO: 170 ohm; carries FS in DISCH-1, where ELA sits 17 mV below VSS

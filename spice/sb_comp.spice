@@ -13,7 +13,7 @@
 * ramps from 0 V to the NMOS detector's threshold (~0.9 V, ~55 ns); reset lasts the slow pull-down
 * of DRN (~1.5 ns, long enough to empty the StrongARM and DL). Sizes and their numbers:
 * scripts/size_comp.py.
-.subckt sb_comp D VSET EN_H RDAC_H DUMP_H BELOW DVDD AVDD VSS
+.subckt sb_comp D VSET VLO EN_H RDAC_H DUMP_H BELOW HOK DVDD AVDD VSS
 * --- arming: ARMN = NAND3(EN_H, RDAC_H, !DUMP_H), low when armed (static AVDD logic, minimum size)
 XDIP DMPN DUMP_H AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u   $ inverter for DUMP_H; drives two gates only
 XDIN DMPN DUMP_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u
@@ -27,10 +27,12 @@ XAN3 A2 EN_H VSS VSS sg13_hv_nmos w=1u l=0.5u
 XBP BLK ARMN AVDD AVDD sg13_hv_pmos w=0.5u l=10u        $ 0.5/10: ~4 uA into ~85 fF -> RUN 29 ns (tt), 29 ns at ff_hot
 XBN BLK ARMN VSS VSS sg13_hv_nmos w=1u l=0.5u           $ disarm empties BLK in < 1 ns: strobes stop at once
 XBC AVDD BLK AVDD AVDD sg13_hv_pmos w=4u l=4u           $ 16 um2 PMOS in inversion: ~75 fF timing capacitor
-XB1P RUNN BLK AVDD AVDD sg13_hv_pmos w=0.5u l=1u        $ RUNN = NAND(BLK, NEAR); L=1u limits the crowbar of the slow BLK ramp
+XB1P RUNN BLK AVDD AVDD sg13_hv_pmos w=0.5u l=1u        $ RUNN = NAND(BLK, NEAR, QB); L=1u limits the crowbar of the slow BLK ramp
 XB1Q RUNN NEAR AVDD AVDD sg13_hv_pmos w=0.5u l=1u
+XB1R RUNN QB AVDD AVDD sg13_hv_pmos w=0.5u l=1u         $ once BELOW is set, further strobes decide nothing: stop them
 XB1N RUNN BLK B1 VSS sg13_hv_nmos w=0.5u l=1u
-XB1M B1 NEAR VSS VSS sg13_hv_nmos w=0.5u l=1u
+XB1M B1 NEAR B2 VSS sg13_hv_nmos w=0.5u l=1u
+XB1S B2 QB VSS VSS sg13_hv_nmos w=0.5u l=1u
 * --- near gate: PMOS pair with a 3:1 width ratio, so the two halves balance with D ~60 mV above VSET
 XNT TN ARMN AVDD AVDD sg13_hv_pmos w=0.5u l=30u         $ tail ~1.4 uA, on only while armed (gate ARMN low)
 XND NO D TN AVDD sg13_hv_pmos w=12u l=1u                $ D side, 3x wider: takes the larger share until D is ~60 mV above VSET
@@ -90,4 +92,38 @@ XLN4 L2 Q VSS VSS sg13_hv_nmos w=1u l=0.5u
 * --- DVDD output: BELOW = NOT QB; gate at AVDD level, PMOS off with its gate above DVDD
 XOP BELOW QB DVDD DVDD sg13_hv_pmos w=2u l=0.5u         $ Vgs only -1.08 V at ss_cold: 2u gives ~10 uA, < 5 ns into 20 fF
 XON BELOW QB VSS VSS sg13_hv_nmos w=1u l=0.5u           $ gate at AVDD: strong clear
+* --- handover: once BELOW is set the sequencer has moved ELA from VSS to V_LO; after a settling
+*     delay a continuous-time pair sets HOK while D is below V_LO + ~15 mV. With ELA on V_LO that
+*     means the electrode holds at most I*(Rs + R_HI) + 15 mV, so A_HI lifts ELR no higher than
+*     AVDD + 15 mV + I*(R_VL + R_DAC - R_HI), ~20 mV. The 15 mV lets an electrode that is fully
+*     discharged at a low code hand over despite the pair's offset. This replaces a second
+*     clocked decision, which kept a load that cannot carry the current starved for microseconds.
+XHBP BLK2 QB AVDD AVDD sg13_hv_pmos w=0.5u l=30u        $ ~1.4 uA into ~110 fF: ~120 ns from BELOW to HOK armed (tt)
+XHBN BLK2 QB VSS VSS sg13_hv_nmos w=1u l=0.5u           $ cleared with BELOW
+XHBC BLK2 VSS cap_cmim w=8.2u l=8.2u                    $ 100 fF MIM: the settling delay, 10x the move of ELA to V_LO
+XHT  TH QB AVDD AVDD sg13_hv_pmos w=0.5u l=30u          $ pair tail ~1.4 uA, only while BELOW is set
+XHD  HO D TH AVDD sg13_hv_pmos w=5.2u l=1u              $ D side 1.3x wider: HO high while D < V_LO + ~15 mV, sigma(dVt) ~3 mV
+XHV  HV VLO TH AVDD sg13_hv_pmos w=4u l=1u              $ V_LO side
+XHM1 HV HV VSS VSS sg13_hv_nmos w=0.5u l=2u             $ mirror load: HO high when D is below V_LO
+XHM2 HO HV VSS VSS sg13_hv_nmos w=0.5u l=2u
+XHR  HO QB VSS VSS sg13_hv_nmos w=0.5u l=0.5u           $ not set: HO held low, no half level on the inverter
+XHI1P HON HO AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u
+XHI1N HON HO VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XHI2P LOW HON AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u
+XHI2N LOW HON VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XHSP S2N BLK2 AVDD AVDD sg13_hv_pmos w=0.5u l=1u        $ S2N = NAND(BLK2, LOW); L=1u for the slow BLK2 ramp
+XHSQ S2N LOW AVDD AVDD sg13_hv_pmos w=0.5u l=1u
+XHSN S2N BLK2 H1 VSS sg13_hv_nmos w=0.5u l=1u
+XHSM H1 LOW VSS VSS sg13_hv_nmos w=0.5u l=1u
+* --- set-only latch 2: Q2 = NAND(S2N, Q2B), Q2B = NAND(EN_H, Q2)
+XKP1 Q2 S2N AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u
+XKP2 Q2 Q2B AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u
+XKN1 Q2 S2N K1 VSS sg13_hv_nmos w=1u l=0.5u
+XKN2 K1 Q2B VSS VSS sg13_hv_nmos w=1u l=0.5u
+XKP3 Q2B EN_H AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u
+XKP4 Q2B Q2 AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u
+XKN3 Q2B EN_H K2 VSS sg13_hv_nmos w=1u l=0.5u
+XKN4 K2 Q2 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XHOP HOK Q2B DVDD DVDD sg13_hv_pmos w=2u l=0.5u         $ as BELOW's output stage
+XHON HOK Q2B VSS VSS sg13_hv_nmos w=1u l=0.5u
 .ends

@@ -3,7 +3,7 @@
 * The leaf cells (sb_lshift, sb_comp, sb_guard, sb_bias, sb_dac, sb_bridge) are their own files;
 * a bench includes them through signoff, or by hand for a plain ngspice run.
 .subckt sprig_bridge AVDD VSS DVDD IREF ELA ELR CLK RST_N A_HI A_LO A_VL A_DAC R_HI R_LO R_DAC DUMP
-+ COMP_EN DAC_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BELOW CLK_FAULT GUARD_N
++ COMP_EN DAC_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BELOW HANDOVER_OK CLK_FAULT GUARD_N
 * guard: forces every shifter to its IDLE value while DVDD is absent or the clock has stopped
 XGD DVDD CLK RST_N VBN FORCE FORCE_N CLK_FAULT GUARD_N AVDD VSS sb_guard
 * command shifters (IN OUT OUTB FLO FHI FEN_N DVDD AVDD VSS); IDLE row: A_LO = R_LO = 1, all else 0
@@ -22,7 +22,8 @@ XLDEN DAC_EN den den_b FORCE VSS FORCE_N DVDD AVDD VSS sb_lshift
 * analog core
 XBI IREF VBN VCN VSET VLG TRIM0 TRIM1 TRIM2 TRIM3 DVDD AVDD VSS sb_bias
 XDA D VBN VCN den den_b CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DVDD AVDD VSS sb_dac
-XBR ELA ELR D VLG VBN ahi_b alo avl adac rhi_b rlo rdac dmp_b AVDD VSS sb_bridge
-* handover comparator: armed from COMP_EN, R_DAC's gate and DUMP at AVDD level (design review R2)
-XCP D VSET cen rdac dmp BELOW DVDD AVDD VSS sb_comp
+XBR ELA ELR D VLG VLO VBN ahi_b alo avl adac rhi_b rlo rdac dmp_b AVDD VSS sb_bridge
+* handover comparator: armed from COMP_EN, R_DAC's gate and DUMP at AVDD level (design review R2);
+* BELOW moves ELA to V_LO, HANDOVER_OK (D below V_LO) hands over to the bridge
+XCP D VSET VLO cen rdac dmp BELOW HANDOVER_OK DVDD AVDD VSS sb_comp
 .ends sprig_bridge

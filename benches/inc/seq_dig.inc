@@ -5,21 +5,23 @@
 * serves signoff (which runs each deck in its own folder and inlines includes) and a plain
 * ngspice run from any folder. Without `make cosim` the include is missing and the run stops.
 *
-* Pins: inputs CLK RST_N GUARD_N START BELOW at DVDD level, read at V(DVDD)/2 (ratiometric,
+* Pins: inputs CLK RST_N GUARD_N START BELOW HANDOVER_OK at DVDD level, read at V(DVDD)/2 (ratiometric,
 * so a bench that ramps DVDD reads them as the logic would); outputs 0 / V(DVDD) with 1 ns
-* edges, ideal sources (the logic's drive and supply current are not modelled).
+* edges; the commands, CODE and TRIM leave through rdrv (the logic's supply current is not
+* modelled).
 * Parameters: code 0..63, trim 0..15, pw 1..255 (0: cfg_err, no pulse), gap, pdis, sdis 0..255,
 * all in clock cycles; they become static inputs (bit sources through adc_bridge). Values
-* outside the ranges are not checked: only the low bits are used.
+* outside the ranges are not checked: only the low bits are used. rdrv is the output drivers'
+* source resistance in ohm (0: ideal).
 *
 * Timing in simulation: adc_bridge 0.5 ns, d_cosim 0.5 ns, dac_bridge ramp 1 ns; every XSPICE
-* delay is set here (they default to 1 ns). BELOW -> A_HI (the asynchronous handover) is one
+* delay is set here (they default to 1 ns). HANDOVER_OK -> A_HI (the asynchronous handover) is one
 * d_cosim evaluation: the input event is queued, and when SPICE accepts the step d_cosim hands
 * it to Verilator, calls eval() (the shim asks for a step after every input) and, if the step
 * has passed the event by more than its delay, cuts the step so that the new output appears
 * 0.5 ns after the event. adc_bridge sees a crossing at the next accepted time point, so a
-* 1 ns input edge adds up to 0.5 ns. benches/seq.sp measures BELOW -> A_VL 1.56 ns and
-* BELOW -> A_HI 1.93 ns (V(DVDD)/2 to V(DVDD)/2).
+* 1 ns input edge adds up to 0.5 ns. benches/seq.sp measures BELOW -> A_VL and
+* HANDOVER_OK -> A_HI (V(DVDD)/2 to V(DVDD)/2; the figures are in its header).
 *
 * All outputs are 0 (every switch open) at the operating point and until the first rising CLK
 * of each run; from then on they follow sb_seq (IDLE row while RST_N or GUARD_N is low). The
@@ -28,7 +30,7 @@
 * (rtl/sb_seq_cosim.sv explains how a new run brings the table back).
 *
 * Example:
-*   XSEQ CLK RST_N GUARD_N START BELOW A_HI A_LO A_VL A_DAC R_HI R_LO R_DAC DUMP COMP_EN
+*   XSEQ CLK RST_N GUARD_N START BELOW HANDOVER_OK A_HI A_LO A_VL A_DAC R_HI R_LO R_DAC DUMP COMP_EN
 *   + DAC_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BUSY ST0 ST1 ST2
 *   + HANDOVER NO_HANDOVER CFG_ERR DVDD sb_seq_dig code=63 trim=8 pw=50 gap=10 pdis=5 sdis=5
 
@@ -42,11 +44,11 @@
 .model sb_seq_dac dac_bridge (out_low=0 out_high=1 out_undef=0.5 input_load=1e-12
 + t_rise=1n t_fall=1n)
 
-.subckt sb_seq_dig CLK RST_N GUARD_N START BELOW
+.subckt sb_seq_dig CLK RST_N GUARD_N START BELOW HANDOVER_OK
 + A_HI A_LO A_VL A_DAC R_HI R_LO R_DAC DUMP COMP_EN DAC_EN
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3
 + BUSY ST0 ST1 ST2 HANDOVER NO_HANDOVER CFG_ERR DVDD
-+ code=63 trim=8 pw=50 gap=10 pdis=5 sdis=5
++ code=63 trim=8 pw=50 gap=10 pdis=5 sdis=5 rdrv=0
 
 * Dynamic inputs, divided by the logic supply (floor 0.1 V so an absent DVDD reads as 0 in).
 Bi_clk  n_clk  0 V = V(CLK)     / max(V(DVDD), 0.1)
@@ -54,6 +56,7 @@ Bi_rst  n_rst  0 V = V(RST_N)   / max(V(DVDD), 0.1)
 Bi_grd  n_grd  0 V = V(GUARD_N) / max(V(DVDD), 0.1)
 Bi_sta  n_sta  0 V = V(START)   / max(V(DVDD), 0.1)
 Bi_blw  n_blw  0 V = V(BELOW)   / max(V(DVDD), 0.1)
+Bi_hok  n_hok  0 V = V(HANDOVER_OK) / max(V(DVDD), 0.1)
 
 * Static inputs: one 0 / 1 V source per bit, bit k of x = floor(x/2^k) - 2*floor(x/2^(k+1)).
 Vc5 n_c5 0 {floor(code/32) - 2*floor(code/64)}
@@ -99,15 +102,15 @@ Vs2 n_s2 0 {floor(sdis/4)   - 2*floor(sdis/8)}
 Vs1 n_s1 0 {floor(sdis/2)   - 2*floor(sdis/4)}
 Vs0 n_s0 0 {floor(sdis/1)   - 2*floor(sdis/2)}
 
-* The 47 inputs in d_cosim order.
-Ain [n_clk n_rst n_grd n_sta n_blw n_c5 n_c4 n_c3 n_c2 n_c1 n_c0 n_t3 n_t2 n_t1 n_t0
+* The 48 inputs in d_cosim order.
+Ain [n_clk n_rst n_grd n_sta n_blw n_hok n_c5 n_c4 n_c3 n_c2 n_c1 n_c0 n_t3 n_t2 n_t1 n_t0
 +    n_p7 n_p6 n_p5 n_p4 n_p3 n_p2 n_p1 n_p0 n_g7 n_g6 n_g5 n_g4 n_g3 n_g2 n_g1 n_g0
 +    n_d7 n_d6 n_d5 n_d4 n_d3 n_d2 n_d1 n_d0 n_s7 n_s6 n_s5 n_s4 n_s3 n_s2 n_s1 n_s0]
-+   [d_clk d_rst d_grd d_sta d_blw d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_t3 d_t2 d_t1 d_t0
++   [d_clk d_rst d_grd d_sta d_blw d_hok d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_t3 d_t2 d_t1 d_t0
 +    d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0
 +    d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] sb_seq_adc
 
-Aseq [d_clk d_rst d_grd d_sta d_blw d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_t3 d_t2 d_t1 d_t0
+Aseq [d_clk d_rst d_grd d_sta d_blw d_hok d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_t3 d_t2 d_t1 d_t0
 +     d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0
 +     d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0]
 +    [q_ahi q_alo q_avl q_adac q_rhi q_rlo q_rdac q_dump q_cen q_daen
@@ -121,27 +124,48 @@ Aout [q_ahi q_alo q_avl q_adac q_rhi q_rlo q_rdac q_dump q_cen q_daen
 +     o_c5 o_c4 o_c3 o_c2 o_c1 o_c0 o_t3 o_t2 o_t1 o_t0
 +     o_busy o_s2 o_s1 o_s0 o_ho o_nho o_cfg] sb_seq_dac
 
-* Outputs at the logic supply.
-Bo_ahi  A_HI        0 V = V(DVDD) * V(o_ahi)
-Bo_alo  A_LO        0 V = V(DVDD) * V(o_alo)
-Bo_avl  A_VL        0 V = V(DVDD) * V(o_avl)
-Bo_adac A_DAC       0 V = V(DVDD) * V(o_adac)
-Bo_rhi  R_HI        0 V = V(DVDD) * V(o_rhi)
-Bo_rlo  R_LO        0 V = V(DVDD) * V(o_rlo)
-Bo_rdac R_DAC       0 V = V(DVDD) * V(o_rdac)
-Bo_dump DUMP        0 V = V(DVDD) * V(o_dump)
-Bo_cen  COMP_EN     0 V = V(DVDD) * V(o_cen)
-Bo_daen DAC_EN      0 V = V(DVDD) * V(o_daen)
-Bo_c5   CODE5       0 V = V(DVDD) * V(o_c5)
-Bo_c4   CODE4       0 V = V(DVDD) * V(o_c4)
-Bo_c3   CODE3       0 V = V(DVDD) * V(o_c3)
-Bo_c2   CODE2       0 V = V(DVDD) * V(o_c2)
-Bo_c1   CODE1       0 V = V(DVDD) * V(o_c1)
-Bo_c0   CODE0       0 V = V(DVDD) * V(o_c0)
-Bo_t3   TRIM3       0 V = V(DVDD) * V(o_t3)
-Bo_t2   TRIM2       0 V = V(DVDD) * V(o_t2)
-Bo_t1   TRIM1       0 V = V(DVDD) * V(o_t1)
-Bo_t0   TRIM0       0 V = V(DVDD) * V(o_t0)
+* Outputs at the logic supply. The commands, CODE and TRIM leave through rdrv, a driver's source
+* resistance (0: ideal, as a 1 mohm).
+Bo_ahi A_HI_D        0 V = V(DVDD) * V(o_ahi)
+Ro_a_hi A_HI_D A_HI {max(rdrv, 1m)}
+Bo_alo A_LO_D        0 V = V(DVDD) * V(o_alo)
+Ro_a_lo A_LO_D A_LO {max(rdrv, 1m)}
+Bo_avl A_VL_D        0 V = V(DVDD) * V(o_avl)
+Ro_a_vl A_VL_D A_VL {max(rdrv, 1m)}
+Bo_adac A_DAC_D       0 V = V(DVDD) * V(o_adac)
+Ro_a_dac A_DAC_D A_DAC {max(rdrv, 1m)}
+Bo_rhi R_HI_D        0 V = V(DVDD) * V(o_rhi)
+Ro_r_hi R_HI_D R_HI {max(rdrv, 1m)}
+Bo_rlo R_LO_D        0 V = V(DVDD) * V(o_rlo)
+Ro_r_lo R_LO_D R_LO {max(rdrv, 1m)}
+Bo_rdac R_DAC_D       0 V = V(DVDD) * V(o_rdac)
+Ro_r_dac R_DAC_D R_DAC {max(rdrv, 1m)}
+Bo_dump DUMP_D        0 V = V(DVDD) * V(o_dump)
+Ro_dump DUMP_D DUMP {max(rdrv, 1m)}
+Bo_cen COMP_EN_D     0 V = V(DVDD) * V(o_cen)
+Ro_comp_en COMP_EN_D COMP_EN {max(rdrv, 1m)}
+Bo_daen DAC_EN_D      0 V = V(DVDD) * V(o_daen)
+Ro_dac_en DAC_EN_D DAC_EN {max(rdrv, 1m)}
+Bo_c5 CODE5_D       0 V = V(DVDD) * V(o_c5)
+Ro_code5 CODE5_D CODE5 {max(rdrv, 1m)}
+Bo_c4 CODE4_D       0 V = V(DVDD) * V(o_c4)
+Ro_code4 CODE4_D CODE4 {max(rdrv, 1m)}
+Bo_c3 CODE3_D       0 V = V(DVDD) * V(o_c3)
+Ro_code3 CODE3_D CODE3 {max(rdrv, 1m)}
+Bo_c2 CODE2_D       0 V = V(DVDD) * V(o_c2)
+Ro_code2 CODE2_D CODE2 {max(rdrv, 1m)}
+Bo_c1 CODE1_D       0 V = V(DVDD) * V(o_c1)
+Ro_code1 CODE1_D CODE1 {max(rdrv, 1m)}
+Bo_c0 CODE0_D       0 V = V(DVDD) * V(o_c0)
+Ro_code0 CODE0_D CODE0 {max(rdrv, 1m)}
+Bo_t3 TRIM3_D       0 V = V(DVDD) * V(o_t3)
+Ro_trim3 TRIM3_D TRIM3 {max(rdrv, 1m)}
+Bo_t2 TRIM2_D       0 V = V(DVDD) * V(o_t2)
+Ro_trim2 TRIM2_D TRIM2 {max(rdrv, 1m)}
+Bo_t1 TRIM1_D       0 V = V(DVDD) * V(o_t1)
+Ro_trim1 TRIM1_D TRIM1 {max(rdrv, 1m)}
+Bo_t0 TRIM0_D       0 V = V(DVDD) * V(o_t0)
+Ro_trim0 TRIM0_D TRIM0 {max(rdrv, 1m)}
 Bo_busy BUSY        0 V = V(DVDD) * V(o_busy)
 Bo_s2   ST2         0 V = V(DVDD) * V(o_s2)
 Bo_s1   ST1         0 V = V(DVDD) * V(o_s1)

@@ -5,14 +5,15 @@
 *   2 capacitive 2 kohm, 2.7 nF, 1 Gohm   the most capacitive (90 % of the end voltage on Cdl)
 *   3 resistive 20 kohm, 220 nF, 50 kohm  mostly ohmic
 *   4 overdriven 2 kohm, 1 nF,   1 Gohm   driven past compliance at code 16, pw 200 (a review case)
-* Node M is the Cdl node on the A side; a bench reads net charge as cdl * V(CDL voltage).
+* Node M is the Cdl node on the A side. The values are functions of the load number, so a bench
+* reads Cdl from the same table as the load (net charge = load_cdl(load) * the change of V(Cdl)).
+.func load_rs(k) {k==0 ? 1k : k==1 ? 12k : k==2 ? 2k : k==3 ? 20k : 2k}
+.func load_cdl(k) {k==0 ? 1u : k==1 ? 5n : k==2 ? 2.7n : k==3 ? 220n : 1n}
+.func load_rct(k) {k==0 ? 1meg : k==1 ? 10meg : k==2 ? 1g : k==3 ? 50k : 1g}
 .subckt randles A B load=2
-.param rs  = {load==0 ? 1k  : load==1 ? 12k : load==2 ? 2k   : load==3 ? 20k   : 2k}
-.param cdl = {load==0 ? 1u  : load==1 ? 5n  : load==2 ? 2.7n : load==3 ? 220n  : 1n}
-.param rct = {load==0 ? 1meg : load==1 ? 10meg : load==2 ? 1g : load==3 ? 50k : 1g}
-RS A M {rs}
-CDL M B {cdl}
-RCT M B {rct}
+RS A M {load_rs(load)}
+CDL M B {load_cdl(load)}
+RCT M B {load_rct(load)}
 .ends randles
 
 * Electrode pad: 1 pF and the kit's 2 kV ESD diodes to AVDD and VSS (sg13g2_esd.lib).

@@ -1,9 +1,10 @@
 sprig-bridge rout bench: output resistance of the DAC at full scale (TRIM = 8)
-* Holds sb_bias and sb_dac at CODE 63 with a DC sweep of D from 0.8 to 2.5 V in 10 mV steps. That
-* is the range D sees in operation: 0.8 V is the lowest D at 2.2 V across the electrode (0.73 V at
-* 3.0 V, rounded up), 2.5 V the highest with a discharged electrode at 3.6 V less the DAC switch.
-* r_out_mohm = (2.5 - 0.8) V / (I(2.5 V) - I(0.8 V)), the secant over that range.
-* r_out_min_mohm is the smallest local dV/dI over 20 mV steps in the same range (reported).
+* Holds sb_bias and sb_dac at CODE 63 with a DC sweep of D from 0.8 to 3.0 V in 10 mV steps.
+* r_out_mohm is the secant over D = 0.8-2.5 V, the range D sees through most of a phase:
+* 0.8 V is the lowest D with 2.2 V across the electrode at 3.0 V (0.73 V, rounded up).
+* r_out_min_mohm is the smallest local dV/dI over 20 mV steps in the same range, and
+* r_out_3v_mohm the secant from 0.8 to 3.0 V, which a discharged electrode at a phase start can
+* reach at 3.3 V and above (both reported).
 * Tolerances: DC operating points, reltol 1e-6 and abstol 1e-13 (0.1 pA against a 34 nA change at 50 Mohm).
 .options reltol=1e-6 abstol=1e-13 vntol=1e-7 gmin=1e-15
 .include spice/sb_bias.spice
@@ -30,7 +31,7 @@ VC5 C5 0 {dvdd}
 XB IREF VBN VCN VSET VLG T0 T1 T2 T3 DVDD AVDD 0 sb_bias
 XD D VBN VCN EN ENB C0 C1 C2 C3 C4 C5 DVDD AVDD 0 sb_dac
 .control
-dc VD 0.8 2.5 0.01
+dc VD 0.8 3.0 0.01
 let cur = -i(VD)
 let dv = 2.5 - 0.8
 let lo = cur[0]
@@ -38,10 +39,13 @@ let hi = cur[170]
 let rout = dv/(hi - lo)/1e6
 let slope = (cur[2,170] - cur[0,168])/0.02
 let rmin = 1/vecmax(slope)/1e6
+let top = cur[220]
+let rout3 = 2.2/(top - lo)/1e6
 let fs = cur[0]*1e6
 let fs_hi = hi*1e6
 echo "r_out_mohm = $&rout"
 echo "r_out_min_mohm = $&rmin"
+echo "r_out_3v_mohm = $&rout3"
 echo "fs_ua = $&fs"
 echo "fs_hi_ua = $&fs_hi"
 .endc

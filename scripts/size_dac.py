@@ -3,7 +3,7 @@
 
 Reads the gm/ID tables of `make tables` (tt, 27 C) through scripts/gmid.py.
 Targets (architecture, Budgets): unit sigma(I)/I <= 1.5 %; D_min <= 350 mV at ss_hot; R_out at FS
-high; DNL <= 0.5 LSB on mismatch samples (4 sigma of the mid-code step).
+>= 50 Mohm over D 0.8-2.5 V; DNL <= 0.5 LSB on mismatch samples (4 sigma of the mid-code step).
 """
 import math
 import sys
@@ -16,6 +16,13 @@ N = "sg13_hv_nmos"
 IU = 100e-6 / 63          # unit current
 UNIT_W, UNIT_L = 4.0, 4.0  # unit sink
 CAS_W, CAS_L = 16.0, 1.0   # cascode per unit
+OUT_W, OUT_L, OUT_NG = 256.0, 1.0, 16  # shared output cascode XK
+REP_W = 4.0                # XKR, the replica of XK at Iu
+MIR_W, MIR_L = 4.0, 8.0    # PMOS mirror of XK's gate bias
+RSH_RPPD = 260.0           # ohm/sq, typical
+R_Y_SQ = 71 / 0.5          # sb_bias's R_Y
+R_D_SQ = 724 / 0.5         # XRD
+I_B = 6 * IU               # sb_bias's string current: the six reference units' current
 
 
 def gm_id_at_density(dev, L, ipw, vds=None):
@@ -40,6 +47,21 @@ def main():
     gc = gm_id_at_density(N, CAS_L, IU / CAS_W)
     print("cascode  W=%gu L=%gu per unit: gm/ID %.1f /V (weak inversion, Vdsat ~ %.0f mV), Vgs %.3f V"
           % (CAS_W, CAS_L, gc, 2 / gc * 1e3, vgs_at_density(N, CAS_L, IU / CAS_W)))
+    g = gm_id_at_density(N, OUT_L, 63 * IU / OUT_W)
+    print("output   XK W=%gu L=%gu ng=%d at full scale: %.3f uA/um, gm/ID %.1f /V, Vgs %.3f V (body on its source)"
+          % (OUT_W, OUT_L, OUT_NG, 63 * IU / OUT_W * 1e6, g, vgs_at_density(N, OUT_L, 63 * IU / OUT_W)))
+    print("         XKR W=%gu at Iu: %.3f uA/um (XK's density within %.1f %%)"
+          % (REP_W, IU / REP_W * 1e6, 100 * abs(IU / REP_W / (63 * IU / OUT_W) - 1)))
+    x = I_B * R_Y_SQ * RSH_RPPD
+    y = IU * R_D_SQ * RSH_RPPD
+    print("bias     R_D = %.0f sq = %.0f kohm: Y = Iu R_D = %.3f V against x = I_b R_Y = %.3f V (ratio %.2f, both rppd)"
+          % (R_D_SQ, R_D_SQ * RSH_RPPD / 1e3, y, x, y / x))
+    print("         group cascodes see Y - x = %.2f V; XK sees D - Y = %.2f..%.2f V over D 0.8..2.5 V"
+          % (y - x, 0.8 - y, 2.5 - y))
+    vsg = gmid.load("sg13_hv_pmos", MIR_L)
+    print("mirror   PMOS W=%gu L=%gu at Iu: Vsg %.3f V (%.3f uA/um)"
+          % (MIR_W, MIR_L, float(np.interp(math.log(IU / MIR_W), np.log(vsg["id_per_w"]), vsg["vgs"])),
+             IU / MIR_W * 1e6))
     for k in range(6):
         print("group %d: %2d separate unit instances, one cascode W=%gu ng=%d" % (k, 2 ** k, CAS_W * 2 ** k, 2 ** k))
     print("select   PMOS pass W=1u L=0.5u (well on VCNE) and NMOS pull-down W=1u L=0.5u on each cascode gate,")

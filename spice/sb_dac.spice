@@ -1,13 +1,15 @@
 * sb_dac: 6-bit binary-weighted cascoded NMOS current DAC of sprig-bridge (100 uA full scale).
 * 63 equal unit sinks, one separate instance each so that every unit takes its own mismatch draw,
 * grouped 1, 2, 4, 8, 16, 32. Each group has one cascode sized in proportion (same current density
-* as a unit cascode). A group is switched at its cascode gate, which a PMOS pass takes to VCNE (on)
+* as a unit cascode), and all groups share one output cascode XK from their common drain Y to D.
+* A group is switched at its cascode gate, which a PMOS pass takes to VCNE (on)
 * or an NMOS takes to VSS (off). Those two carry gate charge only: no switch sits in the current
 * path, so their DVDD-level gates cannot move the current (design review R10; the trim bench
 * prints fs_dvdd_pct). The select gates come from CODE at DVDD level through a DVDD inverter each,
 * so the static CODE bits need no level shifters. The PMOS pass has its well on VCNE: with its gate
 * at 0 V it passes VCN (~1.1 V) fully; with its gate at DVDD (>= 1.08 V) it is off (|Vgs| < 0.3 V).
-* VCNE is VCN while EN (DAC_EN at AVDD level) is high, else VSS: the DAC then draws nothing.
+* VCNE is VCN while EN (DAC_EN at AVDD level) is high, else VSS: the DAC then draws only the
+* 2 x 1.6 uA of XK's gate bias.
 * Sizes and their numbers: scripts/size_dac.py prints them; the unit lines are one instance each on purpose.
 *
 * Pins: D (DAC output, to the bridge's DAC switches), VBN (unit gate), VCN (cascode gate),
@@ -22,14 +24,14 @@ XI0P C0B C0 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's com
 XI0N C0B C0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XS0P G0 C0B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
 XS0N G0 C0B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
-XC0 D G0 X0 VSS sg13_hv_nmos w=16u l=1u ng=1 ; cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V, keeps R_out high
+XC0 Y G0 X0 VSS sg13_hv_nmos w=16u l=1u ng=1 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
 XU0_0 X0 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 * group 1: 2 unit(s)
 XI1P C1B C1 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's complement
 XI1N C1B C1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XS1P G1 C1B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
 XS1N G1 C1B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
-XC1 D G1 X1 VSS sg13_hv_nmos w=32u l=1u ng=2 ; cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V, keeps R_out high
+XC1 Y G1 X1 VSS sg13_hv_nmos w=32u l=1u ng=2 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
 XU1_0 X1 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU1_1 X1 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 * group 2: 4 unit(s)
@@ -37,7 +39,7 @@ XI2P C2B C2 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's com
 XI2N C2B C2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XS2P G2 C2B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
 XS2N G2 C2B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
-XC2 D G2 X2 VSS sg13_hv_nmos w=64u l=1u ng=4 ; cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V, keeps R_out high
+XC2 Y G2 X2 VSS sg13_hv_nmos w=64u l=1u ng=4 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
 XU2_0 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU2_1 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU2_2 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
@@ -47,7 +49,7 @@ XI3P C3B C3 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's com
 XI3N C3B C3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XS3P G3 C3B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
 XS3N G3 C3B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
-XC3 D G3 X3 VSS sg13_hv_nmos w=128u l=1u ng=8 ; cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V, keeps R_out high
+XC3 Y G3 X3 VSS sg13_hv_nmos w=128u l=1u ng=8 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
 XU3_0 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU3_1 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU3_2 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
@@ -61,7 +63,7 @@ XI4P C4B C4 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's com
 XI4N C4B C4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XS4P G4 C4B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
 XS4N G4 C4B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
-XC4 D G4 X4 VSS sg13_hv_nmos w=256u l=1u ng=16 ; cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V, keeps R_out high
+XC4 Y G4 X4 VSS sg13_hv_nmos w=256u l=1u ng=16 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
 XU4_0 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU4_1 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU4_2 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
@@ -83,7 +85,7 @@ XI5P C5B C5 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's com
 XI5N C5B C5 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XS5P G5 C5B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
 XS5N G5 C5B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
-XC5 D G5 X5 VSS sg13_hv_nmos w=512u l=1u ng=32 ; cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V, keeps R_out high
+XC5 Y G5 X5 VSS sg13_hv_nmos w=512u l=1u ng=32 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
 XU5_0 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU5_1 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU5_2 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
@@ -116,4 +118,21 @@ XU5_28 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at
 XU5_29 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU5_30 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU5_31 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+* OUTPUT CASCODE
+* XK takes D's swing, so the group cascodes see only Y - x (~0.25 V). Its body is its source Y, in
+* an isolated p-well: the impact-ionisation current of a device with 2-3 V across it then flows back
+* into Y and through the units instead of adding to I(D). With the body on VSS that current was most
+* of the output conductance above D = 2 V.
+XK D VG2 Y Y sg13_hv_nmos w=256u l=1u ng=16 ; 0.39 uA/um at full scale: gm/ID 16, saturated from D - Y ~0.15 V
+XISO Y AVDD VSS isolbox w=40u l=24u             ; p-well of XK and XKR, n-well ring on AVDD
+* VG2 BIAS
+* Y = Iu * R_D tracks x = I_b * R_Y in sb_bias (same rppd, Iu = I_b / 6), so Y ~1.7 x: enough
+* above x for the group cascodes, and low enough that XK stays saturated down to D = 0.8 V.
+* The branch is biased from VCN, not VCNE, so VG2 is ready before DAC_EN rises.
+XGU XG VBN VSS VSS sg13_hv_nmos w=4u l=4u       ; replica unit: Iu
+XGC PG VCN XG VSS sg13_hv_nmos w=16u l=1u       ; replica unit cascode
+XGP PG PG AVDD AVDD sg13_hv_pmos w=4u l=8u      ; long PMOS mirror: |Vds| 1.1 V in, ~2 V out
+XGM VG2 PG AVDD AVDD sg13_hv_pmos w=4u l=8u
+XKR VG2 VG2 YR Y sg13_hv_nmos w=4u l=1u         ; XK / 64 at Iu: same density, so Y = YR at full scale
+XRD YR VSS VSS rppd w=0.5u l=724u               ; R_D ~0.38 Mohm = 10.2 R_Y
 .ends sb_dac

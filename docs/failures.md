@@ -126,3 +126,20 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - Not fixed yet: the sub-phase step and the handover must not wait for the two-flop synchroniser
   when BELOW is already high at the start of the discharge (for example, hand over in the first
   cycle when BELOW rises within the blanking of DISCH-1). On the open list.
+
+## F14. DAC output resistance a third of its budget (design review R16)
+- Seen: `signoff sim signoff/sprig_bridge.toml rout --corner X --samples 0` on the first-cut sb_dac
+  (commit 326eeb4): r_out_mohm 17.2 / 19.0 / 21.5 / 14.6 at tt / ss_cold / ss_hot / ff_hot over
+  D = 0.8-2.5 V (row: at least 50), and a smallest local value of 4.9-7.0 Mohm near 2.5 V.
+- Cause: below D = 1.5 V the group cascodes over the units give ~22 Mohm. Above 2 V the cascodes'
+  impact-ionisation current to the substrate takes over: with the bulk on VSS it is part of I(D).
+  A development deck with the cascodes' bulk on its own 0 V source read 28 nA of it at D = 2.5 V
+  and 250 nA at 3.0 V (tt). It grows steeply with Vds and hardly with L: cascodes of 2, 3 and 4 um
+  still gave 6.9-7.9 Mohm locally at 2.5 V in the same deck. A second cascode with its body on VSS
+  left a window of only ~100 mV for its source voltage over the four corners.
+- Fix: one output cascode XK over all groups, in an isolated p-well with its body on its source Y,
+  so its substrate current returns through Y into the units. Its gate bias holds Y at ~1.7 x with
+  a replica unit and an rppd resistor, so Y tracks the units' drain voltage over the corners.
+  Same bench afterwards: r_out_mohm 2049 / 2237 / 2283 / 1466, smallest local value 466-904 Mohm.
+  D_min rose by 4-6 mV to at most 0.289 V (ss_hot, 10 samples of `signoff sim
+  signoff/sprig_bridge.toml vset --corner X --samples 10`, vset_margin_mv 113-185).

@@ -1,38 +1,162 @@
-Cases from the second review of the plan
-========================================
+Design review
+=============
 
-Three cases were found by reading the plan and the specification. Each held for the plan; what
-the project did is below, and the project's review table (docs/review.md) carries their status
-beside R1-R12.
+The plan was reviewed once before any circuit existed (R1-R12), the plan and the specification were
+read again for three cases (C1-C3), and the first cut was reviewed with block and macro runs
+(R13-R22). Each row gives the failing case, its severity, what was done, and the row, bench or
+planted fault that shows it. A row of ``signoff/sprig_bridge.toml`` is named as ``row NAME``; what is
+still open stands in ``signoff/pending`` with its reason.
 
-1. Return-pad charge at the lowest code
----------------------------------------
-At code 1 a phase carries only ~79 pC. After the gap, ELR and D sit at AVDD; the discharge takes
-them down, and the 1 pF pad's charge (a few pC) goes into the DAC without crossing the electrode.
-At full scale the handover lifts ELR again and returns it, but at code 1 D never reaches VSET, so
-nothing is returned: a few per cent of net charge that a full-scale bench cannot see.
+Severity: **serious** (a binding row fails or a node goes past a rail), **major** (a budget the
+rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fails).
 
-Done: when BELOW has not risen by the anodic phase's last cycle, sb_seq forces the handover for
-that cycle (and sets no_handover), so ELR recharges through the electrode. The pulse bench runs at
-code 1 for the project row ``pulse_net_charge_code1`` (at most 1 %).
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 32 26
 
-2. Discharge started on V_LO from a load driven past compliance
----------------------------------------------------------------
-When a load takes more voltage than the compliance (for example 2 kohm with 1 nF), ELA falls to
-VSS and the double layer charges to about AVDD. Moving ELA to V_LO at the start of the discharge
-then lifts ELR by V_LO above AVDD for many microseconds; the V_LO limit only covered a load charged
-to 2.2 V.
-
-Done: the discharge starts with ELA on VSS (DISCH-1). The first BELOW moves ELA to V_LO and re-arms
-the comparator (DISCH-2); the second BELOW hands over to the bridge. Load 4 of the bench loads
-(2 kohm + 1 nF, driven past compliance at full scale with 50 us phases) is checked by the project
-row ``pulse_overrail_overdriven`` (at most 0.05 V). The case as written (code 16, 200 us, AVDD
-3.0 V) drives the same load past compliance more slowly; it is not run yet.
-
-3. Signed figures against one-sided limits
-------------------------------------------
-Rows with only a maximum pass any negative figure, so a current that is 30 % low, or a negative net
-charge, would pass.
-
-Done: net_charge_pct, settle_error_pct and the compliance bench's current_error_pct are printed as
-magnitudes; trimmed_error_pct stays signed, since its row has both bounds.
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - ``capacitive``, full scale: with ELA on VSS in the discharge, BELOW fires with ~0.45 V still
+       stored and the handover lifts ELR to AVDD + 0.45 V.
+     - serious
+     - ELA sits on V_LO (an hv follower at VSET + ~100 mV) once the discharge has started.
+     - row ``pulse_overrail`` (every corner), ``pulse_overrail_tt``; planted fault
+       ``r1_ela_disch_on_vss``
+   * - R2
+     - GAP to DISCH at ss_cold: the comparator decides while D still floats and hands over at once.
+     - serious
+     - The comparator arms only from R_DAC's gate high and DUMP's gate low at AVDD level, then
+       blanks for 44-70 ns.
+     - rows ``comp_unarmed``, ``comp_blank``; planted fault ``r2_comp_armed_from_comp_en`` (arming
+       from COMP_EN alone) fails ``comp_unarmed``
+   * - R3
+     - ss_hot: VSET at its floor overlaps the DAC's 1 % dropout; ~70 pC lost.
+     - serious
+     - VSET from a replica unit and cascode; the margin, not the level, is budgeted.
+     - row ``vset_margin`` (every corner, 10 samples)
+   * - R4
+     - AVDD up with DVDD absent: the shifters settle at random and can close A_HI with R_LO.
+     - serious
+     - sb_guard senses DVDD in the AVDD domain and forces every shifter to the IDLE row.
+     - rows ``lshift_forced``, ``guard_powerup``, ``guard_dvdd_trip``; the macro-level bench
+       ``powerup`` is open
+   * - R5
+     - Code 1 from IDLE: ELA's pad charge returns through a switch, ~4.7 % net charge.
+     - serious
+     - An armed IDLE cycle lifts both electrodes together.
+     - row ``pulse_net_charge_code1``
+   * - R6
+     - CODE or a count written while busy changes the anodic phase.
+     - serious
+     - sb_seq registers code, trim and the counts on an accepted start; changes while busy set
+       ``cfg_err``.
+     - the RTL testbench is open
+   * - R7
+     - A clock stopped in CATH holds the current path.
+     - serious
+     - sb_guard's watchdog forces IDLE 2-4 us after the last edge and latches CLK_FAULT.
+     - rows ``guard_timeout``, ``guard_latched``; the macro-level bench ``clockloss`` is open
+   * - R8
+     - No simulation budget: 44 pulse runs at 6-45 min each.
+     - major
+     - The run ends 1 us after BRIDGE, the strobe runs only near VSET, the clock watchdog moves no
+       more than ~0.3 uA on a clock edge, the handover needs no second strobe burst.
+     - ``tran_points`` of every pulse run; the CI time and the convergence run are open
+   * - R9
+     - A binary trim carry toggles four elements at once: ~21 % of samples fail +-2 %.
+     - serious
+     - 15 equal trim elements.
+     - rows ``trim_inl``, ``trim_step``, ``fs_trimmed``
+   * - R10
+     - DVDD-gated CODE switches in the current path move full scale by 7-9 %.
+     - serious
+     - Groups and trim elements are switched at their cascode gates.
+     - row ``fs_dvdd``
+   * - R11
+     - A model that picks its own trim code flips it near a boundary.
+     - major
+     - The model takes the trim procedure's code.
+     - the model is open
+   * - R12
+     - A VSS path shared by A_LO and the DAC's sources shifts the DAC in DISCH.
+     - major
+     - The DAC's sources meet in a star that sb_bias references.
+     - open until the layout exists
+   * - C1
+     - Code 1: the return pad's charge is not returned when D never reaches VSET.
+     - serious
+     - The anodic phase's last cycle is forced to the bridge when the handover has not come.
+     - row ``pulse_net_charge_code1``
+   * - C2
+     - A load driven past compliance, discharged from V_LO, lifts ELR past AVDD.
+     - serious
+     - The discharge starts with ELA on VSS; BELOW moves it to V_LO.
+     - row ``pulse_overrail_overdriven`` (every corner); the case as written (code 16, 200 us,
+       3.0 V) is open
+   * - C3
+     - Signed figures pass one-sided limits.
+     - minor
+     - Magnitudes where a row has only a maximum.
+     - the benches' printouts
+   * - R13
+     - The StrongARM's kickback moves VSET from sb_bias by up to 1.5 V; the comparator fires
+       ~200 mV early at ss_hot.
+     - serious
+     - VSET_FIX
+     - VSET_ROWS
+   * - R14
+     - A load that cannot carry the current in the discharge (``resistive``) waits ~4 us for two
+       clocked steps: 5 % net charge.
+     - serious
+     - A second comparator output, HANDOVER_OK (D below V_LO + ~15 mV, armed ~120 ns after BELOW),
+       hands over at once; the clocked re-arm is gone.
+     - rows ``pulse_net_charge_loads``, ``pulse_settling_loads``, ``comp_hok_delay``,
+       ``comp_hok_early``, ``comp_hok_false``
+   * - R15
+     - A_HI's turn-off at the end of the armed cycle kicks ELA 46-54 mV above AVDD.
+     - major
+     - R15_FIX
+     - row ``pulse_overrail`` (every corner), ``pulse_overrail_overdriven``
+   * - R16
+     - The DAC's output resistance is 6 Mohm against 50 Mohm.
+     - major
+     - R16_FIX
+     - row ``dac_rout`` (every corner)
+   * - R17
+     - The trim mirror's cascodes are in triode at ss_cold, 3.0 V.
+     - major
+     - R17_FIX
+     - R17_ROWS
+   * - R18
+     - The DAC_EN edge pulls VCN, VSET and VLG for 0.3 us.
+     - minor
+     - Harmless with one channel; comes with the second channel.
+     - open until the second channel
+   * - R19
+     - Measurements that pass a broken circuit: absolute currents, a clipped trim code, V(Cdl)
+       assumed 0, one of two runs read, ideal drivers.
+     - serious
+     - Polarity kept in the trim and compliance readings; ``make trim-code`` rejects readings out of
+       the trim range, non-numbers and empty values; net charge from the change of V(Cdl); both
+       sequencer runs printed under one name; drivers with a buffer's source resistance.
+     - ``tests/unit``; rows ``seq_overlap``, ``seq_anodic``; the pulse bench's header
+   * - R20
+     - The DUMP shifter's output and the DUMP input were one net (names equal but for case): AVDD
+       drew ~842 uA in the armed cycle and GAP.
+     - serious
+     - Distinct net names; ``scripts/netcase.py`` fails on names equal but for case in any netlist.
+     - row ``pulse_supply_current``; ``tests/unit/test_netcase.py``
+   * - R21
+     - Low-impedance loads never hand over: D sits just above the near window on V_LO.
+     - minor
+     - HANDOVER_OK compares D with V_LO + ~15 mV, which such a load reaches at once.
+     - rows ``pulse_handover`` (every corner), ``pulse_handover_loads``
+   * - R22
+     - An open lead pulls D and ELR ~60 mV below VSS.
+     - major
+     - Comes with the open-electrode case.
+     - open

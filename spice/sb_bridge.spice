@@ -9,7 +9,7 @@
 * source near 0.5 V, PMOS ~8.8 kohm*um. Budget (architecture, Budgets): HI, DAC, VL <= 1 kohm; and
 * V_LO - VSET >= I_FS*(R_DAC + R_VL - R_HI) + droop + 30 mV, so R_DAC + R_VL - R_HI is kept near 0.
 * The HI switches are no wider than that needs: a 36 um HI switch turning off with its electrode at
-* AVDD kicked it 60 mV above AVDD through its gate overlap (pulse bench, overrail_v; docs/failures.md).
+* AVDD kicked it 60 mV above AVDD through its gate overlap (pulse bench, overrail_v; doc/failures.md).
 * Sizes and their numbers: scripts/size_bridge.py prints them.
 *
 * Pins: ELA, ELR (electrodes), D (DAC output), VLG (V_LO follower gate), VLO (V_LO, out, for the

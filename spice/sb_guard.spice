@@ -91,7 +91,7 @@ XI2P  sb   xb   AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
 * ramp; a falling edge sends Z below VSS, which keeps XMRA off. A clock stopped at either level
 * sends no more spikes, and the ramp crosses its threshold ~2.5-3 us after the last edge. There is
 * no inverter and no second ramp: each edge moves charge through RC paths only, so a macro-level
-* transient spends few time points on it (docs/failures.md, F12).
+* transient spends few time points on it (doc/failures.md, F12).
 XCZ   CLK  z    cap_cmim w=8.4u l=8.4u
 * 1.0 Mohm: 735 squares of rhigh
 XRZ   z    VSS  VSS  rhigh w=0.5u l=368u

@@ -124,8 +124,10 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
    * - R16
      - The DAC's output resistance is 6 Mohm against 50 Mohm.
      - major
-     - R16_FIX
-     - row ``dac_rout`` (every corner)
+     - One output cascode shared by the six groups, in an isolated p-well with its body on its
+       source, so its substrate current returns into the units; its gate from a replica. 1466-2283
+       Mohm over the corners.
+     - row ``r_out`` (every corner)
    * - R17
      - The trim mirror's cascodes are in triode at ss_cold, 3.0 V.
      - major

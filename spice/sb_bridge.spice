@@ -9,7 +9,8 @@
 * source near 0.5 V, PMOS ~8.8 kohm*um. Budget (architecture, Budgets): HI, DAC, VL <= 1 kohm; and
 * V_LO - VSET >= I_FS*(R_DAC + R_VL - R_HI) + droop + 30 mV, so R_DAC + R_VL - R_HI is kept near 0.
 * The HI switches are no wider than that needs: a 36 um HI switch turning off with its electrode at
-* AVDD kicked it 60 mV above AVDD through its gate overlap (pulse bench, overrail_v; doc/failures.md).
+* AVDD kicked it 60 mV above AVDD through its gate overlap (pulse bench, overrail_v; doc/failures.md,
+* F10), and the 20 um one still 46-50 mV until its turn-off was slowed (F17).
 * Sizes and their numbers: scripts/size_bridge.py prints them.
 *
 * Pins: ELA, ELR (electrodes), D (DAC output), VLG (V_LO follower gate), VLO (V_LO, out, for the
@@ -17,8 +18,17 @@
 *       standby sink), AHI_B, RHI_B, DUMP_B (active-low PMOS gates), ALO, RLO, AVL, ADAC, RDAC
 *       (NMOS gates), AVDD, VSS.
 .subckt sb_bridge ELA ELR D VLG VLO VBN AHI_B ALO AVL ADAC RHI_B RLO RDAC DUMP_B AVDD VSS
-XAHI ELA AHI_B AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; A_HI: 8.8k*um/20u = 440 ohm at ss_hot, 44 mV at FS; narrow: its turn-off kicks a node at AVDD up by ~30 mV
-XRHI ELR RHI_B AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; R_HI: as A_HI
+* HI gates: the shifter's edge goes through an NMOS (gate AVDD) in parallel with 300 kohm of rhigh.
+* Turn-on is fast; turn-off is fast up to AVDD - Vtn, where the switch stops conducting, and then
+* ~10 ns slow, so the switch is barely off while its gate overlap still couples charge into the
+* electrode and most of the kick leaks away through it: ELA 46-50 mV above AVDD at the end of the
+* armed cycle before, 19-21 mV after (pulse bench, tt; doc/failures.md, F17).
+XRAH AHI_B AHG VSS rhigh w=0.5u l=110u              ; 300 kohm (220 squares) into ~35 fF of gate
+XNAH AHI_B AVDD AHG VSS sg13_hv_nmos w=1u l=0.5u    ; fast path, off above AVDD - Vtn
+XRRH RHI_B RHG VSS rhigh w=0.5u l=110u
+XNRH RHI_B AVDD RHG VSS sg13_hv_nmos w=1u l=0.5u
+XAHI ELA AHG AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; A_HI: 8.8k*um/20u = 440 ohm at ss_hot, 44 mV at FS; narrow: its turn-off kicks a node at AVDD up by ~30 mV
+XRHI ELR RHG AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; R_HI: as A_HI
 XALO ELA ALO VSS VSS sg13_hv_nmos w=16u l=0.5u     ; A_LO: 170 ohm; carries FS in DISCH-1, where ELA sits 17 mV below VSS
 XRLO ELR RLO VSS VSS sg13_hv_nmos w=8u l=0.5u      ; R_LO: idle and short only
 XADAC ELA ADAC D VSS sg13_hv_nmos w=12u l=0.5u     ; A_DAC: 2.7k*um/12u = 225 ohm, 23 mV at FS

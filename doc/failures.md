@@ -123,9 +123,7 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   with D under it) cannot give: D is driven to the rail and the DAC is starved. BELOW fires at once,
   but the two synchronised discharge steps (second review, case 2) take ~4 clock cycles before the
   bridge takes over, and that time's charge is lost.
-- Not fixed yet: the sub-phase step and the handover must not wait for the two-flop synchroniser
-  when BELOW is already high at the start of the discharge (for example, hand over in the first
-  cycle when BELOW rises within the blanking of DISCH-1). On the open list.
+- Fixed by the handover of F16: `resistive` 0.35 % (same bench).
 
 ## F14. DAC output resistance a third of its budget (design review R16)
 - Seen: `signoff sim signoff/sprig_bridge.toml rout --corner X --samples 0` on the first-cut sb_dac
@@ -143,3 +141,43 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   Same bench afterwards: r_out_mohm 2049 / 2237 / 2283 / 1466, smallest local value 466-904 Mohm.
   D_min rose by 4-6 mV to at most 0.289 V (ss_hot, 10 samples of `signoff sim
   signoff/sprig_bridge.toml vset --corner X --samples 10`, vset_margin_mv 113-185).
+
+## F15. The DUMP shifter drove the sequencer's DUMP output (design review R20)
+- Seen: the second review's run of the macro: AVDD drew ~842 uA through the armed cycle and GAP
+  against 133 uA in CATH. The pulse bench's power figure averaged over the two phases only, and the
+  sequencer's outputs were ideal sources, so neither showed it.
+- Cause: `XLDMP DUMP dump dump_b` in the top: SPICE folds case, so the shifter's AVDD-level output
+  and its own DVDD-level input were one net.
+- Fix: distinct names (dmp, dmp_b); `scripts/netcase.py` (run by `make check`) fails on two names
+  equal but for case in any netlist of the project; the pulse bench drives the macro through a
+  buffer's source resistance and prints the AVDD current of each state. `signoff sim
+  signoff/sprig_bridge.toml pulse --corner tt --samples 0 --at load=0,1,2,3` afterwards: IDLE
+  30.4 uA, armed cycle 140.7 uA, CATH 132.9 uA, GAP 133.2 uA.
+
+## F16. The clocked second decision starved low-impedance loads (design review R14, R21)
+- Seen: F13, and a microelectrode between `capacitive` and `resistive` that lost 1.16 % at tt and
+  was 14.5 % low 1 us into the anodic phase; cuff-like loads never handed over (no_handover = 1)
+  because D settled just above the comparator's near window once ELA was on V_LO.
+- Cause: after the first BELOW had moved ELA to V_LO, the handover waited for the two-flop
+  synchroniser, one cycle of COMP_EN low and a second StrongARM decision against VSET, 100 mV below
+  V_LO.
+- Fix: sb_comp's second output HANDOVER_OK. Once BELOW is set and ~120 ns have passed, a
+  continuous-time pair compares D with V_LO + ~15 mV; below it, the electrode holds no more than
+  I*(Rs + R_HI) + 15 mV, so A_HI cannot lift ELR more than ~20 mV past AVDD, and sb_seq hands over
+  at once. The clocked re-arm is gone, and so is the second strobe burst. Same bench: handover
+  after 0.17-0.19 us on `deep`, `cortical` and `resistive` (net charge 0.071 / 0.144 / 0.349 %),
+  43-44 us on `capacitive` (0.014 %), no_handover 0 on all four at full scale;
+  `signoff sim signoff/sprig_bridge.toml comp --corner tt --samples 0`: hok_delay_ns 120.5.
+
+## F17. A_HI's turn-off kicked ELA 46-50 mV above AVDD (design review R15)
+- Seen: `signoff sim signoff/sprig_bridge.toml pulse --corner tt --samples 0 --at load=0,1,2,3`
+  (cells with HANDOVER_OK): ELA 0.046 V above AVDD on `capacitive`, 0.050 V on `resistive`, at the
+  end of the armed cycle (row: 0.05 V); ff_hot printed 0.054 V on earlier cells.
+- Cause: A_HI opens with ELA at AVDD; its gate swings 3.3 V in ~1 ns and its overlap couples ~50 fC
+  into the ~1 pF electrode node before Rs can return it.
+- First try: 300 kohm of rhigh in series with each HI gate. ELA's kick fell to 9 mV, but the slow
+  turn-on let the LO switches' fast turn-off leave the electrodes floating while the HI gates fell:
+  ELA 37 mV and ELR 29 mV below VSS (same bench, loads 2 and 3).
+- Fix: an NMOS with its gate at AVDD beside each resistor: turn-on and the first part of turn-off
+  stay fast, and only the last ~0.7 V, where the switch is off, goes through the resistor. Same
+  bench: ELA 19 mV (`capacitive`) and 21 mV (`resistive`) above AVDD, 16 and 7 mV below VSS.

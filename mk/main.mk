@@ -30,3 +30,15 @@ check: cosim
 	echo "---- signoff/pending: what is not met or not built yet ----"; \
 	grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$rc
+
+# Not built yet: each says so and fails, so that no script takes its silence for a result.
+.PHONY: layout model
+layout:
+	@echo "make layout: not built yet. The drawn core (sb_dac and sb_bridge by layout/core.py, with"
+	@echo "KLayout DRC, LVS and extraction) is on the open list in signoff/pending."
+	@exit 2
+
+model:
+	@echo "make model: not built yet. The Python error and noise model (model/, LOAD=$(LOAD)) is on"
+	@echo "the open list in signoff/pending."
+	@exit 2

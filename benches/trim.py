@@ -9,8 +9,10 @@ A signoff command bench (cells sb_lshift, sb_bias, sb_dac, sb_bridge). Prints, a
   trim_inl_pct         trim-code INL over TRIM 0..15 (endpoint line, % of mid-range FS, magnitude)
   trim_step_max_pct    the largest step between adjacent trim codes (% of FS)
   fs_dvdd_pct          at tt only: FS spread over DVDD 1.08 / 1.20 / 1.32 V at trim_code (magnitude)
+  fs_avdd_pct          FS spread over AVDD 3.0 / 3.6 V at trim_code, this corner (magnitude)
 """
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -40,6 +42,12 @@ def main():
     inl, step = trimlib.trim_linearity([r[("cath", 4 + k)] for k in range(16)])
     print(f"trim_inl_pct = {inl:.4f}")
     print(f"trim_step_max_pct = {step:.4f}")
+    vals = []
+    for av in (3.0, 3.6):
+        h = re.sub(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={av}", header, count=1, flags=re.M)
+        r = run(deck(h, netlist, [("cath", code, 63)], "r10k"), f"avdd{av:.1f}", work)
+        vals.append(r[("cath", 0)])
+    print(f"fs_avdd_pct = {trimlib.spread_pct(vals):.4f}")
     if corner == "tt":
         vals = []
         for dv in (1.08, 1.20, 1.32):

@@ -6,6 +6,8 @@ sprig-bridge vset bench: VSET against the DAC's dropout at full scale (TRIM = 8)
 * Design review R3 wants this at least 60 mV at every corner and sample.
 * Also holds sb_bridge with A_VL closed and a full-scale sink on ELA: vlo_v is V_LO at full scale
 * (at most 0.8 V: a load charged to 2.2 V must not lift ELR past AVDD) and vlo_vset_mv is V_LO - VSET.
+* Trim mirror headroom (design review R17): base_cascode_vds_v is SUM - XB across the base cascode
+* XBC, pmos_vds_v the |Vds| of the PMOS mirror's XPA under its cascode.
 .options reltol=1e-6 abstol=1e-13 vntol=1e-7 gmin=1e-15
 .include spice/sb_bias.spice
 .include spice/sb_dac.spice
@@ -43,6 +45,12 @@ let x5 = xs[0]
 let vl = v(XBR.VLO)
 let vlo = vl[0]
 let vlvs = (vlo - vset)*1000
+let sums = v(XB.SUM)
+let xbs = v(XB.XB)
+let pas = v(XB.PA)
+let avs = v(AVDD)
+let base_cascode_vds_v = sums[0] - xbs[0]
+let pmos_vds_v = avs[0] - pas[0]
 let cur = -i(VD)
 let iref = cur[0]
 meas dc dmin when cur = iref*0.99 fall=1
@@ -54,5 +62,7 @@ echo "vset_margin_mv = $&margin"
 echo "x_unit_v = $&x5"
 echo "vlo_v = $&vlo"
 echo "vlo_vset_mv = $&vlvs"
+echo "base_cascode_vds_v = $&base_cascode_vds_v"
+echo "pmos_vds_v = $&pmos_vds_v"
 .endc
 .end

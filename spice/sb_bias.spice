@@ -86,13 +86,16 @@ XE13C SUM GC E13 VSS sg13_hv_nmos w=1u l=2u
 XE13 E13 XIN VSS VSS sg13_hv_nmos w=2u l=25u
 XE14C SUM GC E14 VSS sg13_hv_nmos w=1u l=2u
 XE14 E14 XIN VSS VSS sg13_hv_nmos w=2u l=25u
-*--- PMOS mirror: stacked diodes take I_sum; two 1:1 cascoded outputs
-XPA  PM PM AVDD AVDD sg13_hv_pmos w=32u l=4u     ; |Vgs| ~0.95 V at 9.5 uA: keeps SUM >= 1.1 V at 3.0 V
-XPB  SUM SUM PM AVDD sg13_hv_pmos w=32u l=1u     ; cascode diode: outputs see the same Vds as XPA
-XPO1 PO1 PM AVDD AVDD sg13_hv_pmos w=32u l=4u    ; output 1 -> DAC reference diode
-XPC1 VBN SUM PO1 AVDD sg13_hv_pmos w=32u l=1u
-XPO2 PO2 PM AVDD AVDD sg13_hv_pmos w=32u l=4u    ; output 2 -> resistor string (I_b)
-XPC2 VLG SUM PO2 AVDD sg13_hv_pmos w=32u l=1u
+*--- PMOS mirror: low-voltage cascode. XPA's gate sits on SUM, so SUM is one |Vgs| under AVDD
+*    (~2.0 V at 3.0 V, ss_cold) and the trim cascodes stay saturated; VCP holds XPA at |Vds| ~0.45 V.
+XPA  PA SUM AVDD AVDD sg13_hv_pmos w=32u l=4u    ; |Vgs| ~0.95 V at 9.5 uA
+XPB  SUM VCP PA AVDD sg13_hv_pmos w=32u l=1u     ; cascode: outputs see the same Vds as XPA
+XPO1 PO1 SUM AVDD AVDD sg13_hv_pmos w=32u l=4u   ; output 1 -> DAC reference diode
+XPC1 VBN VCP PO1 AVDD sg13_hv_pmos w=32u l=1u
+XPO2 PO2 SUM AVDD AVDD sg13_hv_pmos w=32u l=4u   ; output 2 -> resistor string (I_b)
+XPC2 VLG VCP PO2 AVDD sg13_hv_pmos w=32u l=1u
+XQ   VCP VCP AVDD AVDD sg13_hv_pmos w=1u l=7u    ; cascode bias diode, ~30x XPB's density: VCP = AVDD - |Vgs(XPB)| - ~0.45 V
+XQS  VCP XIN VSS VSS sg13_hv_nmos w=4u l=5u      ; ~1.3 uA from the input diode, outside the mirror: no second stable state
 *--- DAC reference: 6 units as a cascode diode (the cascode's drain drives the unit gates), so the
 *    reference units see the DAC units' own drain voltage x
 XRC0 VBN VCN XR VSS sg13_hv_nmos w=96u l=1u ng=6 ; 6 unit cascodes (16u/1u each)
@@ -107,7 +110,9 @@ XRL VLG VSG VSS rppd w=0.5u l=52u   ; R_L ~27 kohm: V_LO - VSET ~ 0.1 V after th
 XRS VSG VCN VSS rppd w=0.5u l=20u   ; R_S ~10.5 kohm: VSET sits ~100 mV above the units' drain voltage
 XT  VCN VCN XTY VSS sg13_hv_nmos w=96u l=1u ng=6 ; cascode replica diode at the cascodes' density
 XRY XTY VSS VSS rppd w=0.5u l=71u   ; R_Y ~37 kohm: x = I_b*R_Y ~0.35 V
-*--- VSET follower: cascode replica at one unit's current, sunk by one unit
-XF  AVDD VSG VSET VSS sg13_hv_nmos w=16u l=1u    ; same density as a unit cascode
-XFS VSET VBN VSS VSS sg13_hv_nmos w=4u l=4u      ; one unit: Iu
+*--- VSET follower: cascode replica at the unit cascodes' density, sunk by two units
+XF  AVDD VSG VSET VSS sg13_hv_nmos w=32u l=1u    ; 2 x the unit cascode at 2 Iu: same Vgs
+XFS0 VSET VBN VSS VSS sg13_hv_nmos w=4u l=4u     ; two units: 3.2 uA, VSET slews down at 1.6 V/us on its decoupling
+XFS1 VSET VBN VSS VSS sg13_hv_nmos w=4u l=4u
+XCV VSET VSS cap_cmim w=36.5u l=36.5u            ; 2 pF: the comparator's residual kickback moves VSET by ~1.5 mV
 .ends sb_bias

@@ -1,41 +1,65 @@
 sb_comp bench: strobe period, blanking, no strobe unarmed, latency, offset, supply current, clear
-* AVDD from {vdd}, DVDD from {dvdd}; EN_H, RDAC_H, DUMP_H ideal AVDD-level sources; VSET fixed 0.45 V.
-* 0-1 us: unarmed combinations (EN only; EN+RDAC+DUMP; RDAC only) with D = 0.30 V < VSET.
-* 1-2 us: armed by EN_H (RDAC_H high, DUMP_H low), D = VSET + 20 mV (inside the near gate): period, blanking, current.
-* 2.5-10.5 us: eight arm/ramp/clear segments, D falling through VSET at 40 mV/us, the crossing
-*   moved by 13 ns each time across the strobe phase: worst latency.
-* 10.5-20.2 us: D ramps from VSET + 12 mV to VSET - 12 mV at 2.5 mV/us (about 0.2 mV a strobe): trip point.
+* The comparator sees VSET from sb_bias (its only load in the macro) and D from sb_dac at CODE 63,
+* TRIM 8, through sb_bridge's R_DAC switch, the ELR pad and the 2 kohm Rs of `capacitive`. The far
+* end of Rs is the bench source ECDL (the double layer): its value is VREF + DSET + DROP, where VREF
+* is VSET as the operating point found it (not strobing), DSET the set point below, and DROP the
+* DAC current times Rs and the switch, followed below ~160 kHz. So D sits at VREF + DSET at low
+* frequency and sees the electrode's impedance at the strobe's. EN_H, RDAC_H, DUMP_H are ideal
+* AVDD-level sources; the comparator has its own AVDD source for its current.
+* 0-1 us: unarmed combinations (EN only; EN+RDAC+DUMP; RDAC only) with D 40 mV below VSET.
+* 1-3.7 us: armed (RDAC_H high, DUMP_H low). D = VSET + 20 mV to 1.95 us: period, blanking, current,
+*   VSET's excursion while strobing, no false BELOW. Then D ramps from VSET + 8 mV to VSET - 8 mV at
+*   10 mV/us (0.6-0.9 mV a strobe): trip point against VREF. EN_H falls at 3.7 us: clear.
+* 3.7-4 us: unarmed again. 4-6.7 us: six arm/ramp/clear segments, D falling through VSET at 40 mV/us,
+*   the crossing moved by 15 ns each time across the strobe phase: worst latency.
+.include tests/cases/loads.spice
 VA avdd 0 {vdd}
+VAC avddc 0 {vdd}
 VDV dvdd 0 {dvdd}
-VSET vset 0 0.45
-XDUT d vset en rd du below dvdd avdd 0 sb_comp
+IREF 0 iref 10u
+
+* BIAS, DAC AT CODE 63, R_DAC CLOSED
+XBI iref vbn vcn vset vlg 0 0 0 dvdd dvdd avdd 0 sb_bias
+XDA d vbn vcn avdd 0 dvdd dvdd dvdd dvdd dvdd dvdd dvdd avdd 0 sb_dac
+XBR ela elr d vlg vbn avdd avdd 0 0 avdd 0 avdd avdd avdd 0 sb_bridge
+XPA ela avdd 0 sb_pad
+XPR elr avdd 0 sb_pad
+RS elr ecdl 2k
+
+* ELECTRODE SOURCE
+EREF vref0 0 vset 0 1
+RREF vref0 vref 1g
+CREF vref 0 1n
+EDROP drop0 0 ecdl d 1
+RDROP drop0 drop 1meg
+CDROP drop 0 1p
+BCDL ecdl 0 V = v(vref) + v(dset) + v(drop)
+
+XDUT d vset en rd du below dvdd avddc 0 sb_comp
 CB below 0 20f
 VEN en 0 PWL(
-+ 0n 0 200n 0 201n {vdd} 600n {vdd} 601n 0 1000n 0
-+ 1001n {vdd} 2000n {vdd} 2001n 0 2500n 0 2501n {vdd} 3300n {vdd}
-+ 3301n 0 3500n 0 3501n {vdd} 4300n {vdd} 4301n 0 4500n 0
-+ 4501n {vdd} 5300n {vdd} 5301n 0 5500n 0 5501n {vdd} 6300n {vdd}
-+ 6301n 0 6500n 0 6501n {vdd} 7300n {vdd} 7301n 0 7500n 0
-+ 7501n {vdd} 8300n {vdd} 8301n 0 8500n 0 8501n {vdd} 9300n {vdd}
-+ 9301n 0 9500n 0 9501n {vdd} 10300n {vdd} 10301n 0 10500n 0
-+ 10501n {vdd})
++ 0n 0 200n 0 201n {vdd} 600n {vdd} 601n 0 1000n 0 1001n {vdd} 3700n {vdd}
++ 3701n 0 4000n 0 4001n {vdd} 4370n {vdd} 4371n 0 4450n 0 4451n {vdd} 4820n {vdd}
++ 4821n 0 4900n 0 4901n {vdd} 5270n {vdd} 5271n 0 5350n 0 5351n {vdd} 5720n {vdd}
++ 5721n 0 5800n 0 5801n {vdd} 6170n {vdd} 6171n 0 6250n 0 6251n {vdd} 6620n {vdd}
++ 6621n 0)
 VRD rd 0 PWL(0n 0 400n 0 401n {vdd})
 VDU du 0 PWL(0n 0 400n 0 401n {vdd} 700n {vdd} 701n 0)
-VDI d 0 PWL(
-+ 0n 0.3000 950n 0.3000 960n 0.4700 2400n 0.4700 2410n 0.4620 2500n 0.4620
-+ 3000n 0.4420 3350n 0.4420 3370n 0.4620 3513n 0.4620 4013n 0.4420 4350n 0.4420
-+ 4370n 0.4620 4526n 0.4620 5026n 0.4420 5350n 0.4420 5370n 0.4620 5539n 0.4620
-+ 6039n 0.4420 6350n 0.4420 6370n 0.4620 6552n 0.4620 7052n 0.4420 7350n 0.4420
-+ 7370n 0.4620 7565n 0.4620 8065n 0.4420 8350n 0.4420 8370n 0.4620 8578n 0.4620
-+ 9078n 0.4420 9350n 0.4420 9370n 0.4620 9591n 0.4620 10091n 0.4420 10350n 0.4420
-+ 10370n 0.4620 10600n 0.4620 20200n 0.4380)
+VDS dset 0 PWL(
++ 0n -0.0400 950n -0.0400 960n 0.0200 1950n 0.0200 1960n 0.0080 2000n 0.0080
++ 3600n -0.0080 3780n -0.0080 3800n 0.0050 4000n 0.0050 4250n -0.0050 4400n -0.0050
++ 4420n 0.0050 4465n 0.0050 4715n -0.0050 4850n -0.0050 4870n 0.0050 4930n 0.0050
++ 5180n -0.0050 5300n -0.0050 5320n 0.0050 5395n 0.0050 5645n -0.0050 5750n -0.0050
++ 5770n 0.0050 5860n 0.0050 6110n -0.0050 6200n -0.0050 6220n 0.0050 6325n 0.0050
++ 6575n -0.0050 6650n -0.0050)
 .options method=gear reltol=1e-5 abstol=1e-12 vntol=1e-6
 .control
 set num_threads=1
-save avdd dvdd en d below xdut.ckn i(VA)
-tran 10n 20.3u
-let vh = v(avdd)[0]/2
+save avddc dvdd en d vset vref dset below xdut.ckn i(VAC)
+tran 10n 6.75u
+let vh = v(avddc)[0]/2
 let dh = v(dvdd)[0]/2
+let vset_v = v(vref)[0]
 * strobes = CKN falling through AVDD/2; count them while not armed
 let b = v(xdut.ckn) lt vh
 let m = length(b) - 2
@@ -43,33 +67,41 @@ let b0 = b[0,$&m]
 let b1 = b[1,$&m+1]
 let t1 = time[1,$&m+1]
 let fe = b1*(1-b0)
-let wun = (t1 lt 1000.5n) + (t1 gt 2010n)*(t1 lt 2500.5n)
+let wun = (t1 lt 1000.5n) + (t1 gt 3710n)*(t1 lt 4000.5n)
 let strobes_unarmed = mean(fe*wun)*length(fe)
-let warm = (t1 gt 1000.5n)*(t1 lt 2000.5n)
+let warm = (t1 gt 1000.5n)*(t1 lt 1950n)
 let strobes_armed = mean(fe*warm)*length(fe)
 * blanking: EN_H arms at 1000.5 ns, first strobe after it
 meas tran tblank when v(xdut.ckn)=$&vh fall=1 td=1000.5n
 let blank_ns = (tblank - 1000.5n)*1e9
-* period and supply current over strobes 2 to 10 of the armed window
+* period, supply current and VSET over strobes 2 to 10 of the armed window
 meas tran ts2 when v(xdut.ckn)=$&vh fall=2 td=1000.5n
 meas tran ts10 when v(xdut.ckn)=$&vh fall=10 td=1000.5n
 let strobe_ns = (ts10 - ts2)/8*1e9
-meas tran iarm avg i(VA) from=$&ts2 to=$&ts10
+meas tran iarm avg i(VAC) from=$&ts2 to=$&ts10
+meas tran vsavg avg v(vset) from=$&ts2 to=$&ts10
+meas tran vsmax max v(vset) from=$&ts2 to=$&ts10
+meas tran vsmin min v(vset) from=$&ts2 to=$&ts10
+meas tran dmax max v(d) from=$&ts2 to=$&ts10
+meas tran dmin min v(d) from=$&ts2 to=$&ts10
+let vset_shift_mv = (vsavg - vset_v)*1e3
+let vset_swing_mv = (vsmax - vsmin)*1e3
+let d_swing_mv = (dmax - dmin)*1e3
 * simulation cost: accepted time points per strobe period at this deck's tolerances
 let wpts = (time gt ts2)*(time lt ts10)
 let points_per_strobe = mean(wpts)*length(wpts)/8
 let iavg_ua = abs(iarm)*1e6
-meas tran iidle avg i(VA) from=800n to=990n
+meas tran iidle avg i(VAC) from=800n to=990n
 let iidle_ua = abs(iidle)*1e6
 * no false BELOW while armed with D above VSET
-meas tran bmax max v(below) from=1000n to=2000n
+meas tran bmax max v(below) from=1000n to=1950n
 let false_below = bmax gt dh
-* latency: eight crossings at ts + 300 ns + 13 ns k
+* latency: six crossings at ts + 125 ns + 15 ns k
 let latency_ns = -1e9
 let latency_min_ns = 1e9
-foreach k 0 1 2 3 4 5 6 7
-  let ts = 2500n + 1000n*$k
-  let tc = ts + 300n + 13n*$k
+foreach k 0 1 2 3 4 5
+  let ts = 4000n + 450n*$k
+  let tc = ts + 125n + 15n*$k
   meas tran tb when v(below)=$&dh rise=1 td=$&ts
   let lat = (tb - tc)*1e9
   if lat > latency_ns
@@ -79,13 +111,13 @@ foreach k 0 1 2 3 4 5 6 7
     let latency_min_ns = lat
   end
 end
-* clear: EN_H falls at 3300.5 ns
-meas tran tclr when v(below)=$&dh fall=1 td=3300.5n
-let clear_ns = (tclr - 3300.5n)*1e9
-* offset: D at the BELOW rise of the slow ramp, against VSET
-meas tran ttrip when v(below)=$&dh rise=1 td=10500n
-meas tran dtrip find v(d) at=$&ttrip
-let offset_mv = (dtrip - 0.45)*1e3
+* clear: EN_H falls at 3700.5 ns
+meas tran tclr when v(below)=$&dh fall=1 td=3700.5n
+let clear_ns = (tclr - 3700.5n)*1e9
+* offset: D's set point at the BELOW rise of the slow ramp, against VREF
+meas tran ttrip when v(below)=$&dh rise=1 td=1950n
+meas tran dtrip find v(dset) at=$&ttrip
+let offset_mv = dtrip*1e3
 * the same latency counted from D crossing the trip point (VSET + offset) instead of VSET:
 * a trip offset of x mV moves the VSET-referred figure by 25 ns per mV at 40 mV/us
 let latency_trip_ns = latency_ns + 25*offset_mv
@@ -98,6 +130,10 @@ echo "latency_ns = $&latency_ns"
 echo "latency_min_ns = $&latency_min_ns"
 echo "latency_trip_ns = $&latency_trip_ns"
 echo "offset_mv = $&offset_mv"
+echo "vset_v = $&vset_v"
+echo "vset_shift_mv = $&vset_shift_mv"
+echo "vset_swing_mv = $&vset_swing_mv"
+echo "d_swing_mv = $&d_swing_mv"
 echo "iavg_ua = $&iavg_ua"
 echo "points_per_strobe = $&points_per_strobe"
 echo "iidle_ua = $&iidle_ua"

@@ -6,7 +6,8 @@ the fitted Pelgrom A_VT). Long devices (L > 8 um) are scaled from the L = 8 um t
 long-channel figure; capacitances use COX_EFF, Cgg per area of a 4 x 4 um hv device in inversion
 from an ngspice .op (70 fF). These are estimates: benches/comp.sp measures the period, blanking,
 latency, current and offset (the offset with --samples).
-Targets (architecture, Budgets; R2 of the design review): offset sigma <= 3 mV; strobe period
+Targets (architecture, Budgets; R2 and R13 of the design review): offset sigma <= 3 mV with D and
+VSET behind their real impedances (the StrongARM's kickback kept off both); strobe period
 <= 100 ns (aim 60-80 ns) while armed, none otherwise; blanking >= 20 ns at ff_hot; latency
 D -> BELOW <= ~100 ns; comparator power <= 0.1 mW at 3.3 V.
 """
@@ -22,7 +23,10 @@ COX_EFF = 4.4e-15     # F/um2
 AVDD = 3.3
 FACTUO_MM = 0.004     # kit mismatch of the hv PMOS mobility factor, per sqrt(um2)
 
-IN_W, IN_L = 16.0, 1.0       # XM1, XM2
+IN_W, IN_L = 4.0, 1.0        # XM1, XM2
+PRE_W, PRE_L = 16.0, 2.0     # XP1, XP2, preamp pair
+PT_W, PT_L = 0.5, 8.0        # XPT, preamp tail
+PL_W, PL_L = 2.0, 4.0        # XPL1, XPL2, preamp diode loads
 TAIL_W, TAIL_L = 1.0, 2.0    # XMT
 LP_W, LP_L = 2.0, 1.0        # XM3, XM4 (latch PMOS)
 LN_W, LN_L = 2.0, 1.0        # XM5, XM6 (latch NMOS)
@@ -59,18 +63,38 @@ def main():
     print("tail      W=%gu L=%gu at Vsg %.1f V: %.0f uA -> %.1f uA per input device" % (TAIL_W, TAIL_L, AVDD, itail * 1e6, itail / 2e-6))
     print("input     W=%gu L=%gu: gm/ID %.1f /V at %.2f uA/um (near weak inversion: gain for the latch's offset)"
           % (IN_W, IN_L, g_in, itail / 2 / IN_W * 1e6))
+    # preamp
+    i_pt = PT_W * ipw(P, PT_L, AVDD)
+    g_pre = gm_id_at(P, PRE_L, i_pt / 2 / PRE_W)
+    g_load = gm_id_at(N, PL_L, i_pt / 2 / PL_W)
+    a_pre = g_pre / g_load
+    v_cm = vgs_at(N, PL_L, i_pt / 2 / PL_W)
+    c_out = COX_EFF * (IN_W * IN_L + PL_W * PL_L) + 10e-15
+    tau = c_out / (g_load * i_pt / 2)
+    print("preamp    tail W=%gu L=%gu: %.1f uA; pair W=%gu L=%gu gm/ID %.1f /V, loads W=%gu L=%gu gm/ID %.1f /V: gain %.1f"
+          % (PT_W, PT_L, i_pt * 1e6, PRE_W, PRE_L, g_pre, PL_W, PL_L, g_load, a_pre))
+    print("          outputs at %.2f V (the StrongARM's input level), ~%.0f fF each: pole %.1f ns"
+          % (v_cm, c_out * 1e15, tau * 1e9))
+    s_pre = avt_p * math.sqrt(2) / math.sqrt(PRE_W * PRE_L)
+    s_load = avt_n * math.sqrt(2) / math.sqrt(PL_W * PL_L) / a_pre
     s_in = avt_p * math.sqrt(2) / math.sqrt(IN_W * IN_L)
     s_beta = FACTUO_MM * math.sqrt(2) / math.sqrt(IN_W * IN_L) / g_in * 1e3
     gain = g_in * X_SWING
     s_lp = avt_p * math.sqrt(2) / math.sqrt(LP_W * LP_L)
     s_ln = avt_n * math.sqrt(2) / math.sqrt(LN_W * LN_L)
     s_latch = math.hypot(s_lp, s_ln) / gain
-    total = math.sqrt(s_in ** 2 + s_beta ** 2 + s_latch ** 2)
-    print("offset    pair dVt %.2f mV (A_VT %.2f mV*um), pair beta %.2f mV; latch PMOS %.1f mV, NMOS %.1f mV"
-          % (s_in, avt_p, s_beta, s_lp, s_ln))
-    print("          preamp gain ~ gm/ID x X swing = %.1f x %.1f V = %.0f -> latch %.2f mV at the input"
-          % (g_in, X_SWING, gain, s_latch))
-    print("          sigma(offset) ~ %.2f mV (budget 3 mV; check with benches/comp.sp --samples)" % total)
+    s_sa = math.sqrt(s_in ** 2 + s_beta ** 2 + s_latch ** 2)
+    total = math.sqrt(s_pre ** 2 + s_load ** 2 + (s_sa / a_pre) ** 2)
+    print("offset    preamp pair dVt %.2f mV, loads %.2f mV at the input; StrongARM pair dVt %.2f mV, beta %.2f mV,"
+          % (s_pre, s_load, s_in, s_beta))
+    print("          latch PMOS %.1f mV, NMOS %.1f mV / (gm/ID x X swing = %.1f x %.1f V = %.0f): StrongARM %.2f mV"
+          % (s_lp, s_ln, g_in, X_SWING, gain, s_sa))
+    print("          sigma(offset) ~ sqrt(%.2f^2 + %.2f^2 + (%.2f/%.1f)^2) = %.2f mV (budget 3 mV; benches/comp.sp --samples)"
+          % (s_pre, s_load, s_sa, a_pre, total))
+    print("kickback  StrongARM pair %g um2 (was 16): ~%.0f fC a reset onto the preamp outputs, equal on both;"
+          % (IN_W * IN_L, COX_EFF * IN_W * IN_L * 1.5 * 1e15))
+    print("          D and VSET see only the preamp pair's overlap (~%.0f fF) times the outputs' swing"
+          % (0.3e-15 * PRE_W * 1e15))
     # evaluate timer
     i_rl = RL_W * ipw(P, RL_L, AVDD)
     c_dl = COX_EFF * RC_W * RC_L + COX_EFF * DET_W * DET_L + 3e-15
@@ -98,8 +122,8 @@ def main():
     per = t_eval + 1.5e-9
     print("power     per strobe ~%.2f pC (StrongARM %.2f, CKN %.2f, DL %.2f) + crowbar of the soft detector edge"
           % ((q_sa + q_ck + q_dl) * 1e12, q_sa * 1e12, q_ck * 1e12, q_dl * 1e12))
-    print("          -> ~%.0f uA at a %.0f ns period, plus crowbar (bench: ~18 uA at tt); budget 30 uA at 3.3 V"
-          % ((q_sa + q_ck + q_dl) / per * 1e6, per * 1e9))
+    print("          -> ~%.0f uA at a %.0f ns period, plus crowbar, plus the preamp's %.1f uA; budget 30 uA at 3.3 V"
+          % ((q_sa + q_ck + q_dl) / per * 1e6, per * 1e9, i_pt * 1e6))
     return 0
 
 

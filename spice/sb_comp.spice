@@ -1,5 +1,5 @@
 * sb_comp: BELOW detector of sprig-bridge (architecture, blocks and R2 of the design review).
-* PMOS-input StrongARM comparing D against VSET, strobed by a self-timed relaxation loop that runs
+* PMOS-input StrongARM behind a preamp, comparing D against VSET, strobed by a self-timed loop that runs
 * only while armed = EN_H & RDAC_H & !DUMP_H (sensed at AVDD level) and only after a blanking delay
 * (>= 20 ns at ff_hot); a decision D < VSET sets a set-only latch, cleared while EN_H is low;
 * BELOW is the latch through one inverter on DVDD. All devices hv, all logic on AVDD except the
@@ -62,10 +62,19 @@ XD4P DRN CKN AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u       $ DRN back high within ~
 XD4N DRN CKN D3 VSS sg13_hv_nmos w=0.5u l=8u            $ slow fall (L=8u): reset ~1.5 ns with CKN at the rail
 XD3N D3 RUN VSS VSS sg13_hv_nmos w=0.5u l=0.5u          $ RUN at the bottom: D3 stays at 0 while running
 XRT P DRN AVDD AVDD sg13_hv_pmos w=1u l=0.5u            $ re-arm, ~4x XPN; also starts the first strobe when RUN rises
+* --- preamp: keeps the StrongARM's kickback off D and VSET
+* Each reset pulls the StrongARM's input-pair channels down by ~100 fC; on D (~1.3 pF behind the
+* switch and Rs) that was a 60-70 mV dip lasting longer than the 1.5 ns reset, so the next decision
+* saw D low. The StrongARM now reads the preamp's outputs, whose two sides are equal by construction.
+XPT TP ARMN AVDD AVDD sg13_hv_pmos w=0.5u l=8u          $ tail ~4 uA, on only while armed
+XP1 PD D TP AVDD sg13_hv_pmos w=16u l=2u                $ 32 um2 each: sigma(dVt) ~1.1 mV, the comparator's main offset
+XP2 PV VSET TP AVDD sg13_hv_pmos w=16u l=2u
+XPL1 PD PD VSS VSS sg13_hv_nmos w=2u l=4u               $ diode loads, Vov ~0.4 V: gain ~5, outputs near 1 V
+XPL2 PV PV VSS VSS sg13_hv_nmos w=2u l=4u
 * --- StrongARM, PMOS input; X nodes and outputs reset low while CKN is high
 XMT T CKN AVDD AVDD sg13_hv_pmos w=1u l=2u              $ tail ~30 uA: input pair at ~1 uA/um, gm/Id ~7, gain ~11 over the latch offset
-XM1 XD D T AVDD sg13_hv_pmos w=16u l=1u                 $ input pair: 16 um2 each, sigma(dVt) = 4.5mV*sqrt(2)/4 = 1.6 mV
-XM2 XV VSET T AVDD sg13_hv_pmos w=16u l=1u              $ separate instance: own mismatch draw
+XM1 XD PV T AVDD sg13_hv_pmos w=4u l=1u                 $ PV on the D side: D low lifts PD, so XM2 carries less and OD rises
+XM2 XV PD T AVDD sg13_hv_pmos w=4u l=1u                 $ 4 um2: its offset and kickback both divided by the preamp
 XM3 OD OV XD AVDD sg13_hv_pmos w=2u l=1u                $ latch PMOS, 2 um2: ~4.5 mV before the preamp gain
 XM4 OV OD XV AVDD sg13_hv_pmos w=2u l=1u
 XM5 OD OV VSS VSS sg13_hv_nmos w=2u l=1u                $ latch NMOS, 2 um2: ~7 mV before the preamp gain

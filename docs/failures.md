@@ -126,3 +126,35 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - Not fixed yet: the sub-phase step and the handover must not wait for the two-flop synchroniser
   when BELOW is already high at the start of the discharge (for example, hand over in the first
   cycle when BELOW rises within the blanking of DISCH-1). On the open list.
+
+## F14. Comparator kickback moved VSET and D (design review R13)
+- Seen: benches/comp.sp reworked so that VSET comes from sb_bias and D from sb_dac through R_DAC,
+  the ELR pad and 2 kohm, run on the previous sb_bias and sb_comp (the deck cut at 2.2 us, tt):
+  VSET 0.44 V at DC, 0.97 V on average while strobing (0.001-1.33 V), a false BELOW with D 20 mV
+  above VSET, and D itself swinging 0.38-0.47 V.
+- Cause: each reset pulls the 16 um2 input pair's channels down by ~100 fC. VSET had one 1.6 uA sink
+  and no capacitance, so the follower cut off and VSET was pumped up. D (~1.3 pF behind 2.2 kohm)
+  dipped 60 mV and took ~3 ns to recover against a 1.5 ns reset. With VSET replaced by an ideal copy
+  of its DC value, the second strobe still decided BELOW with D 12 mV above VSET, so a stiffer VSET
+  alone could not meet the offset.
+- Fix: a preamp in sb_comp (a 16/2 PMOS pair with diode loads, ~4 uA while armed) in front of a
+  StrongARM whose pair shrank to 4/1, and in sb_bias a 2 pF MIM on VSET with two unit sinks. The
+  new bench, nominal, gives VSET 1.0 / 0.6 mV above its DC value while strobing and 6.0 / 4.4 mV peak
+  to peak, D 1.8 / 1.4 mV peak to peak, offset -0.76 / -0.98 mV and latency 78 / 97 ns at tt / ss_hot
+  (`signoff sim signoff/sprig_bridge.toml comp --corner tt --samples 0`, and `--corner ss_hot`).
+
+## F15. Trim mirror cascodes in triode at 3.0 V (design review R17)
+- Seen: an operating point of the vset bench's circuit (bias and DAC, D held at 1.0 V) at ss_cold:
+  at 3.0 V SUM 0.731 V and XB 0.715 V, 16 mV across the base cascode; full scale 99.272 uA at 3.6 V,
+  99.215 uA at 3.0 V (0.057 %), 99.076 uA at 2.8 V. Through the trim bench's 10 kohm load
+  `signoff sim signoff/sprig_bridge.toml trim --corner ss_cold --samples 0` printed fs_avdd_pct
+  0.081 (this figure also holds the DAC's output resistance).
+- Cause: the PMOS mirror was two stacked diodes, so SUM sat two |Vgs| (~2.27 V at ss_cold, with the
+  cascode's body effect) below AVDD.
+- Fix: a low-voltage cascode mirror. XPA's gate is on SUM and the cascodes take VCP from a long PMOS
+  diode fed by ~1.3 uA off the input diode (outside the mirror, so no second stable state). SUM is
+  now ~2.0 V at 3.0 V. The same bench prints fs_avdd_pct 0.027 at ss_cold (untrimmed error -0.698 %
+  against -0.757 % before) and 0.026-0.055 at the other corners, where the DAC's output resistance
+  dominates (`signoff sim … trim --corner X --samples 0`). `signoff sim … vset` prints
+  base_cascode_vds_v 1.17-2.10 V and pmos_vds_v 0.43-0.51 V over the four corners, and the
+  operating point above gives 0.003 % from 3.6 to 3.0 V.

@@ -1,8 +1,8 @@
 * sb_bias: bias generator of sprig-bridge.
 * IREF (10 uA into the pin) -> cascoded NMOS mirror with a 4-bit gain trim of 15 equal elements
-* (design review R9) -> cascoded PMOS mirror -> the DAC's reference diode (VBN) and a resistor string
-* that sets VCN (wide-swing cascode gate), VSG (gate of the VSET follower) and VLG (gate of the
-* V_LO follower in sb_bridge).
+* (design review R9) -> low-voltage cascode PMOS mirror (R17) -> the DAC's reference diode (VBN) and
+* a resistor string that sets VCN (wide-swing cascode gate), VSG (gate of the VSET follower) and VLG
+* (gate of the V_LO follower in sb_bridge).
 *
 * Trim: I_sum = IREF * (67.5 + k) / 78.75, k = trim elements on (0..15); FS = 100 uA * (0.9 + k/75).
 * The elements are equal (one separate instance each): bit0 -> 1 element, bit1 -> 2 elements,
@@ -15,6 +15,8 @@
 * I_b*R_Y = 0.35 V, independent of the MOS corner. VSET is a cascode-replica follower from
 * VSG = VCN + I_b*R_S, so VSET = x + I_b*R_S sits R_S's drop above the units' drain voltage, which
 * is above the DAC's 1 % dropout point (R3). VLG = VSG + I_b*R_L sets V_LO in sb_bridge.
+* VSET carries a 2 pF MIM to VSS, which takes what is left of the comparator's kickback behind its
+* preamp (R13).
 * Sizes and their numbers: scripts/size_bias.py prints them.
 *
 * Pins: IREF, VBN (unit gate), VCN (cascode gate), VSET (comparator reference), VLG (V_LO follower

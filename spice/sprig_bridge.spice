@@ -26,4 +26,13 @@ XBR ELA ELR D VLG VLO VBN ahi_b alo avl adac rhi_b rlo rdac dmp_b AVDD VSS sb_br
 * handover comparator: armed from COMP_EN, R_DAC's gate and DUMP at AVDD level (design review R2);
 * BELOW moves ELA to V_LO, HANDOVER_OK (D below V_LO) hands over to the bridge
 XCP D VSET VLO cen rdac dmp BELOW HANDOVER_OK DVDD AVDD VSS sb_comp
+* estimated wire loads of the long nets until the blocks are drawn (~0.2 fF/um of routing)
+CWD    D    VSS 40f
+CWVCN  VCN  VSS 40f
+CWVBN  VBN  VSS 40f
+CWVSET VSET VSS 20f
+CWVLG  VLG  VSS 20f
+CWVLO  VLO  VSS 20f
+CWELA  ELA  VSS 40f
+CWELR  ELR  VSS 40f
 .ends sprig_bridge

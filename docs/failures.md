@@ -142,6 +142,11 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   new bench, nominal, gives VSET 1.0 / 0.6 mV above its DC value while strobing and 6.0 / 4.4 mV peak
   to peak, D 1.8 / 1.4 mV peak to peak, offset -0.76 / -0.98 mV and latency 78 / 97 ns at tt / ss_hot
   (`signoff sim signoff/sprig_bridge.toml comp --corner tt --samples 0`, and `--corner ss_hot`).
+  Offset sigma over 10 samples at tt is 1.56 mV (-1.86 to +3.13 mV, `--samples 10`).
+- Not fixed yet: in the same 10 samples, the three with offsets of +1.0 to +3.1 mV fire 75-150 ns
+  before D crosses VSET in every latency segment (latency_ns -74 to -75), that is with D 3-6 mV above
+  VSET, some 2-3 mV above their own slow-ramp trip point. The segments strobe within ~150 ns of
+  arming, so the suspect is the preamp's turn-on disturbing VSET; this has not been checked.
 
 ## F15. Trim mirror cascodes in triode at 3.0 V (design review R17)
 - Seen: an operating point of the vset bench's circuit (bias and DAC, D held at 1.0 V) at ss_cold:

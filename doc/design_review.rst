@@ -106,8 +106,12 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - The StrongARM's kickback moves VSET from sb_bias by up to 1.5 V; the comparator fires
        ~200 mV early at ss_hot.
      - serious
-     - VSET_FIX
-     - VSET_ROWS
+     - A preamp in front of the StrongARM (~4 uA while armed) keeps its kickback off D and VSET;
+       VSET has a 2 pF MIM and two unit sinks. VSET moves 4-8 mV while strobing; offset sigma
+       1.56 mV over 10 samples at tt. Three of those samples trip a few mV above VSET right after
+       arming: open.
+     - rows ``comp_offset`` (tt, 10 samples), ``comp_latency`` (every corner); the comparator
+       bench takes VSET from sb_bias and D through the DAC, R_DAC and Rs
    * - R14
      - A load that cannot carry the current in the discharge (``resistive``) waits ~4 us for two
        clocked steps: 5 % net charge.
@@ -119,7 +123,8 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
    * - R15
      - A_HI's turn-off at the end of the armed cycle kicks ELA 46-54 mV above AVDD.
      - major
-     - R15_FIX
+     - The HI switches' gates go through an NMOS (gate AVDD) beside 300 kohm of rhigh: the last
+       ~0.7 V of the turn-off is slow, and the kick leaks away through the switch. 19-21 mV at tt.
      - row ``pulse_overrail`` (every corner), ``pulse_overrail_overdriven``
    * - R16
      - The DAC's output resistance is 6 Mohm against 50 Mohm.
@@ -131,8 +136,8 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
    * - R17
      - The trim mirror's cascodes are in triode at ss_cold, 3.0 V.
      - major
-     - R17_FIX
-     - R17_ROWS
+     - A low-voltage cascode PMOS mirror: 1.17 V across the base cascode at ss_cold, 3.0 V.
+     - row ``fs_avdd`` (ss_cold); the vset bench prints ``base_cascode_vds_v``
    * - R18
      - The DAC_EN edge pulls VCN, VSET and VLG for 0.3 us.
      - minor

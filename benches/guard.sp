@@ -13,7 +13,8 @@ sb_guard bench: clock timeout, fault latch, DVDD trip, power-up, power
 *             throughout, DVDD at 1.32 V included.
 * VBN of each: an ideal 1.587 uA (from its own bench supply, not AVDD) into a diode-connected
 * sg13_hv_nmos W=4u L=4u.
-* Figures: timeout_us (printed twice: clock stopped high, clock stopped low; the watchdog counts rising edges, so the stop-low figure is ~0.5 us shorter),
+* Figures: timeout_us (printed twice: clock stopped high, clock stopped low; each level of CLK
+* empties its own ramp, so both are timed from the last edge),
 * fault_latched (1/0), dvdd_trip_v (falling DVDD: FORCE rises), dvdd_release_v (rising DVDD:
 * FORCE falls), force_at_powerup (1/0, printed for copies 3 and 4), force_low_dvdd (1/0, copies
 * 3 and 4: FORCE > 0.9 AVDD while DVDD <= 0.88 V), force_released (1/0: FORCE low, GUARD_N high,

@@ -19,17 +19,20 @@
 *    high: FORCE stays high until VBN is there, whatever DVDD does. The watchdog, which needs
 *    VBN, could not see a stopped clock without it, so forcing then is the safe state.
 *    A MIM from X to AVDD lifts X with AVDD during the power-up ramp, before either pull-up runs.
-* 2. Clock watchdog: one MIM ramp charged by a VBN-mirrored ~60 nA and emptied by each rising
-*    CLK edge through an RC edge detector (ramp peak ~0.6 V at 1 MHz); a clock stopped at either
-*    level lets the ramp cross its inverter's threshold ~2.5-3 us after the last edge: TO high.
+* 2. Clock watchdog: CLK reaches the block through one MIM only. Node COPY is a level copy of CLK
+*    (~0.4 V swing, its low level clamped from DVDD); a PMOS pair compares it with REF and steers
+*    a VBN-mirrored 30 nA into one of two NMOS mirrors, which empty RAMPHIGH while CLK is high and
+*    RAMPLOW while it is low. A clock stopped at either level lets one ramp cross its inverter's
+*    threshold ~2.6-3.3 us after the last edge: TO high. Both ramps stay empty while SB is high.
 * 3. Fault latch Q (set dominant): set by S = SB or TO (SB = X buffered: DVDD low or no VBN),
 *    reset by RST_N low (through a DVDD-level inverter) only while S is low. S is high at the
 *    operating point and through power-up, so the latch starts set: the power-up state is FORCE
 *    high and CLK_FAULT high until RST_N goes low with DVDD and CLK present.
 * 4. FORCE = S or Q (AVDD level), FORCE_N its complement; GUARD_N = not FORCE and
 *    CLK_FAULT = Q, each by an hv inverter powered from DVDD (AVDD-level gate, DVDD output).
-* Static current: bias 118 nA + I_FIX 171 nA + 59 nA ramp + weak stack
-* (~15 nA at tt) = ~0.36 uA from AVDD, ~1.4 uW at 3.3 V; no logic gate rests between its rails.
+* Static current: bias 118 nA + I_FIX 171 nA + watchdog ~77 nA (pair 30, two ramps 18 each,
+* sink bias 12) + weak stack (~15 nA at tt) = ~0.38 uA from AVDD, ~1.3 uW at 3.3 V; no logic
+* gate rests between its rails.
 
 .subckt sb_guard DVDD CLK RST_N VBN FORCE FORCE_N CLK_FAULT GUARD_N AVDD VSS
 
@@ -85,30 +88,69 @@ XI1P  xb   x    AVDD AVDD sg13_hv_pmos w=0.3u l=1u ng=1
 XI2N  sb   xb   VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1
 XI2P  sb   xb   AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
 
-* ---- clock watchdog: rising CLK edges empty one ramp
-* Edge detector: CLK couples through a 106 fF MIM onto Z, which a ~1 Mohm rhigh resistor returns to
-* VSS (tau ~0.11 us). A rising edge lifts Z by ~1 V for tens of ns and turns XMRA on, emptying the
-* ramp; a falling edge sends Z below VSS, which keeps XMRA off. A clock stopped at either level
-* sends no more spikes, and the ramp crosses its threshold ~2.5-3 us after the last edge. There is
-* no inverter and no second ramp: each edge moves charge through RC paths only, so a macro-level
-* transient spends few time points on it (docs/failures.md, F12).
-XCZ   CLK  z    cap_cmim w=8.4u l=8.4u
-* 1.0 Mohm: 735 squares of rhigh
-XRZ   z    VSS  VSS  rhigh w=0.5u l=368u
-* ramp current: two series copies of the bias PMOS = ~60 nA
-XMCA1 ma   vbp  AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1
-XMCA2 ca   vbp  ma   AVDD sg13_hv_pmos w=1u l=8u ng=1
-* reset: W=4/L=0.5 with ~1 V on its gate sinks ~10 uA: empties 0.6 V off 106 fF in < 10 ns, well
-* inside a spike; its gate adds only ~5 fF to Z
-XMRA  ca   z    VSS  VSS  sg13_hv_nmos w=4u l=0.5u ng=1
-* ramp capacitor: reset every 1 us it peaks near 0.6 V; T = C * Vth / I = 106 fF * ~1.5 V / 57 nA
-XCA   ca   VSS  cap_cmim w=8.4u l=8.4u
-* threshold inverter (~1.45 V at 3.3 V), L=1 for a steadier threshold
-XTAN  tan  ca   VSS  VSS  sg13_hv_nmos w=0.5u l=1u ng=1
-XTAP  tan  ca   AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1
-* TO = not(tan): high once the ramp crossed
-XTO1  to   tan  VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1
-XTO3  to   tan  AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
+* ---- clock watchdog: a level copy of CLK steers one current into two ramps
+* At the macro's tolerances a device whose gate or source CLK drives, or a resistor on CLK, costs
+* a transient about twice the accepted points per edge that a MIM does. So CLK reaches the
+* watchdog through XCC alone, and every node behind it moves by tenths of a volt with tens of nA
+* (docs/failures.md, F12).
+
+* COPY: CLK divided by XCC over XCP, clamped at its low level by a diode from DVDD.
+* 45 fF over 135 fF: a kick of 0.34 DVDD, 0.37-0.45 V over the corners. CLK is on the bottom
+* plate, so the plate's substrate capacitance loads CLK and not COPY
+XCC   copy CLK  cap_cmim w=5.5u l=5.5u
+XCP   copy VSS  cap_cmim w=7.7u l=7.7u
+* clamp and its sink (~0.4 nA): COPY sits at DVDD - Vgs(XMK) while CLK is low, and droops only
+* ~3 mV/us while CLK is stopped high
+XMK   DVDD DVDD copy VSS  sg13_hv_nmos w=0.6u l=1u ng=1
+XMKS  copy vsink VSS VSS  sg13_hv_nmos w=0.3u l=2u ng=1
+* REF: the same clamp at 1/400 of the current density (100x wider, 1/4 of the sink). Its source
+* follows the gate with Vt per e-fold, so REF sits Vt*ln(400) above COPY's low level: 0.14 V at
+* ss_cold to 0.18 V at ss_hot. The kick clears it by 0.19-0.27 V
+XMKR  DVDD DVDD ref  VSS  sg13_hv_nmos w=60u l=1u ng=1
+XMKRS ref  vsink VSS VSS  sg13_hv_nmos w=0.3u l=8u ng=1
+XCR   ref  VSS  cap_cmim w=5u l=5u
+* sink bias: three series copies of the bias PMOS (12 nA) into a wide diode
+XMB1  vs1  vbp  AVDD AVDD sg13_hv_pmos w=0.3u l=8u ng=1
+XMB2  vs2  vbp  vs1  AVDD sg13_hv_pmos w=0.3u l=8u ng=1
+XMB3  vsink vbp vs2  AVDD sg13_hv_pmos w=0.3u l=8u ng=1
+XMBD  vsink vsink VSS VSS sg13_hv_nmos w=4u l=1u ng=1
+
+* PMOS pair: the lower of COPY and REF takes the tail (2 x 0.5/8 = 30 nA). Pair and clamp
+* together have an offset sigma near 12 mV, against margins of 0.14 V and more
+XMT1  ts1  vbp  AVDD AVDD sg13_hv_pmos w=0.5u l=8u ng=1
+XMT2  tail vbp  ts1  AVDD sg13_hv_pmos w=0.5u l=8u ng=1
+XMPL  dlow  copy tail AVDD sg13_hv_pmos w=0.6u l=1u ng=1
+XMPH  dhigh ref  tail AVDD sg13_hv_pmos w=0.6u l=1u ng=1
+* mirrors 1:3 into the ramps. L=10 puts the diodes in strong inversion, so their nodes and the
+* ramps settle over ~0.1 us instead of ns after each edge
+XMDL  dlow  dlow  VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XMOL  ramplow dlow VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=3
+XMDH  dhigh dhigh VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XMOH  ramphigh dhigh VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=3
+
+* ramps: two series copies of the bias PMOS (18 nA each) into 25 fF plus ~8 fF of devices;
+* emptied at up to 90 nA for half of each period
+XMCH1 hc1  vbp  AVDD AVDD sg13_hv_pmos w=0.3u l=8u ng=1
+XMCH2 ramphigh vbp hc1 AVDD sg13_hv_pmos w=0.3u l=8u ng=1
+XMCL1 lc1  vbp  AVDD AVDD sg13_hv_pmos w=0.3u l=8u ng=1
+XMCL2 ramplow vbp lc1 AVDD sg13_hv_pmos w=0.3u l=8u ng=1
+XCH   ramphigh VSS cap_cmim w=4.1u l=4.1u
+XCL   ramplow  VSS cap_cmim w=4.1u l=4.1u
+* ramps held empty while SB is high. At power-up the ramp sources run as soon as VBP does, before
+* the pair's mirrors, and a ramp that crossed its threshold then would latch a fault that an early
+* RST_N pulse does not clear
+XHH   ramphigh sb VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
+XHL   ramplow  sb VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
+* threshold inverters (~1.45 V at 3.3 V); inputs stay under 0.15 V while the clock runs
+XTHN  thigh ramphigh VSS  VSS  sg13_hv_nmos w=0.3u l=1u ng=1
+XTHP  thigh ramphigh AVDD AVDD sg13_hv_pmos w=0.6u l=1u ng=1
+XTLN  tlow  ramplow  VSS  VSS  sg13_hv_nmos w=0.3u l=1u ng=1
+XTLP  tlow  ramplow  AVDD AVDD sg13_hv_pmos w=0.6u l=1u ng=1
+* TO = nand(thigh, tlow): high once either ramp crossed
+XTO1  to   thigh tstack VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XTO2  tstack tlow VSS  VSS  sg13_hv_nmos w=1u l=0.5u ng=1
+XTO3  to   thigh AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
+XTO4  to   tlow  AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 * ---- S = SB or TO; SN = nor(SB, TO)
 XSN1  sn   sb   VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1

@@ -20,6 +20,7 @@ DVDD_WINDOW = (0.90, 1.08)  # FORCE below, release above
 P_MAX_UW = 5.0
 AVDD = 3.3
 CMIM_F_PER_UM2 = 1.5e-15   # kit cap_cmim, typical
+I_REF_SIM = 118e-9         # the bias branch, simulated
 
 
 def line(name, value, why):
@@ -71,23 +72,41 @@ def main():
     line("XCX cap_cmim", "2 x 2 um (6 fF)", "lifts X with AVDD during power-up")
 
     # ---- watchdog
-    print("\nclock watchdog (rising CLK edges, one ramp)")
-    i_w = i_ref / 2
-    v_th = 1.6      # threshold of the 0.5/1 - 1/1 inverter at 3.3 V (simulated ~1.5-1.7 V)
-    c = i_w * T_TIMEOUT / v_th
-    side = math.sqrt(c / CMIM_F_PER_UM2)
-    line("XMCA1-2 hv_pmos", "2 x 1/8 um in series", "half the bias: I_W ~%.0f nA" % (i_w * 1e9))
-    line("XCA cap_cmim", "8.4 x 8.4 um (106 fF)",
-         "C = I_W * T / V_th = %.0f nA * %.1f us / %.1f V = %.0f fF (%.1f um square); the bench "
-         "gives 2.45-3.00 us" % (i_w * 1e9, T_TIMEOUT * 1e6, v_th, c * 1e15, side))
-    ramp_peak = i_w * 1.0e-6 / c
-    line("  ramp peak at 1 MHz", "%.2f V" % ramp_peak, "reset once a period: far below the inverter threshold")
-    line("XCZ cap_cmim, XRZ rhigh", "8.4 x 8.4 um, 0.5 x 368 um",
-         "edge detector: 106 fF onto ~1.0 Mohm (735 sq x 1.36 kohm), tau ~0.11 us; a rising edge "
-         "lifts Z by ~1 V")
-    idw = gmid.id_per_w_at_vgs(N, 0.5, 1.0, 1.0) * 4
-    line("XMRA hv_nmos", "4/0.5 um", "gate at ~1.0 V: %.1f uA (tt); empties %.0f fF from %.2f V "
-         "in %.1f ns, inside the spike" % (idw * 1e6, c * 1e15, ramp_peak, c * ramp_peak / idw * 1e9))
+    print("\nclock watchdog (a level copy of CLK, a PMOS pair, two ramps)")
+    c_c, c_p = 5.5 ** 2 * CMIM_F_PER_UM2, 7.7 ** 2 * CMIM_F_PER_UM2
+    k = c_c / (c_c + c_p)
+    line("XCC, XCP cap_cmim", "5.5 x 5.5, 7.7 x 7.7 um",
+         "%.0f over %.0f fF: COPY swings %.2f DVDD, %.2f-%.2f V; CLK's only load" % (
+             c_c * 1e15, (c_c + c_p) * 1e15, k, k * 1.08, k * 1.32))
+    i_sink_bias = I_REF_SIM * 0.3 / 3           # three series 0.3/8 against the 1/8 diode
+    i_sink = i_sink_bias * (0.3 / 2) / (4 / 1)  # 0.3/2 against the 4/1 diode
+    line("XMB1-3, XMBD", "3 x 0.3/8, 4/1 um", "sink bias %.0f nA into a wide diode" % (i_sink_bias * 1e9))
+    line("XMK hv_nmos (clamp), XMKS", "0.6/1, 0.3/2 um",
+         "COPY's low level DVDD - Vgs at %.1f nA; droop %.0f mV/us with the clock stopped high" % (
+             i_sink * 1e9, i_sink / (c_c + c_p) * 1e-6 * 1e3))
+    for name, temp in (("ss_cold", 0), ("tt", 27), ("hot", 85)):
+        vt = 8.617e-5 * (temp + 273.15)
+        line("  REF offset at %s" % name, "%.3f V" % (vt * math.log(400)),
+             "Vt*ln(400): XMKR 100x wider, XMKRS 1/4 of XMKS")
+    line("XMKR, XMKRS", "60/1, 0.3/8 um", "REF, the pair's reference; the kick clears it by 0.19-0.27 V "
+         "(simulated)")
+    s_pair = math.hypot(gmid.sigma_vt_mv(P, 0.6, 1) * math.sqrt(2), gmid.sigma_vt_mv(N, 0.6, 1))
+    line("XMPL, XMPH hv_pmos (pair)", "0.6/1 um", "offset sigma of pair and clamp %.1f mV "
+         "(A_VT %.1f, %.1f mV*um)" % (s_pair, gmid.avt_mv_um(P), gmid.avt_mv_um(N)))
+    i_tail = I_REF_SIM * 0.5 / 2
+    line("XMT1-2 hv_pmos", "2 x 0.5/8 um", "tail %.0f nA" % (i_tail * 1e9))
+    line("XMDL, XMDH / XMOL, XMOH", "0.3/10 um, m=3 out", "%.0f nA into a ramp; strong inversion, "
+         "so the diode nodes settle over ~0.1 us" % (3 * i_tail * 1e9))
+    i_ramp = I_REF_SIM * 0.3 / 2
+    c_ramp = 4.1 ** 2 * CMIM_F_PER_UM2 + 8e-15   # ~8 fF of devices
+    v_th = 1.45
+    line("XMCH1-2, XMCL1-2 hv_pmos", "2 x 0.3/8 um", "ramp current %.1f nA" % (i_ramp * 1e9))
+    line("XCH, XCL cap_cmim", "4.1 x 4.1 um",
+         "T = C * V_th / I = %.0f fF * %.2f V / %.1f nA = %.1f us; the bench gives 2.6-3.3 us" % (
+             c_ramp * 1e15, v_th, i_ramp * 1e9, c_ramp * v_th / i_ramp * 1e6))
+    line("  reset margin", "%.1f" % (3 * i_tail * 0.35e-6 / (i_ramp * 1e-6)),
+         "charge removed in ~0.35 us of each half period over the charge of one period")
+    line("XHH, XHL hv_nmos", "0.3/0.5 um", "ramps held empty while SB is high (power-up)")
 
     # ---- latch and outputs
     print("\nlatch and outputs")
@@ -100,7 +119,7 @@ def main():
     line("XGN/XGP, XCFN/XCFP (on DVDD)", "0.5/0.5, 1.5/0.5 um", "AVDD-level gate turns the DVDD PMOS fully off")
 
     # ---- power
-    i_static = i_ref + i_fix + 2 * i_w + 5e-9
+    i_static = i_ref + i_fix + I_REF_SIM * (0.5 / 2 + 2 * 0.3 / 2 + 0.3 / 3) + 15e-9
     print("\nstatic current ~%.0f nA -> %.2f uW at %.1f V (limit %.0f uW); measured by the guard bench"
           % (i_static * 1e9, i_static * AVDD * 1e6, AVDD, P_MAX_UW))
     return 0

@@ -103,18 +103,52 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 
 ## F12. The clock watchdog sets the pulse bench's cost
 - Seen: time points of `signoff sim … pulse --corner tt` (46 k in all) counted per microsecond:
-  ~315 per us throughout, against ~44 per us with the guard replaced by an ideal stand-in in the
-  same macro; a 16 us slice of the macro gave 2523 points with sb_guard, 351 without. Each clock edge
-  costs ~135 accepted points through the guard's DVDD inverter and its ramp resets, and a pulse run
-  has 235 edges. An RC filter (250 kohm, 400 fF) on the guard's clock input cut it by only ~24 %;
-  abstol 1e-9 stopped the run at power-up ("timestep too small" at a pad diode).
-- Cause: every edge drives a regenerative event (the DVDD inverter, a MIM ramp emptied in ~1 ns)
-  that the integrator resolves in picoseconds at the deck's tolerances.
-- Fix, in part: the watchdog is now one ramp emptied by an RC edge detector on rising CLK edges
-  (a 106 fF MIM onto a 1 Mohm rhigh return): no inverter, no second ramp. The same 16 us slice gave
-  1608 points (from 2523), and a whole pulse run 33 k points (from 46 k, `signoff sim … pulse
-  --corner tt`); the guard bench still meets every row at the four corners (timeout 2.45-3.00 us).
-  A pulse run still takes ~8 min, which keeps the whole CI above R8's 60 minutes (on the open list).
+  ~315 per us throughout. A first fix, one ramp emptied by an RC edge detector on rising CLK edges
+  (a 106 fF MIM onto a 1 Mohm rhigh return, commit 2e1b274), brought a pulse run to 33 k points
+  (~8 CPU-minutes), still above R8's budget.
+- Measured on a 20 us cut of the tt pulse deck (the deck and cells that signoff writes, `tran 2n
+  20u 0 50n uic`), counting accepted points over 6.5-20 us. The edge detector gives 3295. A
+  stand-in with FORCE held low and no watchdog gives 1209 (~90 per us). With FORCE high the macro
+  idles and gives 614, so a figure near 45 points per us taken that way is not the macro's own.
+- Cause: at the deck's tolerances (gear, reltol 1e-4, abstol 1e-10) points are spent wherever a
+  charge moves at CLK's edge rate. Per clock period, in a guard-only deck with the same options: a
+  W=0.3/L=0.5 hv NMOS gate on CLK ~21 points, any MIM on CLK ~11 (the same from 2 to 20 fF), a
+  2 um rhigh on CLK ~9 and a 1000 um one ~43, an RC of 100 kohm and 80 fF ~35. Slow events away
+  from the edges cost little: a ramp emptied at 10-30 nA that lands at VSS costs nothing
+  measurable, at 100 nA ~2. The edge detector pays for XMRA's ~10 uA reset, for the rhigh and
+  for Z driven to -1 V.
+- Tried (20 us cut unless marked):
+  - two ramps reset by the CLK level through W=0.3/L=16 switches and a weak DVDD inverter: 4249.
+    The long switches' gate charge kicks the ramps below VSS;
+  - current sinks switched by a minimum NMOS gated by CLK (guard-only deck: ~55 points a period);
+  - a MIM-coupled node with subthreshold restorers pumping one ramp: cheap, but a packet that
+    empties the ramp needs uA peaks within half a period;
+  - a level copy of CLK with an NMOS pair steering straight into the ramps: when a ramp is empty
+    the tail collapses and the other side turns on, so a stopped clock still resets both ramps.
+- Fix: CLK reaches the watchdog through one MIM. Its far plate (COPY) is a level copy of CLK with
+  a ~0.4 V swing, clamped from DVDD at its low level. A PMOS pair compares COPY with a replica
+  level (REF) and steers 30 nA into one of two long-L NMOS mirrors, which empty RAMPHIGH while CLK
+  is high and RAMPLOW while it is low. The ramps are held empty while SB is high, because at
+  power-up their sources start before the mirrors. The 20 us cut gives 1835: the guard now costs
+  ~46 points a period over the stand-in, against ~155 before. The MIM itself accounts for ~21
+  of them (a MIM on CLK into an ideal node gives 1492 in the same cut). The whole
+  `signoff sim signoff/sprig_bridge.toml pulse --corner tt` gives tran_points = 21 136 (from
+  33 124) with every row met; its three runs took 18 CPU-minutes in all on a shared machine.
+- Smaller devices on COPY (pair and clamp at W=0.3) and a 0.12 V REF offset cost ~11 points a
+  period less in the 20 us cut, but the ramps' reset margin fell to ~1.2, and with one of two mismatch seeds at tt
+  a ramp took over 6 us to come down after a 10 us stop (guard-only deck). The present sizes give
+  2.6-3.2 us over five mismatch seeds at tt in that deck.
+- Guard bench, `signoff sim signoff/sprig_bridge.toml guard --corner X --samples 0`:
+
+  | corner | timeout, stopped high / low | DVDD trip / release | power |
+  |---|---|---|---|
+  | tt | 2.79 / 2.97 us | 0.974 / 1.007 V | 1.32 uW |
+  | ss_cold | 2.65 / 2.82 us | 1.023 / 1.057 V | 1.14 uW |
+  | ss_hot | 3.23 / 3.19 us | 1.019 / 1.055 V | 1.17 uW |
+  | ff_hot | 3.06 / 3.23 us | 0.932 / 0.965 V | 1.69 uW |
+
+- Not met: a pulse run stays above 3 CPU-minutes. The macro alone, FORCE held low, is ~90 points
+  per us, so no watchdog brings a 117 us run much below ~11 k points at these tolerances.
 
 ## F13. A mostly resistive load starves the discharge path for ~4 us
 - Seen: `make typ` (cells of commit 066e653): `resistive` (20 kohm + 220 nF || 50 kohm) ends with

@@ -59,7 +59,9 @@ VDS dset 0 PWL(
 + 5180n -0.0050 5300n -0.0050 5320n 0.0050 5395n 0.0050 5645n -0.0050 5750n -0.0050
 + 5770n 0.0050 5860n 0.0050 6110n -0.0050 6200n -0.0050 6220n 0.0050 6325n 0.0050
 + 6575n -0.0050 6650n -0.0050 6700n -0.0100)
-.options method=gear reltol=1e-5 abstol=1e-12 vntol=1e-6
+* rshunt 1 Tohm from every node to ground: without it the operating point at ss_cold found no
+* solution (gmin and source stepping failed); 3 pA a node at most, the size of the default gmin
+.options method=gear reltol=1e-5 abstol=1e-12 vntol=1e-6 rshunt=1e12
 .control
 set num_threads=1
 save avddc dvdd en d vset vref dset below hok xdut.ckn i(VAC)

@@ -252,3 +252,34 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   dominates (`signoff sim … trim --corner X --samples 0`). `signoff sim … vset` prints
   base_cascode_vds_v 1.17-2.10 V and pmos_vds_v 0.43-0.51 V over the four corners, and the
   operating point above gives 0.003 % from 3.6 to 3.0 V.
+
+## F20. The comparator bench's operating point failed at ss_cold
+- Seen: `signoff sim -j 3 signoff/sprig_bridge.toml comp --corner ss_cold,ss_hot,ff_hot --samples 0`
+  after the comparator's preamp, the new sb_bias and the DAC's output cascode met in one netlist:
+  "Transient op failed, timestep too small" at ss_cold only; gmin and source stepping failed, and
+  every node came back as nan. tt, ss_hot and ff_hot converged.
+- Cause: not isolated. Removing HANDOVER_OK's devices or the bench's V_LO source did not help;
+  `gmin=1e-15` and tighter tolerances did not either.
+- Fix: `rshunt=1e12` in the bench's options (1 Tohm from every node to ground, ~3 pA a node, the
+  size of the default gmin). The same command then ran at the three corners with every comparator
+  row met (latency 62-99 ns, BELOW to HANDOVER_OK 109-191 ns).
+
+## F21. The preamp made each strobe ~9x dearer to simulate
+- Seen: a profile of `capacitive` at tt (the pulse deck of commit 0c66c9e with the strobe nodes
+  written out): 40 800 accepted points, 20 700 of them in the 31 strobes before BELOW, ~670 a
+  strobe; before the preamp the same burst cost ~75 a strobe (F6). Runs that hand over at once
+  take ~22 100 points.
+- Cause: the StrongARM's resets now pull on the preamp's diode-loaded outputs (~4 uA), whose slow
+  recovery the integrator follows in small steps.
+- Not fixed yet: a lower-impedance preamp output, or a narrower near window (fewer strobes). On the
+  open list (pulse_cost).
+
+## F22. Over-rail at ff_hot after the handover and at the discharge's start
+- Seen: `signoff sim signoff/sprig_bridge.toml pulse --corner X --samples 0 --at load=2,4` (commit
+  0c66c9e): ELR 0.061 V above AVDD after the handover on `capacitive` at ff_hot (0.045 at tt, 0.031
+  at ss_cold, 0.041 at ss_hot) and ELA 0.054 V below VSS at the start of the discharge at ff_hot, on
+  `capacitive` and on the load past compliance (row: 0.05 V).
+- Cause, in part: HANDOVER_OK's 15 mV margin (F16) lands directly on ELR, and the DAC's current dips
+  while D steps up with the handover; ELA's dip is the electrode pulling ELA down as R_DAC takes ELR
+  from AVDD while A_LO closes. Not yet split by a run.
+- Not fixed yet: on the open list (rows pulse_overrail, pulse_overrail_overdriven).

@@ -63,9 +63,11 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
    * - R8
      - No simulation budget: 44 pulse runs at 6-45 min each.
      - major
-     - The run ends 1 us after BRIDGE, the strobe runs only near VSET, the clock watchdog moves no
-       more than ~0.3 uA on a clock edge, the handover needs no second strobe burst.
-     - ``tran_points`` of every pulse run; the CI time and the convergence run are open
+     - The run ends 1 us after BRIDGE, the strobe runs only near VSET, the clock watchdog moves
+       only tens of nA on a clock edge, the handover needs no second strobe burst. A run still costs
+       6-11 CPU-minutes against 3 (the preamp's strobes, F21).
+     - ``tran_points`` of every pulse run; the run's cost, the CI time and the convergence run are
+       open
    * - R9
      - A binary trim carry toggles four elements at once: ~21 % of samples fail +-2 %.
      - serious
@@ -125,7 +127,9 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - major
      - The HI switches' gates go through an NMOS (gate AVDD) beside 300 kohm of rhigh: the last
        ~0.7 V of the turn-off is slow, and the kick leaks away through the switch. 19-21 mV at tt.
-     - row ``pulse_overrail`` (every corner), ``pulse_overrail_overdriven``
+       At ff_hot the rows still miss (0.061 V, ELR after the handover; 0.054 V, ELA at the
+       discharge's start): open.
+     - rows ``pulse_overrail`` (every corner), ``pulse_overrail_overdriven`` (every corner)
    * - R16
      - The DAC's output resistance is 6 Mohm against 50 Mohm.
      - major

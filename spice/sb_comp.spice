@@ -5,10 +5,12 @@
 * BELOW is the latch through one inverter on DVDD. All devices hv, all logic on AVDD except the
 * output inverter. Not armed: no strobe, every node held by a gate, only leakage.
 * Near gate: while armed, a small continuous-time pair (~1.4 uA) lets the strobe run only while D is
-* within ~60 mV above VSET (or below it). A regulated discharge spends tens of microseconds with D far
+* within ~22 mV above VSET (or below it). A regulated discharge spends tens of microseconds with D far
 * above VSET; strobing there decides nothing, costs power and, in simulation, most of a pulse run's
 * time points (design review R8). The StrongARM still makes every decision; the gate only starts it
-* early enough: at the ~37 mV/us of the most capacitive load, ~1.6 us (>15 strobes) before D reaches VSET.
+* early enough: at the ~37 mV/us of the most capacitive load, ~0.6 us (~10 strobes) before D reaches VSET.
+* Each strobe costs a macro-level transient ~670 time points since the preamp (doc/failures.md, F21),
+* so the window is no wider than the near gate's 4 sigma offset (~12 mV) and ten strobes need.
 * Strobe: CKN low = evaluate (tail on, resets off), CKN high = reset. Evaluate lasts while DL
 * ramps from 0 V to the NMOS detector's threshold (~0.9 V, ~55 ns); reset lasts the slow pull-down
 * of DRN (~1.5 ns, long enough to empty the StrongARM and DL). Sizes and their numbers:
@@ -33,10 +35,10 @@ XB1R RUNN QB AVDD AVDD sg13_hv_pmos w=0.5u l=1u         $ once BELOW is set, fur
 XB1N RUNN BLK B1 VSS sg13_hv_nmos w=0.5u l=1u
 XB1M B1 NEAR B2 VSS sg13_hv_nmos w=0.5u l=1u
 XB1S B2 QB VSS VSS sg13_hv_nmos w=0.5u l=1u
-* --- near gate: PMOS pair with a 3:1 width ratio, so the two halves balance with D ~60 mV above VSET
+* --- near gate: PMOS pair with a 1.5:1 width ratio, so the two halves balance with D ~22 mV above VSET
 XNT TN ARMN AVDD AVDD sg13_hv_pmos w=0.5u l=30u         $ tail ~1.4 uA, on only while armed (gate ARMN low)
-XND NO D TN AVDD sg13_hv_pmos w=12u l=1u                $ D side, 3x wider: takes the larger share until D is ~60 mV above VSET
-XNV NV VSET TN AVDD sg13_hv_pmos w=4u l=1u              $ VSET side; 4 um2 each side: sigma(dVt) ~3 mV, far under the 60 mV
+XND NO D TN AVDD sg13_hv_pmos w=6u l=1u                 $ D side, 1.5x wider: takes the larger share until D is ~22 mV above VSET
+XNV NV VSET TN AVDD sg13_hv_pmos w=4u l=1u              $ VSET side; 4 um2: sigma(dVt) ~3 mV, 4 sigma ~12 mV of the 22 mV
 XNM1 NV NV VSS VSS sg13_hv_nmos w=0.5u l=2u             $ mirror load: NO high when the D side carries more
 XNM2 NO NV VSS VSS sg13_hv_nmos w=0.5u l=2u
 XNR NO ARMN VSS VSS sg13_hv_nmos w=0.5u l=0.5u          $ not armed: the tail is off, so NO is held low (no half-level on NON's inverter)

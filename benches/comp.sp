@@ -7,7 +7,7 @@ sb_comp bench: strobe period, blanking, no strobe unarmed, latency, offset, supp
 * frequency and sees the electrode's impedance at the strobe's. EN_H, RDAC_H, DUMP_H are ideal
 * AVDD-level sources; the comparator has its own AVDD source for its current.
 * 0-1 us: unarmed combinations (EN only; EN+RDAC+DUMP; RDAC only) with D 40 mV below VSET.
-* 1-3.7 us: armed (RDAC_H high, DUMP_H low). D = VSET + 8 mV (inside the near gate's ~22 mV) to
+* 1-3.7 us: armed (RDAC_H high, DUMP_H low). D = VSET + 20 mV (inside the near gate's ~38 mV) to
 *   1.95 us: period, blanking, current,
 *   VSET's excursion while strobing, no false BELOW. Then D ramps from VSET + 8 mV to VSET - 8 mV at
 *   10 mV/us (0.6-0.9 mV a strobe): trip point against VREF. EN_H falls at 3.7 us: clear.
@@ -54,7 +54,7 @@ VEN en 0 PWL(
 VRD rd 0 PWL(0n 0 400n 0 401n {vdd})
 VDU du 0 PWL(0n 0 400n 0 401n {vdd} 700n {vdd} 701n 0)
 VDS dset 0 PWL(
-+ 0n -0.0400 950n -0.0400 960n 0.0080 1950n 0.0080 1960n 0.0080 2000n 0.0080
++ 0n -0.0400 950n -0.0400 960n 0.0200 1950n 0.0200 1960n 0.0080 2000n 0.0080
 + 3600n -0.0080 3780n -0.0080 3800n 0.0050 4000n 0.0050 4250n -0.0050 4400n -0.0050
 + 4420n 0.0050 4465n 0.0050 4715n -0.0050 4850n -0.0050 4870n 0.0050 4930n 0.0050
 + 5180n -0.0050 5300n -0.0050 5320n 0.0050 5395n 0.0050 5645n -0.0050 5750n -0.0050

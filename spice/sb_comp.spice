@@ -5,12 +5,12 @@
 * BELOW is the latch through one inverter on DVDD. All devices hv, all logic on AVDD except the
 * output inverter. Not armed: no strobe, every node held by a gate, only leakage.
 * Near gate: while armed, a small continuous-time pair (~1.4 uA) lets the strobe run only while D is
-* within ~22 mV above VSET (or below it). A regulated discharge spends tens of microseconds with D far
+* within ~38 mV above VSET (or below it). A regulated discharge spends tens of microseconds with D far
 * above VSET; strobing there decides nothing, costs power and, in simulation, most of a pulse run's
 * time points (design review R8). The StrongARM still makes every decision; the gate only starts it
-* early enough: at the ~37 mV/us of the most capacitive load, ~0.6 us (~10 strobes) before D reaches VSET.
-* Each strobe costs a macro-level transient ~670 time points since the preamp (doc/failures.md, F21),
-* so the window is no wider than the near gate's 4 sigma offset (~12 mV) and ten strobes need.
+* early enough: at the ~37 mV/us of the most capacitive load, ~1 us (~18 strobes) before D reaches VSET.
+* Each strobe costs a macro-level transient hundreds of time points since the preamp (doc/failures.md,
+* F21), so the window is kept to what the near gate's 4 sigma offset (~12 mV) and ~18 strobes need.
 * Strobe: CKN low = evaluate (tail on, resets off), CKN high = reset. Evaluate lasts while DL
 * ramps from 0 V to the NMOS detector's threshold (~0.9 V, ~55 ns); reset lasts the slow pull-down
 * of DRN (~1.5 ns, long enough to empty the StrongARM and DL). Sizes and their numbers:
@@ -35,10 +35,10 @@ XB1R RUNN QB AVDD AVDD sg13_hv_pmos w=0.5u l=1u         $ once BELOW is set, fur
 XB1N RUNN BLK B1 VSS sg13_hv_nmos w=0.5u l=1u
 XB1M B1 NEAR B2 VSS sg13_hv_nmos w=0.5u l=1u
 XB1S B2 QB VSS VSS sg13_hv_nmos w=0.5u l=1u
-* --- near gate: PMOS pair with a 1.5:1 width ratio, so the two halves balance with D ~22 mV above VSET
+* --- near gate: PMOS pair with a 2:1 width ratio, so the two halves balance with D ~38 mV above VSET
 XNT TN ARMN AVDD AVDD sg13_hv_pmos w=0.5u l=30u         $ tail ~1.4 uA, on only while armed (gate ARMN low)
-XND NO D TN AVDD sg13_hv_pmos w=6u l=1u                 $ D side, 1.5x wider: takes the larger share until D is ~22 mV above VSET
-XNV NV VSET TN AVDD sg13_hv_pmos w=4u l=1u              $ VSET side; 4 um2: sigma(dVt) ~3 mV, 4 sigma ~12 mV of the 22 mV
+XND NO D TN AVDD sg13_hv_pmos w=8u l=1u                 $ D side, 2x wider: takes the larger share until D is ~38 mV above VSET
+XNV NV VSET TN AVDD sg13_hv_pmos w=4u l=1u              $ VSET side; 4 um2: sigma(dVt) ~3 mV, 4 sigma ~12 mV of the 38 mV
 XNM1 NV NV VSS VSS sg13_hv_nmos w=0.5u l=2u             $ mirror load: NO high when the D side carries more
 XNM2 NO NV VSS VSS sg13_hv_nmos w=0.5u l=2u
 XNR NO ARMN VSS VSS sg13_hv_nmos w=0.5u l=0.5u          $ not armed: the tail is off, so NO is held low (no half-level on NON's inverter)
@@ -75,6 +75,8 @@ XP1 PD D TP AVDD sg13_hv_pmos w=16u l=2u                $ 32 um2 each: sigma(dVt
 XP2 PV VSET TP AVDD sg13_hv_pmos w=16u l=2u
 XPL1 PD PD VSS VSS sg13_hv_nmos w=2u l=4u               $ diode loads, Vov ~0.4 V: gain ~5, outputs near 1 V
 XPL2 PV PV VSS VSS sg13_hv_nmos w=2u l=4u
+XPC1 PD VSS cap_cmim w=10u l=10u                        $ 150 fF each: the StrongARM's tail edge kicked PD and PV by ~0.8 V
+XPC2 PV VSS cap_cmim w=10u l=10u                        $ through its pair's gates; now ~0.06 V, and the preamp still settles in ~5 ns
 * --- StrongARM, PMOS input; X nodes and outputs reset low while CKN is high
 XMT T CKN AVDD AVDD sg13_hv_pmos w=1u l=2u              $ tail ~30 uA: input pair at ~1 uA/um, gm/Id ~7, gain ~11 over the latch offset
 XM1 XD PV T AVDD sg13_hv_pmos w=4u l=1u                 $ PV on the D side: D low lifts PD, so XM2 carries less and OD rises

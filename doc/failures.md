@@ -271,8 +271,14 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   take ~22 100 points.
 - Cause: the StrongARM's resets now pull on the preamp's diode-loaded outputs (~4 uA), whose slow
   recovery the integrator follows in small steps.
-- Not fixed yet: a lower-impedance preamp output, or a narrower near window (fewer strobes). On the
-  open list (pulse_cost).
+- Fix, in part: 150 fF MIMs on the preamp's outputs (the StrongARM's tail edge had swung them
+  0.14-1.0 V each strobe; D now moves 0.26 mV peak to peak instead of 1.8, `signoff sim
+  signoff/sprig_bridge.toml comp --corner tt --samples 0`, offset -0.15 mV, latency 76 ns) and a
+  near window of ~38 mV instead of ~60 (a 2:1 pair). A 22 mV window (1.5:1) was tried first: with
+  the bench arming at VSET + 8 mV the first strobe after arming fired BELOW (false_below 1), and the
+  window left no room for the near gate's 4 sigma offset, so it was not kept. `capacitive` now takes
+  33 800 points (`signoff sim … pulse --corner tt --samples 0 --at load=2`, commit 9556816). Still on
+  the open list (pulse_cost).
 
 ## F22. Over-rail at ff_hot after the handover and at the discharge's start
 - Seen: `signoff sim signoff/sprig_bridge.toml pulse --corner X --samples 0 --at load=2,4` (commit

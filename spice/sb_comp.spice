@@ -3,7 +3,8 @@
 * only while armed = EN_H & RDAC_H & !DUMP_H (sensed at AVDD level) and only after a blanking delay
 * (>= 20 ns at ff_hot); a decision D < VSET sets a set-only latch, cleared while EN_H is low;
 * BELOW is the latch through one inverter on DVDD. All devices hv, all logic on AVDD except the
-* output inverter. Not armed: no strobe, every node held by a gate, only leakage.
+* output inverter. Not armed: no strobe, every node held by a gate, only leakage. Once BELOW is set
+* the strobe stops, and HOK (the second output) reports D below V_LO after a settling delay.
 * Near gate: while armed, a small continuous-time pair (~1.4 uA) lets the strobe run only while D is
 * within ~38 mV above VSET (or below it). A regulated discharge spends tens of microseconds with D far
 * above VSET; strobing there decides nothing, costs power and, in simulation, most of a pulse run's

@@ -71,7 +71,7 @@ it does not meet yet is listed in `signoff/pending`.
 | largest excursion past a rail, `capacitive` / past compliance, tt | 0.045 / 0.035 V | <= 0.05 V | A |
 | handover from the anodic phase's start, `capacitive` / `deep` | 43.5 / 0.17 us | | A |
 | accepted time points of a pulse run, `capacitive` / `deep`, tt | 40 800 / 22 081 | <= 150 000 (R8) | A |
-| comparator latency, tt / ss_cold / ss_hot / ff_hot | 79.3 / 62.1-98.9 ns | <= 150 ns | B |
+| comparator latency, tt / ss_cold, ss_hot, ff_hot | 79.3 / 62.1-98.9 ns (76.0 ns at tt after the preamp's capacitors, B') | <= 150 ns | B |
 | BELOW to HANDOVER_OK, four corners | 109-191 ns | 50-300 ns | B |
 | comparator offset, sigma over 10 samples, tt | 1.56 mV | <= 3 mV | C |
 | DAC output resistance at full scale, D 0.8-2.5 V, four corners | 1466-2283 Mohm | >= 50 Mohm (R16) | D |
@@ -88,6 +88,9 @@ Runs:
   code 1, loads 0, 1, 3 and 4) at commit 0c66c9e.
 - B: `signoff sim signoff/sprig_bridge.toml comp --corner X --samples 0` at the four corners, at
   commit 5178ac0 and its successor with the comparator bench's shunt.
+- B': the same at tt at commit 9556816 (38 mV near window, 150 fF on the preamp's outputs):
+  offset -0.15 mV, D 0.26 mV peak to peak while strobing; the other corners of this commit run in
+  CI only.
 - C: `signoff sim signoff/sprig_bridge.toml comp --corner tt --samples 10`, `vset --samples 10`,
   `trim --samples 0` and `compliance --corner ss_cold` on the branch that brought the preamp and
   the low-voltage cascode mirror (commit e9814ce), before the later merges.

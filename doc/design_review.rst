@@ -110,8 +110,8 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - serious
      - A preamp in front of the StrongARM (~4 uA while armed) keeps its kickback off D and VSET;
        VSET has a 2 pF MIM and two unit sinks. VSET moves 4-8 mV while strobing; offset sigma
-       1.56 mV over 10 samples at tt. Three of those samples trip a few mV above VSET right after
-       arming: open.
+       1.56 mV over 10 samples at tt, 3.18 mV after 150 fF went on the preamp's outputs (row missed,
+       open). Three samples tripped a few mV above VSET right after arming: open.
      - rows ``comp_offset`` (tt, 10 samples), ``comp_latency`` (every corner); the comparator
        bench takes VSET from sb_bias and D through the DAC, R_DAC and Rs
    * - R14

@@ -73,7 +73,7 @@ it does not meet yet is listed in `signoff/pending`.
 | accepted time points of a pulse run, `capacitive` / `deep`, tt | 40 800 / 22 081 | <= 150 000 (R8) | A |
 | comparator latency, tt / ss_cold, ss_hot, ff_hot | 79.3 / 62.1-98.9 ns (76.0 ns at tt after the preamp's capacitors, B') | <= 150 ns | B |
 | BELOW to HANDOVER_OK, four corners | 109-191 ns | 50-300 ns | B |
-| comparator offset, sigma over 10 samples, tt | 1.56 mV | <= 3 mV | C |
+| comparator offset, sigma over 10 samples, tt | 1.56 mV (C); 3.18 mV after the preamp's capacitors (the clean-clone run below): missed | <= 3 mV | C |
 | DAC output resistance at full scale, D 0.8-2.5 V, four corners | 1466-2283 Mohm | >= 50 Mohm (R16) | D |
 | untrimmed DNL, 20 samples x four corners | <= 0.281 LSB | <= 0.5 LSB (stretch 0.25) | D |
 | VSET above the DAC's dropout, 10 samples x four corners | 116.9-185.8 mV | >= 60 mV (R3) | C |

@@ -99,12 +99,10 @@ Runs:
 - E: `signoff sim signoff/sprig_bridge.toml guard --corner X --samples 0` on the branch that brought
   the watchdog (commit e1c5fd0).
 
-A clean-clone `.ci/run` of commit 9556816 on this 8-core machine, started with an empty HOME:
-the tests, the name check, the co-simulation library and the trim bench (80 runs) took under 10
-minutes; the pulse bench then ran 8 at a time at ~12 minutes a run (14 of its ~55 runs in the
-first 27 minutes), so the whole run is estimated at ~100 minutes, over the plan's 45, and its
-simulation at ~650 CPU-minutes, over the plan's 200. The run had not finished when these figures
-were written; `signoff/pending` lists the budget as open.
+A clean-clone `.ci/run` of commit 9556816 on this 8-core machine, with an empty HOME, took 80.4
+minutes and 555 CPU-minutes (user time), over the plan's 45 minutes and 200 CPU-minutes; both
+planted faults were caught, and its one unlisted miss (comp_offset, sigma 3.18 mV) is now on the
+open list. A 2-core machine would not finish within CI's 120 minutes.
 
 ## Set-up and the two commands
 

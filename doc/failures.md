@@ -289,3 +289,11 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   while D steps up with the handover; ELA's dip is the electrode pulling ELA down as R_DAC takes ELR
   from AVDD while A_LO closes. Not yet split by a run.
 - Not fixed yet: on the open list (rows pulse_overrail, pulse_overrail_overdriven).
+
+## F23. The comparator's offset spread grew past 3 mV after the preamp's capacitors
+- Seen: the clean-clone `.ci/run` of commit 9556816: comp_offset sigma 3.18 mV over 10 samples at
+  tt (row: 3 mV), against 1.56 mV before the 150 fF on the preamp's outputs and the 38 mV near
+  window (F18, F21).
+- Cause: not split by a run yet; the capacitors slow the preamp's outputs (~15 ns), so a decision
+  may see an output that has not settled, and the narrower window starts the strobes later.
+- Not fixed yet: on the open list (row comp_offset).

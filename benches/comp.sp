@@ -7,15 +7,16 @@ sb_comp bench: strobe period, blanking, no strobe unarmed, latency, offset, supp
 * frequency and sees the electrode's impedance at the strobe's. EN_H, RDAC_H, DUMP_H are ideal
 * AVDD-level sources; the comparator has its own AVDD source for its current.
 * 0-1 us: unarmed combinations (EN only; EN+RDAC+DUMP; RDAC only) with D 40 mV below VSET.
-* 1-3.7 us: armed (RDAC_H high, DUMP_H low). D = VSET + 20 mV (inside the near gate's ~38 mV) to
+* 1-3.7 us: armed (RDAC_H high, DUMP_H low). D = VSET + 12 mV (inside the near gate's ~20 mV) to
 *   1.95 us: period, blanking, current,
 *   VSET's excursion while strobing, no false BELOW. Then D ramps from VSET + 8 mV to VSET - 8 mV at
 *   10 mV/us (0.6-0.9 mV a strobe): trip point against VREF. EN_H falls at 3.7 us: clear.
-* 3.7-4 us: unarmed again. 4-6.7 us: six arm/ramp/clear segments, D falling through VSET at 40 mV/us,
-*   the crossing moved by 15 ns each time across the strobe phase: worst latency.
-* HANDOVER_OK: the comparator's V_LO input is VREF + 100 mV (as in the macro) until 6.7 us.
+* 3.7-4 us: unarmed again. 4-7.6 us: six arm/ramp/clear segments, D falling through VSET at 40 mV/us,
+*   the crossing 250 ns after arming (after the ~190 ns blanking) and moved by 15 ns each time
+*   across the strobe phase: worst latency.
+* HANDOVER_OK: the comparator's V_LO input is VREF + 100 mV (as in the macro) until 7.6 us.
 *   hok_delay_ns is BELOW to HOK in the trip-point segment (D below V_LO); hok_early is HOK's peak
-*   while armed before BELOW (1-1.95 us); hok_false is HOK's peak in 6.8-7.6 us, armed with D 10 mV
+*   while armed before BELOW (1-1.95 us); hok_false is HOK's peak in 7.6-8.4 us, armed with D 10 mV
 *   below VSET (BELOW sets, below_last_ns after arming) and V_LO 100 mV below VREF, under D.
 .include tests/cases/loads.spice
 VA avdd 0 {vdd}
@@ -41,32 +42,30 @@ CDROP drop 0 1p
 BCDL ecdl 0 V = v(vref) + v(dset) + v(drop)
 
 BVLO vlo 0 V = v(vref) + v(vloset)
-VLOS vloset 0 PWL(0 0.1 6690n 0.1 6700n -0.1)
+VLOS vloset 0 PWL(0 0.1 7590n 0.1 7600n -0.1)
 XDUT d vset vlo en rd du below hok dvdd avddc 0 sb_comp
 CB below 0 20f
 CH hok 0 20f
 VEN en 0 PWL(
-+ 0n 0 200n 0 201n {vdd} 600n {vdd} 601n 0 1000n 0 1001n {vdd} 3700n {vdd}
-+ 3701n 0 4000n 0 4001n {vdd} 4370n {vdd} 4371n 0 4450n 0 4451n {vdd} 4820n {vdd}
-+ 4821n 0 4900n 0 4901n {vdd} 5270n {vdd} 5271n 0 5350n 0 5351n {vdd} 5720n {vdd}
-+ 5721n 0 5800n 0 5801n {vdd} 6170n {vdd} 6171n 0 6250n 0 6251n {vdd} 6620n {vdd}
-+ 6621n 0 6800n 0 6801n {vdd} 7600n {vdd} 7601n 0)
++ 0n 0 200n 0 201n {vdd} 600n {vdd} 601n 0 1000n 0 1001n {vdd} 3700n {vdd} 3701n 0 4000n 0
++ 4001n {vdd} 4520n {vdd} 4521n 0 4600n 0 4601n {vdd} 5120n {vdd} 5121n 0 5200n 0 5201n {vdd}
++ 5720n {vdd} 5721n 0 5800n 0 5801n {vdd} 6320n {vdd} 6321n 0 6400n 0 6401n {vdd} 6920n {vdd}
++ 6921n 0 7000n 0 7001n {vdd} 7520n {vdd} 7521n 0 7600n 0 7601n {vdd} 8400n {vdd} 8401n 0)
 VRD rd 0 PWL(0n 0 400n 0 401n {vdd})
 VDU du 0 PWL(0n 0 400n 0 401n {vdd} 700n {vdd} 701n 0)
 VDS dset 0 PWL(
-+ 0n -0.0400 950n -0.0400 960n 0.0200 1950n 0.0200 1960n 0.0080 2000n 0.0080
-+ 3600n -0.0080 3780n -0.0080 3800n 0.0050 4000n 0.0050 4250n -0.0050 4400n -0.0050
-+ 4420n 0.0050 4465n 0.0050 4715n -0.0050 4850n -0.0050 4870n 0.0050 4930n 0.0050
-+ 5180n -0.0050 5300n -0.0050 5320n 0.0050 5395n 0.0050 5645n -0.0050 5750n -0.0050
-+ 5770n 0.0050 5860n 0.0050 6110n -0.0050 6200n -0.0050 6220n 0.0050 6325n 0.0050
-+ 6575n -0.0050 6650n -0.0050 6700n -0.0100)
++ 0n -0.0400 950n -0.0400 960n 0.0120 1950n 0.0120 1960n 0.0080 2000n 0.0080 3600n -0.0080
++ 3780n -0.0080 3800n 0.0050 4125n 0.0050 4375n -0.0050 4560n -0.0050 4580n 0.0050 4740n 0.0050
++ 4990n -0.0050 5160n -0.0050 5180n 0.0050 5355n 0.0050 5605n -0.0050 5760n -0.0050 5780n 0.0050
++ 5970n 0.0050 6220n -0.0050 6360n -0.0050 6380n 0.0050 6585n 0.0050 6835n -0.0050 6960n -0.0050
++ 6980n 0.0050 7200n 0.0050 7450n -0.0050 7550n -0.0050 7600n -0.0100)
 * rshunt 1 Tohm from every node to ground: without it the operating point at ss_cold found no
 * solution (gmin and source stepping failed); 3 pA a node at most, the size of the default gmin
 .options method=gear reltol=1e-5 abstol=1e-12 vntol=1e-6 rshunt=1e12
 .control
 set num_threads=1
 save avddc dvdd en d vset vref dset below hok xdut.ckn i(VAC)
-tran 10n 7.65u
+tran 10n 8.45u
 let vh = v(avddc)[0]/2
 let dh = v(dvdd)[0]/2
 let vset_v = v(vref)[0]
@@ -106,12 +105,12 @@ let iidle_ua = abs(iidle)*1e6
 * no false BELOW while armed with D above VSET
 meas tran bmax max v(below) from=1000n to=1950n
 let false_below = bmax gt dh
-* latency: six crossings at ts + 125 ns + 15 ns k
+* latency: six crossings at ts + 250 ns + 15 ns k
 let latency_ns = -1e9
 let latency_min_ns = 1e9
 foreach k 0 1 2 3 4 5
-  let ts = 4000n + 450n*$k
-  let tc = ts + 125n + 15n*$k
+  let ts = 4000n + 600n*$k
+  let tc = ts + 250n + 15n*$k
   meas tran tb when v(below)=$&dh rise=1 td=$&ts
   let lat = (tb - tc)*1e9
   if lat > latency_ns
@@ -152,10 +151,10 @@ meas tran thok when v(hok)=$&dh rise=1 td=1950n
 let hok_delay_ns = (thok - ttrip)*1e9
 meas tran hmax1 max v(hok) from=1000n to=1950n
 let hok_early = hmax1 gt dh
-meas tran hmax2 max v(hok) from=6800n to=7600n
+meas tran hmax2 max v(hok) from=7600n to=8400n
 let hok_false = hmax2 gt dh
-meas tran tb3 when v(below)=$&dh rise=1 td=6800n
-let below_last_ns = (tb3 - 6800.5n)*1e9
+meas tran tb3 when v(below)=$&dh rise=1 td=7600n
+let below_last_ns = (tb3 - 7600.5n)*1e9
 echo "hok_delay_ns = $&hok_delay_ns"
 echo "hok_early = $&hok_early"
 echo "hok_false = $&hok_false"

@@ -6,12 +6,12 @@
 * output inverter. Not armed: no strobe, every node held by a gate, only leakage. Once BELOW is set
 * the strobe stops, and HOK (the second output) reports D below V_LO after a settling delay.
 * Near gate: while armed, a small continuous-time pair (~1.4 uA) lets the strobe run only while D is
-* within ~38 mV above VSET (or below it). A regulated discharge spends tens of microseconds with D far
+* within ~20 mV above VSET (or below it). A regulated discharge spends tens of microseconds with D far
 * above VSET; strobing there decides nothing, costs power and, in simulation, most of a pulse run's
-* time points (design review R8). The StrongARM still makes every decision; the gate only starts it
-* early enough: at the ~37 mV/us of the most capacitive load, ~1 us (~18 strobes) before D reaches VSET.
-* Each strobe costs a macro-level transient hundreds of time points since the preamp (doc/failures.md,
-* F21), so the window is kept to what the near gate's 4 sigma offset (~12 mV) and ~18 strobes need.
+* time points (design review R8): each strobe costs the macro's transient ~600 time points (F21). The
+* StrongARM still makes every decision; the gate only starts it early enough: at the ~38 mV/us of the
+* most capacitive load, ~0.5 us (~9 strobes) before D reaches VSET. Its own offset (4 sigma ~5 mV)
+* moves that by a quarter.
 * Strobe: CKN low = evaluate (tail on, resets off), CKN high = reset. Evaluate lasts while DL
 * ramps from 0 V to the NMOS detector's threshold (~0.9 V, ~55 ns); reset lasts the slow pull-down
 * of DRN (~1.5 ns, long enough to empty the StrongARM and DL). Sizes and their numbers:
@@ -26,22 +26,24 @@ XAP3 ARMN DMPN AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u
 XAN1 ARMN DMPN A1 VSS sg13_hv_nmos w=1u l=0.5u          $ stack of three: 1u keeps the arming edge ~1 ns
 XAN2 A1 RDAC_H A2 VSS sg13_hv_nmos w=1u l=0.5u
 XAN3 A2 EN_H VSS VSS sg13_hv_nmos w=1u l=0.5u
-* --- blanking: BLK charged by a long PMOS (current ~4 uA, nearly corner-free at full gate drive)
-XBP BLK ARMN AVDD AVDD sg13_hv_pmos w=0.5u l=10u        $ 0.5/10: ~4 uA into ~85 fF -> RUN 29 ns (tt), 29 ns at ff_hot
+* --- blanking: BLK charged by a long PMOS (current ~1.4 uA, nearly corner-free at full gate drive).
+*     A strobe while the preamp's outputs still rise from 0 V decides on their unequal slew, not
+*     on D: at 80 ns after arming a sample 12 mV above VSET fired BELOW (doc/failures.md, F18)
+XBP BLK ARMN AVDD AVDD sg13_hv_pmos w=0.5u l=30u        $ ~1.4 uA into ~160 fF: ~190 ns (tt), long enough for the preamp to settle
 XBN BLK ARMN VSS VSS sg13_hv_nmos w=1u l=0.5u           $ disarm empties BLK in < 1 ns: strobes stop at once
-XBC AVDD BLK AVDD AVDD sg13_hv_pmos w=4u l=4u           $ 16 um2 PMOS in inversion: ~75 fF timing capacitor
+XBC BLK VSS cap_cmim w=10u l=10u                        $ 150 fF MIM: the preamp's outputs start from 0 V at arming and need ~150 ns
 XB1P RUNN BLK AVDD AVDD sg13_hv_pmos w=0.5u l=1u        $ RUNN = NAND(BLK, NEAR, QB); L=1u limits the crowbar of the slow BLK ramp
 XB1Q RUNN NEAR AVDD AVDD sg13_hv_pmos w=0.5u l=1u
 XB1R RUNN QB AVDD AVDD sg13_hv_pmos w=0.5u l=1u         $ once BELOW is set, further strobes decide nothing: stop them
 XB1N RUNN BLK B1 VSS sg13_hv_nmos w=0.5u l=1u
 XB1M B1 NEAR B2 VSS sg13_hv_nmos w=0.5u l=1u
 XB1S B2 QB VSS VSS sg13_hv_nmos w=0.5u l=1u
-* --- near gate: PMOS pair with a 2:1 width ratio, so the two halves balance with D ~38 mV above VSET
+* --- near gate: PMOS pair with a 23:16 width ratio, so the two halves balance with D ~20 mV above VSET
 XNT TN ARMN AVDD AVDD sg13_hv_pmos w=0.5u l=30u         $ tail ~1.4 uA, on only while armed (gate ARMN low)
-XND NO D TN AVDD sg13_hv_pmos w=8u l=1u                 $ D side, 2x wider: takes the larger share until D is ~38 mV above VSET
-XNV NV VSET TN AVDD sg13_hv_pmos w=4u l=1u              $ VSET side; 4 um2: sigma(dVt) ~3 mV, 4 sigma ~12 mV of the 38 mV
-XNM1 NV NV VSS VSS sg13_hv_nmos w=0.5u l=2u             $ mirror load: NO high when the D side carries more
-XNM2 NO NV VSS VSS sg13_hv_nmos w=0.5u l=2u
+XND NO D TN AVDD sg13_hv_pmos w=23u l=2u                $ D side 1.44x wider: takes the larger share until D is ~20 mV above VSET
+XNV NV VSET TN AVDD sg13_hv_pmos w=16u l=2u             $ VSET side; 32-46 um2: sigma(dVt) ~1 mV
+XNM1 NV NV VSS VSS sg13_hv_nmos w=2u l=8u               $ mirror load, 16 um2: ~0.6 mV at the input; NO high when the D side carries more
+XNM2 NO NV VSS VSS sg13_hv_nmos w=2u l=8u
 XNR NO ARMN VSS VSS sg13_hv_nmos w=0.5u l=0.5u          $ not armed: the tail is off, so NO is held low (no half-level on NON's inverter)
 XNI1P NON NO AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u       $ two inverters square up NO into NEAR
 XNI1N NON NO VSS VSS sg13_hv_nmos w=0.5u l=0.5u

@@ -21,23 +21,21 @@ trim-code:
 NETLISTS := spice/*.spice benches/*.sp benches/inc/*.inc tests/cases/loads.spice
 
 # make check: CI's test. The measurement code's own tests and the netlists' name check first, then
-# the co-simulation library, the whole sign-off and the list of what is not met yet. Only a last
-# signoff line of SIGNOFF PASS is signed off.
+# the co-simulation library, the drawn blocks' sign-off, the whole sign-off and the list of what is
+# not met yet. Only a last signoff line of SIGNOFF PASS is signed off. A failed layout does not stop
+# the whole sign-off; the worse of the two exit statuses is returned.
 check: cosim
 	python3 -m pytest -q -p no:cacheprovider tests/unit
 	python3 scripts/netcase.py $(NETLISTS)
+	$(MAKE) --no-print-directory layout; lrc=$$?; \
 	signoff run $(CONFIG); rc=$$?; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; \
 	grep -vE '^\s*(#|$$)' signoff/pending; \
+	if [ $$rc -eq 0 ]; then rc=$$lrc; fi; \
 	exit $$rc
 
-# Not built yet: each says so and fails, so that no script takes its silence for a result.
-.PHONY: layout model
-layout:
-	@echo "make layout: not built yet. The drawn core (sb_dac and sb_bridge by layout/core.py, with"
-	@echo "KLayout DRC, LVS and extraction) is on the open list in signoff/pending."
-	@exit 2
-
+# Not built yet: it says so and fails, so that no script takes its silence for a result.
+.PHONY: model
 model:
 	@echo "make model: not built yet. The Python error and noise model (model/, LOAD=$(LOAD)) is on"
 	@echo "the open list in signoff/pending."

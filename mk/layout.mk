@@ -1,0 +1,16 @@
+# make layout: layout/core.py draws each block of the core into build/layout/ (the devices are the
+# kit's PCells through KLayout, the rest gdstk), then signoff runs DRC, LVS, extraction and the
+# block's own rows from signoff/BLOCK.toml. The first failing sign-off fails the target.
+# make layout-png: the plot of each drawn block in doc/ (committed with layout/plot.py).
+PYTHON ?= python3
+DRAWN := sb_bridge
+
+.PHONY: layout layout-png
+layout:
+	$(PYTHON) layout/core.py $(DRAWN)
+	@set -e; for block in $(DRAWN); do signoff run signoff/$$block.toml; done
+	@echo "make layout: sb_dac is not drawn yet (layout/core.py has no sb_dac); it stands on the open"
+	@echo "list in signoff/pending."
+
+layout-png: layout
+	$(PYTHON) layout/plot.py $(DRAWN)

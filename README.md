@@ -56,9 +56,10 @@ is forced to the bridge and no_handover is set.
 
 ## Results
 
-Schematic with estimated wire loads; nothing is drawn yet. Each figure names the run that made it.
-Every row of the specification over all corners and mismatch samples is judged by `make check`; what
-it does not meet yet is listed in `signoff/pending`.
+The macro's rows are simulated on the schematic with estimated wire loads; sb_bridge is drawn (see
+Layout below) and its own rows are held on its extracted netlist. Each figure names the run that
+made it. Every row of the specification over all corners and mismatch samples is judged by
+`make check`; what it does not meet yet is listed in `signoff/pending`.
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -98,20 +99,52 @@ Runs:
   branch that brought the output cascode (commit 173c18e).
 - E: `signoff sim signoff/sprig_bridge.toml guard --corner X --samples 0` on the branch that brought
   the watchdog (commit e1c5fd0).
+- F: `make layout` (layout/core.py, then `signoff run signoff/sb_bridge.toml`) on the branch that
+  brought the layout.
 
 A clean-clone `.ci/run` of commit 9556816 on this 8-core machine, with an empty HOME, took 80.4
 minutes and 555 CPU-minutes (user time), over the plan's 45 minutes and 200 CPU-minutes; both
 planted faults were caught, and its one unlisted miss (comp_offset, sigma 3.18 mV) is now on the
 open list. A 2-core machine would not finish within CI's 120 minutes.
 
+## Layout
+
+`layout/core.py` draws sb_bridge into `build/layout/sb_bridge.gds` (never committed). The devices
+are the kit's PCells, drawn by KLayout's Python module; the script assembles, ties and routes them
+with gdstk. `make layout` then runs `signoff run signoff/sb_bridge.toml`, which checks the GDS with
+the kit's KLayout DRC deck, matches it against `spice/sb_bridge.spice` (Magic and netgen), extracts
+it and simulates the extracted netlist in `benches/switch.sp` at the four corners. The target fails
+when any of these fails. sb_dac is not drawn yet and `make layout` says so.
+
+![sb_bridge layout](doc/sb_bridge_layout.png)
+
+The NMOS switches, the V_LO follower and its standby sinks stand in one row, each in its own
+substrate ring. Above them, A_HI, DUMP and R_HI share one NWell and its ring, with the slow-gate
+NMOS and rhigh of each HI switch mirrored on either side. Every device terminal rises on Metal2
+into a channel of Metal3 tracks, and the nets used in more than one channel are joined on Metal4
+at the left edge, where every port is labelled on its Metal3 track. Each rhigh is eight straight
+segments in series (doc/failures.md, F24).
+
+| figure | value | limit | run |
+|---|---|---|---|
+| area, 70.1 x 39.1 um | 2743 um2 | | F |
+| DRC (kit deck), LVS | no violation, 15 devices and 16 ports match | | F |
+| wiring capacitance, extracted | 224 fF | | F |
+| A_DAC, R_DAC on-resistance at 100 uA, four corners, extracted | 171-265 ohm | <= 1 kohm | F |
+| A_HI, R_HI on-resistance at 100 uA, four corners, extracted | 255-434 ohm | <= 1 kohm | F |
+| A_VL on-resistance at 100 uA, four corners, extracted | 157-234 ohm | <= 1 kohm | F |
+
+The planted layout fault `lay_ahi_gate_on_shifter` (A_HI's gate drawn on AHI_B) is caught by LVS.
+
 ## Set-up and the two commands
 
 On a fresh machine of this project's kind (IHP SG13G2 in `$PDK_ROOT`, ngspice 45, Verilator,
-Python 3 with numpy and pytest):
+Python 3 with numpy, pytest, gdstk and KLayout's Python module):
 
     make typ      # the main job: a pulse pair at typical into each of the four loads, full scale and code 1
     make check    # the test command (CI runs it): the measurement code's tests, the netlists'
-                  # name check, the co-simulation library, the whole sign-off, the open list
+                  # name check, the co-simulation library, make layout, the whole sign-off,
+                  # the open list
 
 `make check` needs the project's sign-off tool **`signoff`** on the PATH. It is the project's
 sign-off: it runs the benches at every corner and mismatch sample and judges every row against the
@@ -125,12 +158,13 @@ Other commands: `make tables` (gm/ID and switch tables of sg13_hv and sg13_lv at
 sizing scripts print the sizes used in `spice/`), `make cosim` (the sequencer's co-simulation
 library), `make trim SEEDS=20` (the production trim on mismatch samples at every corner),
 `make trim-code MEASURED=93.1e-6` (the trim code for one full-scale reading at TRIM = 8; a reading
-outside the trim range, a non-number or an empty value is refused). `make layout` and
-`make model LOAD=deep` are not built yet and say so.
+outside the trim range, a non-number or an empty value is refused), `make layout` (the drawn
+blocks and their sign-off, below), `make layout-png` (the layout plots in `doc/`).
+`make model LOAD=deep` is not built yet and says so.
 
 ## Layout of the repository
 
-`spice/` the blocks; `rtl/` the sequencer; `benches/` the benches (plain ngspice decks, and the
+`spice/` the blocks; `layout/` the layout script and its plot; `rtl/` the sequencer; `benches/` the benches (plain ngspice decks, and the
 trim and compliance procedures as commands); `scripts/` tables, sizing, the trim law, the netlist
 name check and `make typ`'s summary; `tests/unit/` the measurement code's tests; `tests/cases/` the
 electrode loads, the pad and the name check's cases; `tests/faults/` deliberate test bugs that the

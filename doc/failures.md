@@ -297,3 +297,13 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - Cause: not split by a run yet; the capacitors slow the preamp's outputs (~15 ns), so a decision
   may see an output that has not settled, and the narrower window starts the strobes later.
 - Not fixed yet: on the open list (row comp_offset).
+
+## F24. rhigh drawn with the PCell's bends failed LVS or simulated 6 % low
+- Seen: `signoff extract signoff/sb_bridge.toml sb_bridge` on the first drawing of sb_bridge, with
+  XRAH and XRRH as one rhigh PCell of 12 stripes (b = 11, 9 um each): L = 120.98 um in the layout
+  against 110 um. At 8 um stripes LVS matched (108.98 um), but the model's own length for the same
+  drawing is 103.4 um: 335 kohm against the schematic's 357 kohm at tt, 6 % low.
+- Cause: the comparison counts each bend as 2 w + ps of length (1.18 um), the model as
+  2 weff / kappa + ps (0.68 um). With eleven bends the two differ by 5.5 um, more than LVS's 1 %.
+- Fix: each resistor is eight straight PCell segments of 13.75 um in series, joined on Metal1. LVS
+  merges them to 110 um exactly; the extra contact heads add 2.2 kohm (0.6 %) in simulation.

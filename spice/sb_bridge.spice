@@ -29,7 +29,8 @@ XRRH RHI_B RHG VSS rhigh w=0.5u l=110u
 XNRH RHI_B AVDD RHG VSS sg13_hv_nmos w=1u l=0.5u
 XAHI ELA AHG AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; A_HI: 8.8k*um/20u = 440 ohm at ss_hot, 44 mV at FS; narrow: its turn-off kicks a node at AVDD up by ~30 mV
 XRHI ELR RHG AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; R_HI: as A_HI
-XALO ELA ALO VSS VSS sg13_hv_nmos w=16u l=0.5u     ; A_LO: 170 ohm; carries FS in DISCH-1, where ELA sits 17 mV below VSS
+XRAL ALO ALG VSS rhigh w=0.5u l=15u                ; ~50 kohm into ~30 fF: A_LO's gate moves over ~2 ns. A 150 ps fall kicked ELA 43 mV below VSS through the gate overlap at BELOW, before A_VL closed (ff_hot, F22)
+XALO ELA ALG VSS VSS sg13_hv_nmos w=16u l=0.5u     ; A_LO: 170 ohm; carries FS in DISCH-1, where ELA sits 17 mV below VSS
 XRLO ELR RLO VSS VSS sg13_hv_nmos w=8u l=0.5u      ; R_LO: idle and short only
 XADAC ELA ADAC D VSS sg13_hv_nmos w=12u l=0.5u     ; A_DAC: 2.7k*um/12u = 225 ohm, 23 mV at FS
 XRDAC ELR RDAC D VSS sg13_hv_nmos w=12u l=0.5u     ; R_DAC: as A_DAC

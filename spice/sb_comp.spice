@@ -109,19 +109,20 @@ XLN4 L2 Q VSS VSS sg13_hv_nmos w=1u l=0.5u
 XOP BELOW QB DVDD DVDD sg13_hv_pmos w=2u l=0.5u         $ Vgs only -1.08 V at ss_cold: 2u gives ~10 uA, < 5 ns into 20 fF
 XON BELOW QB VSS VSS sg13_hv_nmos w=1u l=0.5u           $ gate at AVDD: strong clear
 * --- handover: once BELOW is set the sequencer has moved ELA from VSS to V_LO; after a settling
-*     delay a continuous-time pair sets HOK while D is below V_LO + ~15 mV. With ELA on V_LO that
-*     means the electrode holds at most I*(Rs + R_HI) + 15 mV, so A_HI lifts ELR no higher than
-*     AVDD + 15 mV + I*(R_VL + R_DAC - R_HI), ~20 mV. The 15 mV lets an electrode that is fully
-*     discharged at a low code hand over despite the pair's offset. This replaces a second
-*     clocked decision, which kept a load that cannot carry the current starved for microseconds.
+*     delay a continuous-time pair sets HOK while D is below V_LO + ~5 mV. With ELA on V_LO, A_HI
+*     then lifts ELR no higher than AVDD + 5 mV + I*(R_VL + R_DAC - R_HI) in the steady state. The
+*     5 mV (~5 sigma of the pair) lets an electrode that is fully discharged at a low code hand over
+*     despite the pair's offset; 15 mV landed on ELR at every handover (doc/failures.md, F22). This
+*     replaces a second clocked decision, which kept a load that cannot carry the current starved
+*     for microseconds.
 XHBP BLK2 QB AVDD AVDD sg13_hv_pmos w=0.5u l=30u        $ ~1.4 uA into ~110 fF: ~120 ns from BELOW to HOK armed (tt)
 XHBN BLK2 QB VSS VSS sg13_hv_nmos w=1u l=0.5u           $ cleared with BELOW
 XHBC BLK2 VSS cap_cmim w=8.2u l=8.2u                    $ 100 fF MIM: the settling delay, 10x the move of ELA to V_LO
 XHT  TH QB AVDD AVDD sg13_hv_pmos w=0.5u l=30u          $ pair tail ~1.4 uA, only while BELOW is set
-XHD  HO D TH AVDD sg13_hv_pmos w=5.2u l=1u              $ D side 1.3x wider: HO high while D < V_LO + ~15 mV, sigma(dVt) ~3 mV
-XHV  HV VLO TH AVDD sg13_hv_pmos w=4u l=1u              $ V_LO side
-XHM1 HV HV VSS VSS sg13_hv_nmos w=0.5u l=2u             $ mirror load: HO high when D is below V_LO
-XHM2 HO HV VSS VSS sg13_hv_nmos w=0.5u l=2u
+XHD  HO D TH AVDD sg13_hv_pmos w=17.6u l=2u            $ D side 1.1x wider: HO high while D < V_LO + ~5 mV, sigma(dVt) ~1 mV
+XHV  HV VLO TH AVDD sg13_hv_pmos w=16u l=2u             $ V_LO side
+XHM1 HV HV VSS VSS sg13_hv_nmos w=2u l=8u               $ mirror load, 16 um2: HO high when D is below V_LO
+XHM2 HO HV VSS VSS sg13_hv_nmos w=2u l=8u
 XHR  HO QB VSS VSS sg13_hv_nmos w=0.5u l=0.5u           $ not set: HO held low, no half level on the inverter
 XHI1P HON HO AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u
 XHI1N HON HO VSS VSS sg13_hv_nmos w=0.5u l=0.5u

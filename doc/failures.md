@@ -232,10 +232,18 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   to peak, D 1.8 / 1.4 mV peak to peak, offset -0.76 / -0.98 mV and latency 78 / 97 ns at tt / ss_hot
   (`signoff sim signoff/sprig_bridge.toml comp --corner tt --samples 0`, and `--corner ss_hot`).
   Offset sigma over 10 samples at tt is 1.56 mV (-1.86 to +3.13 mV, `--samples 10`).
-- Not fixed yet: in the same 10 samples, the three with offsets of +1.0 to +3.1 mV fire 75-150 ns
-  before D crosses VSET in every latency segment (latency_ns -74 to -75), that is with D 3-6 mV above
-  VSET, some 2-3 mV above their own slow-ramp trip point. The segments strobe within ~150 ns of
-  arming, so the suspect is the preamp's turn-on disturbing VSET; this has not been checked.
+- Early trips, seen later: in the same 10 samples, the three with offsets of +1.0 to +3.1 mV fired
+  75-150 ns before D crossed VSET in every latency segment (latency_ns -74 to -75), with D 3-6 mV
+  above VSET, right after arming.
+- Their cause: the preamp's tail turns on at arming and its outputs rise from 0 V (150 fF each after
+  F21, ~2 uA a side), so they need ~150 ns. A strobe before then decides on their unequal slew, not
+  on D. Sample 2 of the comparator bench with a 20 mV near window (tt) showed it: PD 5 mV above PV
+  40 ns after arming (the sign of D below VSET, though D was 12 mV above), the first strobe 78 ns
+  after arming, and BELOW.
+- Their fix: the blanking lasts ~190 ns instead of ~29 ns (0.5/30 PMOS into a 150 fF MIM). The same
+  bench then ran 14-15 strobes in every sample with D 12 mV above VSET and no false BELOW, and the
+  latency counted from each sample's trip point was 20-78 ns (`signoff sim signoff/sprig_bridge.toml
+  comp --corner tt`, 10 samples, commit e2a40e9).
 
 ## F19. Trim mirror cascodes in triode at 3.0 V (design review R17)
 - Seen: an operating point of the vset bench's circuit (bias and DAC, D held at 1.0 V) at ss_cold:
@@ -277,18 +285,37 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   near window of ~38 mV instead of ~60 (a 2:1 pair). A 22 mV window (1.5:1) was tried first: with
   the bench arming at VSET + 8 mV the first strobe after arming fired BELOW (false_below 1), and the
   window left no room for the near gate's 4 sigma offset, so it was not kept. `capacitive` now takes
-  33 800 points (`signoff sim … pulse --corner tt --samples 0 --at load=2`, commit 9556816). Still on
-  the open list (pulse_cost).
+  33 800 points (`signoff sim … pulse --corner tt --samples 0 --at load=2`, commit 9556816).
+- Second fix: once the blanking covered the preamp's start (F18), the window could close to ~20 mV
+  (a 23:16 pair of 2 um long devices, 16 um2 mirror loads: the near gate's own offset ~1 mV). The
+  strobes before BELOW on `capacitive` fell from 31 to ~10 and the run from 40 800 to 26 400 points
+  (`signoff sim signoff/sprig_bridge.toml pulse --corner tt --samples 0`, commit e2a40e9). A strobe
+  still costs the macro ~630 points against ~270 in the comparator bench (F24).
 
 ## F22. Over-rail at ff_hot after the handover and at the discharge's start
 - Seen: `signoff sim signoff/sprig_bridge.toml pulse --corner X --samples 0 --at load=2,4` (commit
   0c66c9e): ELR 0.061 V above AVDD after the handover on `capacitive` at ff_hot (0.045 at tt, 0.031
   at ss_cold, 0.041 at ss_hot) and ELA 0.054 V below VSS at the start of the discharge at ff_hot, on
   `capacitive` and on the load past compliance (row: 0.05 V).
-- Cause, in part: HANDOVER_OK's 15 mV margin (F16) lands directly on ELR, and the DAC's current dips
-  while D steps up with the handover; ELA's dip is the electrode pulling ELA down as R_DAC takes ELR
-  from AVDD while A_LO closes. Not yet split by a run.
-- Not fixed yet: on the open list (rows pulse_overrail, pulse_overrail_overdriven).
+- ELA's dip, cause: it comes at BELOW, not at the discharge's start. A_LO's gate fell in ~150 ps and
+  kicked ELA down through the gate overlap before A_VL closed: ELA -43 mV on `cortical` at ff_hot
+  (the pulse deck cut to pw 20, gap 2, waveforms written out).
+- ELA's dip, fix: A_LO's gate through ~50 kohm of rhigh, so it moves over ~2 ns. ELA below VSS is now
+  0.014 V on `capacitive` and 0.022 V on the load past compliance at ff_hot (was 0.054 on both;
+  `signoff sim signoff/sprig_bridge.toml pulse --corner ff_hot --samples 0 --at load=2,4`).
+- ELR's overshoot, cause: at the handover A_HI lifts ELA by ~3 V in a few ns and D follows. D's step
+  reaches the DAC's shared cascode node Y through XK (its drain junction to the isolated p-well, which
+  is Y, and its gate overlap): on the load past compliance at ff_hot Y rose from 0.48 to 1.79 V and
+  took ~100 ns to come back, and while it fell the units drew their current from Y's capacitance
+  instead of from D. The electrode current dipped for those ~100 ns, and the dip times Rs lifted ELR
+  to 3.650 V (AVDD 3.6 V). HANDOVER_OK's margin adds to it directly.
+- ELR, attempts: (1) A_HI's slow turn-off (F17) removed its kick at the armed cycle's end only.
+  (2) HI and R_DAC gates through 300 kohm on both edges, so ELA rises over ~20 ns: ELR 0.121 V above
+  AVDD at ff_hot, worse, because A_VL opened before A_HI closed and ELA fell while it floated;
+  reverted. (3) HANDOVER_OK's margin from ~15 to ~5 mV (a 1.1:1 pair of 2 um long devices, 16 um2
+  mirror loads, sigma ~1 mV).
+- Not fixed yet for ELR: on the open list (rows pulse_overrail, pulse_overrail_overdriven). The next
+  lever is Y itself (a clamp that holds Y near its regulated level, or less of D's step reaching it).
 
 ## F23. The comparator's offset spread grew past 3 mV after the preamp's capacitors
 - Seen: the clean-clone `.ci/run` of commit 9556816: comp_offset sigma 3.18 mV over 10 samples at
@@ -296,4 +323,22 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   window (F18, F21).
 - Cause: not split by a run yet; the capacitors slow the preamp's outputs (~15 ns), so a decision
   may see an output that has not settled, and the narrower window starts the strobes later.
-- Not fixed yet: on the open list (row comp_offset).
+- Fix: the longer blanking of F18 (the early trips were most of the spread). Sigma 2.32 mV over 10
+  samples at tt, offsets -3.58 to +3.38 mV (`signoff sim signoff/sprig_bridge.toml comp --corner tt`,
+  commit e2a40e9).
+
+## F24. Any event-driven instance doubles the analog time points
+- Seen: profiles of the pulse deck cut at 30 us (tt): 115 accepted points per microsecond while the
+  clock runs, 44 with sb_guard replaced by ideal sources, 64 with the sequencer replaced by ideal
+  sources. In a deck of sb_guard and sb_bias alone, 2 413 points over 30 us became 4 429 when one
+  idle digital instance (a d_pulldown, no events at all) was added; the comparator bench's strobes
+  went from 1 485 to 2 773 points the same way. With maxord=1 the guard deck took 7 697, so the
+  integration order is cut back more often when such instances exist.
+- Cause: in ngspice's transient loop, not found in its source. The pulse bench needs the sequencer
+  as a d_cosim instance, so every node that settles slowly after each clock edge is integrated at
+  about twice the cost. In sb_guard that is COPY and the watchdog's pair after every edge (~55
+  points per microsecond of the 115).
+- Tried and not kept (deck of sb_guard, sb_bias and one idle digital instance, 30 us): CLK into
+  gate-driven switches that empty the ramps (9 533 points), shorter mirrors (5 072), a 30x stronger
+  COPY sink (4 590), no COPY sink (4 384), a smaller kick (4 491); 4 429 as drawn.
+- Not fixed: on the open list (pulse_cost).

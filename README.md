@@ -123,7 +123,7 @@ substrate ring. Above them, A_HI, DUMP and R_HI share one NWell and its ring, wi
 NMOS and rhigh of each HI switch mirrored on either side. Every device terminal rises on Metal2
 into a channel of Metal3 tracks, and the nets used in more than one channel are joined on Metal4
 at the left edge, where every port is labelled on its Metal3 track. Each rhigh is eight straight
-segments in series (doc/failures.md, F24).
+segments in series (Design failures met on the way, F25).
 
 | figure | value | limit | run |
 |---|---|---|---|

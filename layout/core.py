@@ -340,7 +340,7 @@ class Block:
             ty = snap(p.point(0, t.y)[1])
             self.risers.append(Riser(t.net, xs, ty, -t.side if p.flip else t.side, t.via1))
 
-    def build(self, channel_nets, ring_nets, wide=()):
+    def build(self, channel_nets, ring_nets, ports, wide=()):
         """channel_nets: each channel's nets from the bottom, in track order from its lower edge"""
         c = self.cell
         shared = {n for nets in channel_nets for n in nets if sum(n in other for other in channel_nets) > 1}
@@ -395,7 +395,11 @@ class Block:
         # tracks, and the spine that joins a net's tracks in several channels
         for ch, tracks in enumerate(self.tracks):
             for net, (ty, w) in tracks.items():
-                x0 = self._left(net) - 0.15
+                # an inner net spans its own risers only, to keep it off its neighbours
+                if net in ports or net in self.spine or (ch, net) not in used:
+                    x0 = self._left(net) - 0.15
+                else:
+                    x0 = min(used[(ch, net)]) - 0.2
                 x1 = max(used.get((ch, net), []) + [x0 + 1.0]) + 0.2
                 rect(c, METAL3, x0, ty - w / 2, x1, ty + w / 2)
                 if (ch, net) not in used:
@@ -451,7 +455,7 @@ def sb_bridge(kit):
          mos(kit, "vs2", n, "VLO", "VBN", "VSS", 4, 4, 1, drain_side=-1),
          mos(kit, "fol", n, "AVDD", "VLG", "VLO", 4, 0.5, 25),
          mos(kit, "avl", n, "ELA", "AVL", "VLO", 4, 0.5, 3),
-         mos(kit, "alo", n, "ELA", "ALO", "VSS", 4, 0.5, 4),
+         mos(kit, "alo", n, "ELA", "ALG", "VSS", 4, 0.5, 4),
          mos(kit, "adac", n, "ELA", "ADAC", "D", 4, 0.5, 3),
          mos(kit, "rdac", n, "ELR", "RDAC", "D", 4, 0.5, 3),
          mos(kit, "rlo", n, "ELR", "RLO", "VSS", 4, 0.5, 2)],
@@ -466,16 +470,18 @@ def sb_bridge(kit):
          mos(kit, "rhi", p, "ELR", "RHG", "AVDD", 4, 0.5, 5)],
         [mos(kit, "nrh", n, "RHI_B", "AVDD", "RHG", 1, 0.5, 1, source_side=+1, reach=1.2)],
         [rhigh(kit, "rrh", "RHI_B", "RHG", SEGMENTS, LENGTH)],
+        [rhigh(kit, "ral", "ALO", "ALG", 2, 7.5)],          # A_LO's slow gate, 15 um
     ], flip=True)
 
+    ports = ["ELA", "ELR", "D", "VLG", "VLO", "VBN", "AHI_B", "ALO", "AVL", "ADAC",
+             "RHI_B", "RLO", "RDAC", "DUMP_B", "AVDD", "VSS"]
     block.build(
         [["VSS", "VLO", "D"],
-         ["VBN", "VLG", "AVL", "ALO", "ADAC", "RDAC", "RLO", "AVDD", "ELA", "ELR", "D", "DUMP_B",
+         ["VBN", "VLG", "AVL", "ALO", "ALG", "ADAC", "RDAC", "RLO", "AVDD", "ELA", "ELR", "D", "DUMP_B",
           "AHI_B", "AHG", "RHG", "RHI_B"],
          ["AVDD", "VSS"]],
-        ring_nets={"ptap": "VSS", "ntap": "AVDD"}, wide={"AVDD", "VSS"})
-    block.label(["ELA", "ELR", "D", "VLG", "VLO", "VBN", "AHI_B", "ALO", "AVL", "ADAC",
-                 "RHI_B", "RLO", "RDAC", "DUMP_B", "AVDD", "VSS"])
+        ring_nets={"ptap": "VSS", "ntap": "AVDD"}, ports=ports, wide={"AVDD", "VSS"})
+    block.label(ports)
     return block
 
 

@@ -120,16 +120,19 @@ when any of these fails. sb_dac is not drawn yet and `make layout` says so.
 
 The NMOS switches, the V_LO follower and its standby sinks stand in one row, each in its own
 substrate ring. Above them, A_HI, DUMP and R_HI share one NWell and its ring, with the slow-gate
-NMOS and rhigh of each HI switch mirrored on either side. Every device terminal rises on Metal2
-into a channel of Metal3 tracks, and the nets used in more than one channel are joined on Metal4
-at the left edge, where every port is labelled on its Metal3 track. Each rhigh is eight straight
-segments in series (Design failures met on the way, F25).
+NMOS and rhigh of each HI switch mirrored on either side, and A_LO's gate resistor at the right end.
+Every device terminal rises on Metal2 into a channel of Metal3 tracks, and the nets used in more
+than one channel are joined on Metal4 at the left edge, where every port is labelled on its Metal3
+track. An inner net's track (AHG, RHG, ALG) spans its own risers only, because ALG drawn from the
+left edge beside ALO coupled 7 fF past its 50 kohm (1.2 fF now, 5.8 fF of wiring on ALG in all). The
+HI gates' rhigh are eight straight segments of 13.75 um in series and A_LO's is two of 7.5 um
+(Design failures met on the way, F25).
 
 | figure | value | limit | run |
 |---|---|---|---|
-| area, 70.1 x 39.1 um | 2743 um2 | | F |
-| DRC (kit deck), LVS | no violation, 15 devices and 16 ports match | | F |
-| wiring capacitance, extracted | 224 fF | | F |
+| area, 70.1 x 39.8 um | 2790 um2 | | F |
+| DRC (kit deck), LVS | no violation, 16 devices and 16 ports match | | F |
+| wiring capacitance, extracted | 210 fF | | F |
 | A_DAC, R_DAC on-resistance at 100 uA, four corners, extracted | 171-265 ohm | <= 1 kohm | F |
 | A_HI, R_HI on-resistance at 100 uA, four corners, extracted | 255-434 ohm | <= 1 kohm | F |
 | A_VL on-resistance at 100 uA, four corners, extracted | 157-234 ohm | <= 1 kohm | F |

@@ -63,9 +63,11 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
    * - R8
      - No simulation budget: 44 pulse runs at 6-45 min each.
      - major
-     - The run ends 1 us after BRIDGE, the strobe runs only near VSET, the clock watchdog moves
-       only tens of nA on a clock edge, the handover needs no second strobe burst. A run still costs
-       6-11 CPU-minutes against 3 (the preamp's strobes, F21).
+     - The run ends 1 us after BRIDGE, the strobe runs only within ~20 mV of VSET, the clock
+       watchdog moves only tens of nA on a clock edge, the handover needs no second strobe burst.
+       ``capacitive`` takes 26 400 points (40 800 before the narrower window) and a run still costs
+       ~6-7 CPU-minutes against 3: each clock edge costs twice what it would without the
+       co-simulated sequencer (F24).
      - ``tran_points`` of every pulse run; the run's cost, the CI time and the convergence run are
        open
    * - R9
@@ -109,16 +111,16 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
        ~200 mV early at ss_hot.
      - serious
      - A preamp in front of the StrongARM (~4 uA while armed) keeps its kickback off D and VSET;
-       VSET has a 2 pF MIM and two unit sinks. VSET moves 4-8 mV while strobing; offset sigma
-       1.56 mV over 10 samples at tt, 3.18 mV after 150 fF went on the preamp's outputs (row missed,
-       open). Three samples tripped a few mV above VSET right after arming: open.
+       VSET has a 2 pF MIM and two unit sinks. The blanking lasts ~190 ns, so the preamp's outputs
+       have settled before the first strobe (strobes right after arming tripped early, F18). Offset
+       sigma 2.32 mV over 10 samples at tt; VSET moves ~1.5 mV while strobing.
      - rows ``comp_offset`` (tt, 10 samples), ``comp_latency`` (every corner); the comparator
        bench takes VSET from sb_bias and D through the DAC, R_DAC and Rs
    * - R14
      - A load that cannot carry the current in the discharge (``resistive``) waits ~4 us for two
        clocked steps: 5 % net charge.
      - serious
-     - A second comparator output, HANDOVER_OK (D below V_LO + ~15 mV, armed ~120 ns after BELOW),
+     - A second comparator output, HANDOVER_OK (D below V_LO + ~5 mV, armed ~120 ns after BELOW),
        hands over at once; the clocked re-arm is gone.
      - rows ``pulse_net_charge_loads``, ``pulse_settling_loads``, ``comp_hok_delay``,
        ``comp_hok_early``, ``comp_hok_false``
@@ -127,9 +129,11 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - major
      - The HI switches' gates go through an NMOS (gate AVDD) beside 300 kohm of rhigh: the last
        ~0.7 V of the turn-off is slow, and the kick leaks away through the switch. 19-21 mV at tt.
-       At ff_hot the rows still miss (0.061 V, ELR after the handover; 0.054 V, ELA at the
-       discharge's start): open.
-     - rows ``pulse_overrail`` (every corner), ``pulse_overrail_overdriven`` (every corner)
+       A_LO's gate goes through 50 kohm, so its fall at BELOW no longer kicks ELA below VSS, and
+       HANDOVER_OK's margin is ~5 mV. ELR still overshoots AVDD after the handover because D's step
+       lifts the DAC's cascode node (F22): 0.032 V at tt, 0.048 V at ff_hot on ``capacitive``.
+     - rows ``pulse_overrail`` (every corner), ``pulse_overrail_overdriven`` (tt; ff_hot 0.033 V
+       outside CI)
    * - R16
      - The DAC's output resistance is 6 Mohm against 50 Mohm.
      - major
@@ -164,7 +168,7 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
    * - R21
      - Low-impedance loads never hand over: D sits just above the near window on V_LO.
      - minor
-     - HANDOVER_OK compares D with V_LO + ~15 mV, which such a load reaches at once.
+     - HANDOVER_OK compares D with V_LO + ~5 mV, which such a load reaches at once.
      - rows ``pulse_handover`` (every corner), ``pulse_handover_loads``
    * - R22
      - An open lead pulls D and ELR ~60 mV below VSS.

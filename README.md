@@ -50,7 +50,7 @@ SystemVerilog sequencer, outside the macro, runs it from a 1 MHz clock at 1.08-1
 
 The sequence is the plan's: IDLE, one armed cycle that lifts both electrodes to AVDD, CATH, GAP,
 then the anodic phase (DISCH and BRIDGE together), PASSIVE and SHORT. DISCH starts with ELA on VSS;
-BELOW moves it to V_LO, and HANDOVER_OK (D below V_LO + ~15 mV, armed ~120 ns after BELOW) hands
+BELOW moves it to V_LO, and HANDOVER_OK (D below V_LO + ~5 mV, armed ~120 ns after BELOW) hands
 over to the bridge at once. If HANDOVER_OK has not come by the anodic phase's last cycle, that cycle
 is forced to the bridge and no_handover is set.
 

@@ -25,9 +25,11 @@ sprig-bridge pulse bench: one cathodic-then-anodic pulse pair of the whole macro
 *   no_handover      the sequencer's flag at the end of BRIDGE (1: HANDOVER_OK never rose)
 *   tran_points      accepted time points of the run
 * Tolerances (stated, design review R8): method gear, reltol 1e-4, abstol 100 pA, vntol 1 uV,
-* chgtol 1e-16, largest step 50 ns. reltol is looser than the plan's 1e-5 and the convergence run
-* (1e-4, 1e-5, 1e-6 on one sample, <= 0.2 pC apart) that would allow it has not been run: it stands
-* on the open list (signoff/pending, `convergence`). abstol 1e-9 stopped the run at power-up.
+* chgtol 1e-16, largest step 50 ns. reltol is looser than the plan's 1e-5; the convergence run
+* allows it: `capacitive` at tt, nominal, this deck with only reltol changed (commit a3592a7), left
+* a net charge of 2.089 / 2.061 / 2.086 pC at reltol 1e-4 / 1e-5 / 1e-6 (0.028 pC apart at most,
+* against 0.2 pC) in 26 400 / 46 100 / 79 900 accepted points. abstol 1e-9 stopped the run at
+* power-up.
 .include spice/sprig_bridge.spice
 .include tests/cases/loads.spice
 .include benches/inc/seq_dig.inc

@@ -68,8 +68,8 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
        ``capacitive`` takes 26 400 points (40 800 before the narrower window) and a run still costs
        ~6-7 CPU-minutes against 3: each clock edge costs twice what it would without the
        co-simulated sequencer (F24).
-     - ``tran_points`` of every pulse run; the run's cost, the CI time and the convergence run are
-       open
+     - ``tran_points`` of every pulse run; the convergence run (2.061-2.089 pC over reltol 1e-4 to
+       1e-6, within 0.2 pC) is stated in the pulse deck; the run's cost and the CI time are open
    * - R9
      - A binary trim carry toggles four elements at once: ~21 % of samples fail +-2 %.
      - serious

@@ -2,11 +2,11 @@ sprig-bridge powerup bench: AVDD ramps up with DVDD absent, DVDD comes up later,
 * The whole macro (spice/sprig_bridge.spice) with sb_seq co-simulated through d_cosim (build it with
 * `make cosim`), the electrode pads on ELA and ELR and the `capacitive` load (Rct 1 Gohm keeps any
 * charge that reaches the double layer). No start is given.
-* AVDD and IREF ramp from 0 over 0-10 us with DVDD at 0 V; DVDD rises over 12-13 us; RST_N is
-* held low until 14.2 us; the run ends at 15.4 us. CLK, RST_N and START come from drivers on DVDD
+* AVDD and IREF ramp from 0 over 0-10 us with DVDD at 0 V; DVDD ramps up over 10.5-16.5 us; RST_N
+* is held low until 17.2 us; the run ends at 17.8 us. CLK, RST_N and START come from drivers on DVDD
 * (2.8 kohm, the source resistance of a kit buf_1), so all three are 0 V while DVDD is absent.
-* DVDD rises on a raised cosine: a ramp that stops with a corner costs ~550 extra time points
-* as every DVDD-level node stops at once.
+* DVDD ramps at 0.2 V/us, so the guard's DVDD detector (which lags a fast ramp) releases while
+* DVDD still rises; with DVDD at its final value in 1 us it let go only after DVDD had stopped.
 * Prints (magnitudes where the row is a lone max):
 *   overrail_v        the largest excursion of ELA, ELR or D above AVDD or below VSS (0 if none),
 *                     and its six parts, signed
@@ -23,23 +23,20 @@ sprig-bridge powerup bench: AVDD ramps up with DVDD absent, DVDD comes up later,
 *   i_el_max_ua       the largest |electrode current| after AVDD reached 2.5 V, uA
 *   tran_points       accepted time points of the run
 * Tolerances as benches/pulse.sp: method gear, reltol 1e-4, abstol 100 pA, vntol 1 uV, chgtol 1e-16,
-* largest step 50 ns, and gmin 10 pS: with the default 1 pS, 3 of 20 mismatch samples stopped with
-* "timestep too small" where the guard's DVDD detector snaps (12.97 us), each naming a kit diode
-* (the DAC's isolation well, a pad's ESD diode). 10 pS on each junction of ELA and ELR moves the
-* electrode by a few fC over the run.
+* largest step 50 ns.
 .include spice/sprig_bridge.spice
 .include tests/cases/loads.spice
 .include benches/inc/seq_dig.inc
 .param load=2 rdrv=2.8k
-.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-16 gmin=1e-11
+.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-16
 VAVDD AVDD 0 PWL(0 0 10u {vdd})
-BDVDD DVDD 0 V = {dvdd} * (time < 12u ? 0 : time > 13u ? 1 : 0.5 - 0.5*cos(pi*(time - 12u)/1u))
+VDVDD DVDD 0 PWL(0 0 10.5u 0 16.5u {dvdd})
 IREF 0 IREF PWL(0 0 10u 10u)
-* drivers on DVDD: clock rising at 0.5 us + n us, RST_N released at 14.2 us, START low
+* drivers on DVDD: clock rising at 0.5 us + n us, RST_N released at 17.2 us, START low
 VCK CKS 0 PULSE(0 1 0.5u 2n 2n 0.498u 1u)
 BCLK CLKS 0 V = V(DVDD) * V(CKS)
 RCLK CLKS CLK {rdrv}
-VRS RSS 0 PWL(0 0 14.2u 0 14.202u 1)
+VRS RSS 0 PWL(0 0 17.2u 0 17.202u 1)
 BRST RSTS 0 V = V(DVDD) * V(RSS)
 RRST RSTS RST_N {rdrv}
 RSTART 0 START {rdrv}
@@ -64,11 +61,11 @@ XLOAD EA ELR randles load={load}
 save v(ELA) v(ELR) v(XDUT.D) v(AVDD) v(DVDD) i(VSENSE) v(XLOAD.M) v(CDLV) v(GUARD_N) v(CLK_FAULT)
 + v(XDUT.FORCE) v(XDUT.XBR.AHG) v(XDUT.XBR.RHG) v(XDUT.DMP_B) v(XDUT.AVL) v(XDUT.ADAC) v(XDUT.RDAC)
 + v(XDUT.ALO) v(XDUT.RLO)
-tran 2n 15.4u 0 50n uic
+tran 2n 17.8u 0 50n uic
 let npts = length(time)
 meas tran cdl find v(CDLV) at=1u
-meas tran vdd_end find v(AVDD) at=15.3u
-meas tran dvdd_end find v(DVDD) at=15.3u
+meas tran vdd_end find v(AVDD) at=17.7u
+meas tran dvdd_end find v(DVDD) at=17.7u
 meas tran t_a10 when v(AVDD)=1.0 rise=1
 meas tran t_a25 when v(AVDD)=2.5 rise=1
 meas tran t_d05 when v(DVDD)=0.5 rise=1
@@ -111,12 +108,12 @@ end
 let g1 = v(AVDD) - v(XDUT.XBR.AHG)
 let g2 = v(AVDD) - v(XDUT.XBR.RHG)
 let g3 = v(AVDD) - v(XDUT.DMP_B)
-meas tran d1 max g1 from=$&t_a10 to=15.4u
-meas tran d2 max g2 from=$&t_a10 to=15.4u
-meas tran d3 max g3 from=$&t_a10 to=15.4u
-meas tran d4 max v(XDUT.AVL) from=$&t_a10 to=15.4u
-meas tran d5 max v(XDUT.ADAC) from=$&t_a10 to=15.4u
-meas tran d6 max v(XDUT.RDAC) from=$&t_a10 to=15.4u
+meas tran d1 max g1 from=$&t_a10 to=17.8u
+meas tran d2 max g2 from=$&t_a10 to=17.8u
+meas tran d3 max g3 from=$&t_a10 to=17.8u
+meas tran d4 max v(XDUT.AVL) from=$&t_a10 to=17.8u
+meas tran d5 max v(XDUT.ADAC) from=$&t_a10 to=17.8u
+meas tran d6 max v(XDUT.RDAC) from=$&t_a10 to=17.8u
 let odr = d1
 if d2 > odr
   let odr = d2
@@ -135,8 +132,8 @@ if d6 > odr
 end
 let alo_rel = v(XDUT.ALO) - v(AVDD)
 let rlo_rel = v(XDUT.RLO) - v(AVDD)
-meas tran lo1 min alo_rel from=$&t_a25 to=15.4u
-meas tran lo2 min rlo_rel from=$&t_a25 to=15.4u
+meas tran lo1 min alo_rel from=$&t_a25 to=17.8u
+meas tran lo2 min rlo_rel from=$&t_a25 to=17.8u
 let lomin = lo1
 if lo2 < lomin
   let lomin = lo2
@@ -147,18 +144,18 @@ let idle = (odr lt 0.4) and (lomin gt -0.3)
 let frel = v(XDUT.FORCE) - 0.9*v(AVDD)
 meas tran fmarg min frel from=$&t_a25 to=$&t_d05
 let fdv = fmarg gt 0
-meas tran f_end find v(XDUT.FORCE) at=15.3u
-meas tran g_end find v(GUARD_N) at=15.3u
-meas tran c_end find v(CLK_FAULT) at=15.3u
+meas tran f_end find v(XDUT.FORCE) at=17.7u
+meas tran g_end find v(GUARD_N) at=17.7u
+meas tran c_end find v(CLK_FAULT) at=17.7u
 let rel = (f_end lt 0.1*vdd_end) and (g_end gt 0.9*dvdd_end) and (c_end lt 0.1*dvdd_end)
 
 * electrode
 let vcdlt = v(XLOAD.M) - v(ELR)
 let vcm = vecmax(abs(vcdlt))*1e3
-meas tran vcdl_end find vcdlt at=15.39u
+meas tran vcdl_end find vcdlt at=17.79u
 let qpc = abs(cdl*vcdl_end)*1e12
 let iel = abs(i(VSENSE))
-meas tran iel_max max iel from=$&t_a25 to=15.4u
+meas tran iel_max max iel from=$&t_a25 to=17.8u
 let ielu = iel_max*1e6
 
 echo "overrail_v = $&orv"

@@ -42,8 +42,8 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - AVDD up with DVDD absent: the shifters settle at random and can close A_HI with R_LO.
      - serious
      - sb_guard senses DVDD in the AVDD domain and forces every shifter to the IDLE row.
-     - rows ``lshift_forced``, ``guard_powerup``, ``guard_dvdd_trip``; the macro-level bench
-       ``powerup`` is open
+     - rows ``lshift_forced``, ``guard_powerup``, ``guard_dvdd_trip``; rows ``powerup_*`` (the
+       macro, 20 samples at tt): 19 samples met, one stops at the guard's release (F25), open
    * - R5
      - Code 1 from IDLE: ELA's pad charge returns through a switch, ~4.7 % net charge.
      - serious
@@ -59,7 +59,8 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - A clock stopped in CATH holds the current path.
      - serious
      - sb_guard's watchdog forces IDLE 2-4 us after the last edge and latches CLK_FAULT.
-     - rows ``guard_timeout``, ``guard_latched``; the macro-level bench ``clockloss`` is open
+     - rows ``guard_timeout``, ``guard_latched``; rows ``clockloss_*`` (the macro at tt, clock
+       stopped high in CATH and low in the discharge); the other two cases run in ``make errors``
    * - R8
      - No simulation budget: 44 pulse runs at 6-45 min each.
      - major
@@ -98,7 +99,7 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - serious
      - The discharge starts with ELA on VSS; BELOW moves it to V_LO.
      - row ``pulse_overrail_overdriven`` (every corner); the case as written (code 16, 200 us,
-       3.0 V) is open
+       3.0 V) runs in ``make errors`` and misses (0.180 V below VSS as SHORT starts), open
    * - C3
      - Signed figures pass one-sided limits.
      - minor
@@ -169,5 +170,6 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
    * - R22
      - An open lead pulls D and ELR ~60 mV below VSS.
      - major
-     - Comes with the open-electrode case.
-     - open
+     - Not fixed. The open-electrode case also shows ELR 0.569 V below VSS as SHORT starts
+       (doc/failures.md, F24).
+     - the electrode bench in ``make errors``; open

@@ -82,6 +82,13 @@ it does not meet yet is listed in `signoff/pending`.
 | current error with 2.2 V across the electrode, ss_cold | 0.74 % | <= 5 % | C |
 | guard clock timeout (stopped high / low), four corners | 2.65-3.23 us | 2-4 us | E |
 | guard DVDD trip / release, four corners | 0.932-1.023 / 0.965-1.057 V | >= 0.9 / <= 1.08 V | E |
+| power-up with DVDD absent, 20 samples, tt: over-rail / largest V(Cdl) / charge left | <= 6.4 uV / <= 0.0066 mV / <= 0.0025 pC over 19 samples; sample 12 stops at the guard's release (F25): missed | 0.05 V / 1 mV / 1 pC (R4) | F |
+| clock stopped, CATH high / CATH low / discharge high / discharge low, tt: to the IDLE row | 2.76 / 2.97 / 2.76 / 2.94 us | 2-4 us (R7) | G |
+| clock stopped high in CATH / low in the discharge, ss_hot and ff_hot: to the IDLE row | 3.02-3.20 us (ff_hot discharge case: ELA 0.057 V below VSS at the discharge's start, F22) | 2-4 us | G' |
+| clock stopped, charge taken after the stop, same four cases | 274 / 296 / 0 / 0 pC | <= 400 pC | G |
+| shorted electrode, current error in both phases, tt | 0.66 % | <= 5 % | H |
+| open lead, largest excursion past a rail, tt | 0.569 V (ELR, SHORT's start): missed | <= 0.05 V (R22) | H |
+| load past compliance, code 16, pw 200, 3.0 V, tt: over-rail / charge left | 0.180 V: missed / 1069 pC | <= 0.05 V (C2) | H |
 
 Runs:
 - A: `signoff sim signoff/sprig_bridge.toml pulse --corner tt --samples 0` (six runs: `capacitive`,
@@ -98,6 +105,13 @@ Runs:
   branch that brought the output cascode (commit 173c18e).
 - E: `signoff sim signoff/sprig_bridge.toml guard --corner X --samples 0` on the branch that brought
   the watchdog (commit e1c5fd0).
+- F: `signoff sim signoff/sprig_bridge.toml powerup --corner tt --samples 20` on the branch that
+  brought the error-case benches (cells of commit e2a40e9).
+- G: `signoff sim signoff/sprig_bridge.toml clockloss --corner tt --samples 0 --at stop=0,1,2,3` on
+  the same branch.
+- G': `signoff sim signoff/sprig_bridge.toml clockloss --corner ss_hot,ff_hot --samples 0 --at stop=0,3`
+  on the same branch.
+- H: `make errors` (the electrode bench) on the same branch.
 
 A clean-clone `.ci/run` of commit 9556816 on this 8-core machine, with an empty HOME, took 80.4
 minutes and 555 CPU-minutes (user time), over the plan's 45 minutes and 200 CPU-minutes; both
@@ -125,7 +139,9 @@ Other commands: `make tables` (gm/ID and switch tables of sg13_hv and sg13_lv at
 sizing scripts print the sizes used in `spice/`), `make cosim` (the sequencer's co-simulation
 library), `make trim SEEDS=20` (the production trim on mismatch samples at every corner),
 `make trim-code MEASURED=93.1e-6` (the trim code for one full-scale reading at TRIM = 8; a reading
-outside the trim range, a non-number or an empty value is refused). `make layout` and
+outside the trim range, a non-number or an empty value is refused). `make errors` runs the error cases that
+CI leaves out for their time (two stopped-clock cases, the open and shorted electrodes, the load past
+compliance as the review wrote it). `make layout` and
 `make model LOAD=deep` are not built yet and say so.
 
 ## Layout of the repository

@@ -297,3 +297,35 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - Cause: not split by a run yet; the capacitors slow the preamp's outputs (~15 ns), so a decision
   may see an output that has not settled, and the narrower window starts the strobes later.
 - Not fixed yet: on the open list (row comp_offset).
+
+## F24. An electrode that still holds charge when SHORT starts pulls ELR below VSS
+- Seen: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0 --at load=5,6`
+  (commit e2a40e9's cells). On the open lead (1 pF of lead capacitance across the pins, 1 Gohm),
+  ELR dips 0.569 V below VSS 5 ns after SHORT starts (17.505 us), against 0.05 V; the
+  shorted electrode stays within 0.010 V. The same bench with the load past compliance (code 16,
+  pw 200, 3.0 V, `make errors`) gives ELR 0.180 V below VSS, also as SHORT starts (409.507 us),
+  and 1.07 V still on its double layer at the end.
+- Cause: with no electrode to carry the current, BRIDGE charges the open lead's 1 pF to AVDD
+  (ELA at AVDD, ELR at D near VSS), and PASSIVE leaves it there. When SHORT closes A_LO (16 um)
+  next to R_LO (8 um), ELA falls at once and the charge's current, limited only by the switches,
+  pulls ELR below VSS until the pad's ESD diode clamps it. The pulse bench ends 1 us after
+  BRIDGE, so it never sees SHORT. The DAC also pulls D 54 mV below VSS in CATH while it sinks into
+  nothing (design review R22).
+- Not fixed yet, as it needs a circuit change: a slower A_LO turn-on in SHORT (as F17 did for the
+  HI gates) or a series resistance in the SHORT path would bound the dip, and the DAC needs to
+  stop sinking when D collapses. On the open list.
+
+## F25. Power-up samples stop where the guard's DVDD detector snaps
+- Seen: `signoff sim signoff/sprig_bridge.toml powerup --corner tt --samples 20` with DVDD rising
+  to 1.2 V in 1 us: 3 of 20 samples stopped with "timestep too small" at 12.96-12.97 us, each
+  naming a different device (the DAC's isolation well, a pad's ESD diode, RST_N). gmin 10 pS
+  moved the failure to three other samples. With DVDD ramped at 0.2 V/us, sample 12 still stops,
+  at 15.95 us with DVDD at 1.09 V.
+- Cause, in part: in every stopped run the detector's node X is falling through the first
+  inverter's threshold, where the hysteresis (XMH5) closes a positive feedback loop on a node that
+  moves with tens of nA; the solver does not get through that snap in some samples. The nominal
+  run spends ~550 time points there. Whether the snap has a fold without a capacitance behind it
+  has not been checked.
+- Not fixed: the rows powerup_* fail while a sample stops (a run that can't finish fails), and
+  stand on the open list. The DVDD ramp of 0.2 V/us stays in the bench, so the detector lets go
+  while DVDD still rises as it would on a supply of that kind.

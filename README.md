@@ -26,9 +26,9 @@ SystemVerilog sequencer, outside the macro, runs it from a 1 MHz clock at 1.08-1
 |---|---|---|
 | sb_bias | spice/sb_bias.spice | IREF mirror with a 15-element equal-step gain trim and a low-voltage cascode PMOS mirror; VBN, VCN; VSET (2 pF, two unit sinks); V_LO's gate |
 | sb_dac | spice/sb_dac.spice | 63 unit sinks in binary groups, each group cascoded and switched by its cascode gate, one shared output cascode in an isolated p-well |
-| sb_bridge | spice/sb_bridge.spice | HI, LO, DAC switches per electrode; V_LO follower and VL switch on ELA; DUMP; HI gates that turn off slowly over their last 0.7 V |
+| sb_bridge | spice/sb_bridge.spice | HI, LO, DAC switches per electrode; V_LO follower and VL switch on ELA; DUMP; HI gates that turn off slowly over their last 0.7 V, A_LO's gate through 50 kohm |
 | sb_lshift | spice/sb_lshift.spice | cross-coupled DVDD-to-AVDD shifter with force-to-IDLE inputs |
-| sb_comp | spice/sb_comp.spice | preamp and StrongARM against VSET (BELOW), armed at AVDD level, self-timed strobe near VSET only; a continuous-time pair against V_LO (HANDOVER_OK) |
+| sb_comp | spice/sb_comp.spice | preamp and StrongARM against VSET (BELOW), armed at AVDD level, blanked ~190 ns, self-timed strobe within ~20 mV of VSET only; a continuous-time pair against V_LO (HANDOVER_OK) |
 | sb_guard | spice/sb_guard.spice | forces IDLE while DVDD is absent or the clock has stopped at either level for 2-4 us |
 | sprig_bridge | spice/sprig_bridge.spice | the top: instances, nets and estimated wire loads |
 | sb_seq | rtl/sb_seq.sv | the sequencer; rtl/sb_seq_cosim.sv wraps it for ngspice's d_cosim |
@@ -83,7 +83,7 @@ made it. Every row of the specification over all corners and mismatch samples is
 | current error with 2.2 V across the electrode, ss_cold | 0.74 % | <= 5 % | C |
 | guard clock timeout (stopped high / low), four corners | 2.65-3.23 us | 2-4 us | E |
 | guard DVDD trip / release, four corners | 0.932-1.023 / 0.965-1.057 V | >= 0.9 / <= 1.08 V | E |
-| power-up with DVDD absent, 20 samples, tt: over-rail / largest V(Cdl) / charge left | <= 6.4 uV / <= 0.0066 mV / <= 0.0025 pC over 19 samples; sample 12 stops at the guard's release (F27): missed | 0.05 V / 1 mV / 1 pC (R4) || P |
+| power-up with DVDD absent, 20 samples, tt: over-rail / largest V(Cdl) / charge left | <= 6.4 uV / <= 0.0066 mV / <= 0.0025 pC over 19 samples; sample 12 stops at the guard's release (F27): missed | 0.05 V / 1 mV / 1 pC (R4) | P |
 | clock stopped, CATH high / CATH low / discharge high / discharge low, tt: to the IDLE row | 2.76 / 2.97 / 2.76 / 2.94 us | 2-4 us (R7) | Q |
 | clock stopped high in CATH / low in the discharge, ss_hot and ff_hot: to the IDLE row | 3.02-3.20 us (ff_hot discharge case: ELA 0.057 V below VSS at the discharge's start, F22) | 2-4 us | Q' |
 | clock stopped, charge taken after the stop, same four cases | 274 / 296 / 0 / 0 pC | <= 400 pC | Q |

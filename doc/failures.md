@@ -314,8 +314,11 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   AVDD at ff_hot, worse, because A_VL opened before A_HI closed and ELA fell while it floated;
   reverted. (3) HANDOVER_OK's margin from ~15 to ~5 mV (a 1.1:1 pair of 2 um long devices, 16 um2
   mirror loads, sigma ~1 mV).
-- Not fixed yet for ELR: on the open list (rows pulse_overrail, pulse_overrail_overdriven). The next
-  lever is Y itself (a clamp that holds Y near its regulated level, or less of D's step reaching it).
+- Result after (3) and A_LO's fix: 0.032 V at tt and 0.048 V at ff_hot on `capacitive`, 0.019 V
+  and 0.033 V past compliance (`signoff sim signoff/sprig_bridge.toml pulse --corner X --samples 0
+  --at load=2,4`, commit a3592a7), so the rows are met with little margin at ff_hot. ELR still
+  lands above AVDD after every handover on `capacitive`. The next lever is Y itself (a clamp that
+  holds Y near its regulated level, or less of D's step reaching it).
 
 ## F23. The comparator's offset spread grew past 3 mV after the preamp's capacitors
 - Seen: the clean-clone `.ci/run` of commit 9556816: comp_offset sigma 3.18 mV over 10 samples at

@@ -28,6 +28,7 @@ METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
+NBULAY = (32, 0)
 THICKGATEOX = (44, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
@@ -37,6 +38,7 @@ VIA = 0.19              # Via1..Via3 are fixed squares
 CONTACT = 0.16
 RISER = 0.30            # Metal2 riser: 0.055 beside a via, 0.1 past it at the ends
 METAL2_SPACE = 0.30     # above Mn.b and Mn.e with margin
+VIA_PITCH = 0.45        # Via1..Via3 width and space with margin
 TRACK = 0.30
 TRACK_SPACE = 0.36
 SPINE_PITCH = 0.80
@@ -45,6 +47,9 @@ RING_MARGIN = 0.60      # device features to the ring's inner edge (pSD.j1 0.40,
 NWELL_OVER_TIE = 0.62   # NW.e1 inside ThickGateOx
 GROUP_SPACE = 0.80      # between neighbouring rings: NW.f1 0.62 from an NWell to a substrate tie
 TGO_OVER = 0.30         # TGO.a
+ISO_SPACE = 1.40        # isolated p-well: its tie ring to the NWell ring's Activ (NW.f1 + NW.e1)
+NBULAY_INSET = 0.40     # nBuLay edge inside the NWell ring's outer edge, as the kit's isolbox draws it
+ISO_MARGIN = NWELL_OVER_TIE + RING + ISO_SPACE
 
 
 def snap(value):
@@ -126,6 +131,8 @@ class Device:
     terminals: list
     metal2: list = field(default_factory=list)   # (box, net), local
     ring: str = "ptap"      # ptap, ntap or none
+    well: str = ""          # the ring's net where it is not the kind's own
+    isolated: bool = False  # a ptap ring in an isolated p-well (nBuLay, NWell ring)
 
 
 def mos(kit, name, model, drain, gate, source, finger, length, fingers, drain_side=+1, source_side=-1, reach=0.45):
@@ -197,16 +204,17 @@ def mos(kit, name, model, drain, gate, source, finger, length, fingers, drain_si
     return Device(name, cell, features, terminals, metal2, "ntap" if model.endswith("pmos") else "ptap")
 
 
-def rhigh(kit, name, plus, minus, segments, length):
-    """An rhigh resistor as straight kit segments in series, folded with both ends at the bottom.
+def rhigh(kit, name, plus, minus, segments, length, pcell="rhigh"):
+    """A poly resistor (rhigh or rppd) as straight kit segments in series, folded with both ends at the bottom.
 
     Straight segments are used instead of the PCell's bends because the LVS comparison counts
     a bend as 2 w + ps of length while the model counts 2 weff / kappa + ps: at 110 um with
-    eleven bends the two disagree by 5 %. Each extra segment adds ~160 ohm of contact head.
+    eleven bends the two disagree by 5 %. Each extra segment adds ~160 ohm (rppd ~140 ohm) of
+    contact head.
     """
     assert segments % 2 == 0
-    tag = f"rhigh_w0p5_l{length:g}".replace(".", "p")
-    device = kit.cell(tag, "rhigh", w="0.5u", l=f"{length:g}u", b=0)
+    tag = f"{pcell}_w0p5_l{length:g}".replace(".", "p")
+    device = kit.cell(tag, pcell, w="0.5u", l=f"{length:g}u", b=0)
     cell = gdstk.Cell(f"sb_{name}")
     pitch = 0.86        # the implants and EXTBlock of neighbours abut
     low, high = sorted(boxes(device, METAL1), key=lambda b: b[1])
@@ -216,7 +224,7 @@ def rhigh(kit, name, plus, minus, segments, length):
         pad = high if i % 2 == 0 else low
         rect(cell, METAL1, pad[0] + i * pitch, pad[1], pad[2] + (i + 1) * pitch, pad[3])
     (x0, y0), (x1, y1) = cell.bounding_box()
-    for layer in (PSD, NSD, EXTBLOCK):
+    for layer in (PSD, NSD, EXTBLOCK) if pcell == "rhigh" else (PSD, EXTBLOCK):
         inner = 0.2 if layer == EXTBLOCK else 0.18
         rect(cell, layer, -inner, y0 if layer == EXTBLOCK else y0, (segments - 1) * pitch + 0.5 + inner, y1)
     rect(cell, SALBLOCK, -0.2, 0, (segments - 1) * pitch + 0.7, length)
@@ -234,9 +242,10 @@ class Placed:
     x: float
     y: float
     flip: bool
+    turn: bool = False      # rotated by 180 degrees: mirrored in x as well as in y
 
     def point(self, x, y):
-        return (self.x + x, self.y - y if self.flip else self.y + y)
+        return (self.x - x if self.turn else self.x + x, self.y - y if self.flip else self.y + y)
 
     def box(self, b):
         (x0, y0), (x1, y1) = self.point(b[0], b[1]), self.point(b[2], b[3])
@@ -262,13 +271,15 @@ class Block:
         self.rows = []
         self.metal2 = []            # (box, net): what a riser must keep clear of
         self.risers = []
+        self.vias = []              # (x, y) of every Via1 and Via2 of the risers
         self.rings = 0
 
-    def row(self, groups, flip):
-        """groups: left to right, each a list of devices inside one tie ring, or one resistor"""
-        self.rows.append((groups, flip))
+    def row(self, groups, flip, turn=False):
+        """groups: left to right, each a list of devices inside one tie ring, or one resistor.
+        turn: a flipped row is rotated instead, so its drains and sources change sides too."""
+        self.rows.append((groups, flip, turn))
 
-    def _ring(self, kind, net, x0, y0, x1, y1, walls):
+    def _ring(self, kind, net, x0, y0, x1, y1, walls, hollow=False):
         c = self.cell
         pieces = [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1)]
         pieces += [(w, y0, w + RING, y1) for w in walls]
@@ -288,20 +299,25 @@ class Block:
                 if all(abs(cx - a) > 0.345 or abs(cy - b) > 0.345 for a, b in contacts):
                     contacts.append((cx, cy))
                     centred(c, CONT, cx, cy, CONTACT)
-        if kind == "ntap":
+        if kind == "ntap" and hollow:
+            for p in pieces:
+                rect(c, NWELL, p[0] - NWELL_OVER_TIE, p[1] - NWELL_OVER_TIE, p[2] + NWELL_OVER_TIE, p[3] + NWELL_OVER_TIE)
+            inset = NWELL_OVER_TIE - NBULAY_INSET
+            rect(c, NBULAY, x0 - inset, y0 - inset, x1 + inset, y1 + inset)
+        elif kind == "ntap":
             rect(c, NWELL, x0 - NWELL_OVER_TIE, y0 - NWELL_OVER_TIE, x1 + NWELL_OVER_TIE, y1 + NWELL_OVER_TIE)
         xs = [snap(x0 + 0.6 + 0.1 * i) for i in range(int((x1 - x0 - 1.2) / 0.1) + 1)]
         self.risers.append(Riser(net, xs, snap(y0 + RING / 2), -1, True, self.rings))
         self.risers.append(Riser(net, xs, snap(y1 - RING / 2), +1, True, self.rings))
         self.rings += 1
 
-    def _place_row(self, groups, flip, y, x, ring_nets):
+    def _place_row(self, groups, flip, turn, y, x, ring_nets):
         mos = [d for g in groups for d in g if d.ring != "none"]
         top = max(d.features[3] for d in mos)
         bottom = min(d.features[1] for d in mos)
         gap = RING + RING_MARGIN
         height = top - bottom + 2 * gap
-        row_top = y
+        row_top = ring_top = y
         tgo = [math.inf, -math.inf]
         for group in groups:
             kind = group[0].ring
@@ -312,27 +328,38 @@ class Block:
                     x += f[2] - f[0] + GROUP_SPACE
                     row_top = max(row_top, y + f[3] - f[1])
                 continue
-            well = NWELL_OVER_TIE if kind == "ntap" else 0.0
+            isolated = group[0].isolated
+            well = ISO_MARGIN if isolated else NWELL_OVER_TIE if kind == "ntap" else 0.0
             x += well
             x0, base, walls = x, y + well, [x]
             for d in group:
                 f = d.features
                 py = base + gap - bottom if not flip else base + gap + top
-                self._add(Placed(d, x + gap - f[0], py, flip))
+                px = x + gap + f[2] if turn else x + gap - f[0]
+                self._add(Placed(d, px, py, flip, turn))
                 x += gap + (f[2] - f[0]) + RING_MARGIN
                 walls.append(x)
             x += RING
-            self._ring(kind, ring_nets[kind], x0, base, x, base + height, walls)
-            tgo = [min(tgo[0], x0), max(tgo[1], x)]
+            self._ring(kind, group[0].well or ring_nets[kind], x0, base, x, base + height, walls)
+            if isolated:
+                outer = ISO_SPACE + RING
+                self._ring("ntap", ring_nets["ntap"], x0 - outer, base - outer, x + outer, base + height + outer,
+                           [x0 - outer, x + ISO_SPACE], hollow=True)
+            reach = ISO_MARGIN if isolated else 0.0
+            tgo = [min(tgo[0], x0 - reach), max(tgo[1], x + reach)]
             row_top = max(row_top, base + height + well)
+            ring_top = max(ring_top, base + height + well)
             x += well + GROUP_SPACE
         # one ThickGateOx over every ring of the row, the resistors left out
         rect(self.cell, THICKGATEOX, tgo[0] - TGO_OVER, y - TGO_OVER, tgo[1] + TGO_OVER,
-             max(y + height, min(row_top, y + height + 2 * NWELL_OVER_TIE)) + TGO_OVER)
+             max(y + height, ring_top) + TGO_OVER)
         return row_top
 
     def _add(self, p):
-        self.cell.add(gdstk.Reference(p.device.cell, (p.x, p.y), x_reflection=p.flip))
+        if p.turn:
+            self.cell.add(gdstk.Reference(p.device.cell, (p.x, p.y), rotation=math.pi))
+        else:
+            self.cell.add(gdstk.Reference(p.device.cell, (p.x, p.y), x_reflection=p.flip))
         for box, net in p.device.metal2:
             self.metal2.append((p.box(box), net))
         for t in p.device.terminals:
@@ -340,11 +367,42 @@ class Block:
             ty = snap(p.point(0, t.y)[1])
             self.risers.append(Riser(t.net, xs, ty, -t.side if p.flip else t.side, t.via1))
 
-    def build(self, channel_nets, ring_nets, ports, wide=()):
-        """channel_nets: each channel's nets from the bottom, in track order from its lower edge"""
+    def channel_nets(self, ring_nets, order=()):
+        """The nets each channel needs, from the bottom: every terminal's, and each ring's on one side.
+        The nets of the row below come first, then those of both rows, then those of the row above,
+        so that risers from above and below rarely overlap. order: the order within each of those."""
+        channels = [set() for _ in range(len(self.rows) + 1)]
+        below = [set() for _ in channels]     # nets rising from the row under the channel
+        above = [set() for _ in channels]
+        rings = []
+        for i, (groups, flip, _) in enumerate(self.rows):
+            for group in groups:
+                for d in group:
+                    for t in d.terminals:
+                        # resistors are never flipped
+                        up = (-t.side if flip and d.ring != "none" else t.side) > 0
+                        channels[i + 1 if up else i].add(t.net)
+                        (below[i + 1] if up else above[i]).add(t.net)
+                if group[0].ring != "none":
+                    rings.append((i, group[0].well or ring_nets[group[0].ring]))
+                    if group[0].isolated:
+                        rings.append((i, ring_nets["ntap"]))
+        for i, net in rings:
+            if net not in channels[i] and net not in channels[i + 1]:
+                channels[i + 1].add(net)
+        rank = {n: k for k, n in enumerate(order)}
+        return [sorted(nets, key=lambda n: ((n in above[i]) - (n in below[i]), rank.get(n, len(rank)), n))
+                for i, nets in enumerate(channels)]
+
+    def build(self, channel_nets, ring_nets, ports, wide=(), star=None):
+        """channel_nets: each channel's nets from the bottom, in track order from its lower edge.
+        star: (net, straps): each strap net's spine line runs down to the net's lowest track and
+        meets it there, the straps' spine lines next to the net's own at the left."""
         c = self.cell
         shared = {n for nets in channel_nets for n in nets if sum(n in other for other in channel_nets) > 1}
-        self.spine = sorted(shared, key=lambda n: (min(i for i, nets in enumerate(channel_nets) if n in nets), n))
+        first = [star[0], *star[1]] if star else []
+        shared -= set(first)
+        self.spine = first + sorted(shared, key=lambda n: (min(i for i, nets in enumerate(channel_nets) if n in nets), n))
         x_left = len(self.spine) * SPINE_PITCH + 1.0
 
         # channels and rows, from the bottom
@@ -359,8 +417,8 @@ class Block:
             bounds.append((y, ty + 0.6))
             y = ty + 0.6
             if i < len(self.rows):
-                groups, flip = self.rows[i]
-                y = self._place_row(groups, flip, y, x_left, ring_nets)
+                groups, flip, turn = self.rows[i]
+                y = self._place_row(groups, flip, turn, y, x_left, ring_nets)
 
         # risers from the devices and rings into the channels
         used, tied = defaultdict(list), set()
@@ -377,7 +435,7 @@ class Block:
             ty, _ = self.tracks[ch][r.net]
             for x in r.x:
                 box = (x - RISER / 2, min(r.y, ty) - 0.15, x + RISER / 2, max(r.y, ty) + 0.15)
-                if self._free(box, r.net):
+                if self._free(box, r.net) and self._via_free(x, ty) and (not r.via1 or self._via_free(x, r.y)):
                     break
             else:
                 raise SystemExit(f"layout: no room for a riser of {r.net} at y {r.y:.2f}")
@@ -385,7 +443,9 @@ class Block:
             self.metal2.append((box, r.net))
             if r.via1:
                 centred(c, VIA1, x, r.y, VIA)
+                self.vias.append((x, r.y))
             centred(c, VIA2, x, ty, VIA)
+            self.vias.append((x, ty))
             used[(ch, r.net)].append(x)
             tied.add(r.ring)
         missing = set(range(self.rings)) - tied
@@ -406,6 +466,8 @@ class Block:
                     print(f"layout: note: net {net} has a track in channel {ch} and no riser")
         for k, net in enumerate(self.spine):
             levels = [t[net][0] for t in self.tracks if net in t]
+            if star and net in star[1]:
+                levels.append(next(t[star[0]][0] for t in self.tracks if star[0] in t))
             x = k * SPINE_PITCH + 0.5
             if len(levels) > 1:
                 rect(c, METAL4, x - 0.15, min(levels) - 0.15, x + 0.15, max(levels) + 0.15)
@@ -423,6 +485,10 @@ class Block:
                     and box[1] < other[3] + METAL2_SPACE and other[1] < box[3] + METAL2_SPACE):
                 return False
         return True
+
+    def _via_free(self, x, y):
+        """Vias of one net may coincide but never overlap in part (Vn.a), nor stand closer than Vn.b."""
+        return all(abs(x - a) >= VIA_PITCH or abs(y - b) >= VIA_PITCH or (x, y) == (a, b) for a, b in self.vias)
 
     def label(self, ports):
         for net in ports:
@@ -487,7 +553,93 @@ def sb_bridge(kit):
 
 SEGMENTS, LENGTH = 8, 13.75     # rhigh: 110 um of 0.5 um in all
 
-BLOCKS = {"sb_bridge": sb_bridge}
+
+# SB_DAC
+# One quarter of the 4 x 16 unit array, rows from the outside in and columns from the edge to the
+# centre. The other quarters are its mirror images, so every group's centroid is the array's centre
+# except the 1-unit group's, which shares the innermost orbit with group 1 and a spare dummy.
+QUARTER = ["5453545 2",
+           "4535455 *"]
+
+
+def dac_groups():
+    """The group of each place in the 4 x 16 array (-1 a dummy), rows from the bottom."""
+    quarter = [[c for c in row if c != " "] for row in QUARTER]
+    array = [[None] * 16 for _ in range(4)]
+    for r in range(4):
+        for c in range(16):
+            mark = quarter[min(r, 3 - r)][min(c, 15 - c)]
+            array[r][c] = int(mark) if mark != "*" else None
+    # innermost orbit: group 1 on one diagonal, group 0 and the spare on the other
+    array[1][7], array[2][8], array[1][8], array[2][7] = 1, 1, 0, -1
+    return array
+
+
+def sb_dac(kit):
+    block = Block("sb_dac")
+    n, p = "sg13_hv_nmos", "sg13_hv_pmos"
+
+    # unit array with a ring of dummies; odd rows turned, so that neighbouring rows' drains
+    # and sources leave at opposite ends of their cells
+    array = dac_groups()
+    count = [0] * 6
+    for r in range(6):
+        row = []
+        for c in range(18):
+            group = array[r - 1][c - 1] if 0 < r < 5 and 0 < c < 17 else -1
+            if group < 0:
+                row.append(mos(kit, f"dummy{r}_{c}", n, "VSS", "VSS", "VSS", 4, 4, 1))
+            else:
+                row.append(mos(kit, f"u{group}_{count[group]}", n, f"X{group}", "VBN", f"S{group}", 4, 4, 1))
+                count[group] += 1
+        block.row([row], flip=r % 2 == 1, turn=r % 2 == 1)
+    assert count == [1, 2, 4, 8, 16, 32], count
+
+    # group cascodes, 16u/1u per unit
+    block.row([[mos(kit, f"c{g}", n, "Y", f"G{g}", f"X{g}", 16, 1, 2 ** g) for g in (5, 4, 3, 2, 1, 0)]],
+              flip=False)
+
+    # output cascode and VG2 bias: gates down
+    xk = mos(kit, "k", n, "D", "VG2", "Y", 16, 1, 16)
+    xkr = mos(kit, "kr", n, "VG2", "VG2", "YR", 4, 1, 1)
+    for d in (xk, xkr):
+        d.well, d.isolated = "Y", True
+    block.row([
+        [rhigh(kit, "rd", "YR", "VSS", 32, 22.625, pcell="rppd")],     # R_D: 724 um of 0.5 um
+        [xk, xkr],
+        [mos(kit, "gu", n, "XG", "VBN", "VSS", 4, 4, 1),
+         mos(kit, "gc", n, "PG", "VCN", "XG", 16, 1, 1),
+         mos(kit, "ep", n, "VCN", "EN", "VCNE", 1, 0.5, 1),
+         mos(kit, "en", n, "VCNE", "ENB", "VSS", 1, 0.5, 1)],
+        [mos(kit, "gp", p, "PG", "PG", "AVDD", 4, 8, 1),
+         mos(kit, "gm", p, "VG2", "PG", "AVDD", 4, 8, 1)],
+    ], flip=True)
+
+    # CODE inverters and cascode-gate selects: gates up
+    ipmos = [mos(kit, f"i{g}p", p, f"C{g}B", f"C{g}", "DVDD", 1, 0.5, 1) for g in range(6)]
+    spmos = [mos(kit, f"s{g}p", p, f"G{g}", f"C{g}B", "VCNE", 1, 0.5, 1) for g in range(6)]
+    for d in ipmos:
+        d.well = "DVDD"
+    for d in spmos:
+        d.well = "VCNE"
+    block.row([
+        [mos(kit, f"i{g}n", n, f"C{g}B", f"C{g}", "VSS", 0.5, 0.5, 1) for g in range(6)],
+        ipmos,
+        [mos(kit, f"s{g}n", n, f"G{g}", f"C{g}B", "VSS", 1, 0.5, 1) for g in range(6)],
+        spmos,
+    ], flip=False)
+
+    ports = ["D", "VBN", "VCN", "EN", "ENB", "C0", "C1", "C2", "C3", "C4", "C5", "DVDD", "AVDD", "VSS"]
+    straps = [f"S{g}" for g in range(6)]
+    rings = {"ptap": "VSS", "ntap": "AVDD"}
+    order = ["VSS", *straps, "VBN", *[f"X{g}" for g in range(6)], "Y", *[f"G{g}" for g in range(6)]]
+    block.build(block.channel_nets(rings, order), ring_nets=rings, ports=ports,
+                wide={"AVDD", "VSS"}, star=("VSS", straps))
+    block.label(ports)
+    return block
+
+
+BLOCKS = {"sb_bridge": sb_bridge, "sb_dac": sb_dac}
 
 
 def main(names):

@@ -137,12 +137,4 @@ XGP PG PG AVDD AVDD sg13_hv_pmos w=4u l=8u      ; long PMOS mirror: |Vds| 1.1 V 
 XGM VG2 PG AVDD AVDD sg13_hv_pmos w=4u l=8u
 XKR VG2 VG2 YR Y sg13_hv_nmos w=4u l=1u         ; XK / 64 at Iu: same density, so Y = YR at full scale
 XRD YR VSS VSS rppd w=0.5u l=724u               ; R_D ~0.38 Mohm = 10.2 R_Y
-* estimated wire loads of the group cascode gates and the common drain (~0.2 fF/um) until drawn
-CWG0 G0 VSS 5f
-CWG1 G1 VSS 5f
-CWG2 G2 VSS 10f
-CWG3 G3 VSS 15f
-CWG4 G4 VSS 25f
-CWG5 G5 VSS 40f
-CWY  Y  VSS 40f
 .ends sb_dac

@@ -3,14 +3,12 @@
 # block's own rows from signoff/BLOCK.toml. The first failing sign-off fails the target.
 # make layout-png: the plot of each drawn block in doc/ (committed with layout/plot.py).
 PYTHON ?= python3
-DRAWN := sb_bridge
+DRAWN := sb_bridge sb_dac
 
 .PHONY: layout layout-png
 layout:
 	$(PYTHON) layout/core.py $(DRAWN)
 	@set -e; for block in $(DRAWN); do signoff run signoff/$$block.toml; done
-	@echo "make layout: sb_dac is not drawn yet (layout/core.py has no sb_dac); it stands on the open"
-	@echo "list in signoff/pending."
 
 layout-png: layout
 	$(PYTHON) layout/plot.py $(DRAWN)

@@ -274,10 +274,11 @@ class Block:
         self.vias = []              # (x, y) of every Via1 and Via2 of the risers
         self.rings = 0
 
-    def row(self, groups, flip, turn=False):
+    def row(self, groups, flip, turn=False, walls=True):
         """groups: left to right, each a list of devices inside one tie ring, or one resistor.
-        turn: a flipped row is rotated instead, so its drains and sources change sides too."""
-        self.rows.append((groups, flip, turn))
+        turn: a flipped row is rotated instead, so its drains and sources change sides too.
+        walls: a tie wall between neighbouring devices of a ring."""
+        self.rows.append((groups, flip, turn, walls))
 
     def _ring(self, kind, net, x0, y0, x1, y1, walls, hollow=False):
         c = self.cell
@@ -311,7 +312,7 @@ class Block:
         self.risers.append(Riser(net, xs, snap(y1 - RING / 2), +1, True, self.rings))
         self.rings += 1
 
-    def _place_row(self, groups, flip, turn, y, x, ring_nets):
+    def _place_row(self, groups, flip, turn, walled, y, x, ring_nets):
         mos = [d for g in groups for d in g if d.ring != "none"]
         top = max(d.features[3] for d in mos)
         bottom = min(d.features[1] for d in mos)
@@ -332,13 +333,16 @@ class Block:
             well = ISO_MARGIN if isolated else NWELL_OVER_TIE if kind == "ntap" else 0.0
             x += well
             x0, base, walls = x, y + well, [x]
-            for d in group:
+            for k, d in enumerate(group):
                 f = d.features
                 py = base + gap - bottom if not flip else base + gap + top
                 px = x + gap + f[2] if turn else x + gap - f[0]
                 self._add(Placed(d, px, py, flip, turn))
-                x += gap + (f[2] - f[0]) + RING_MARGIN
-                walls.append(x)
+                if walled or k == len(group) - 1:
+                    x += gap + (f[2] - f[0]) + RING_MARGIN
+                    walls.append(x)
+                else:
+                    x += (f[2] - f[0]) + RING_MARGIN
             x += RING
             self._ring(kind, group[0].well or ring_nets[kind], x0, base, x, base + height, walls)
             if isolated:
@@ -375,7 +379,7 @@ class Block:
         below = [set() for _ in channels]     # nets rising from the row under the channel
         above = [set() for _ in channels]
         rings = []
-        for i, (groups, flip, _) in enumerate(self.rows):
+        for i, (groups, flip, *_) in enumerate(self.rows):
             for group in groups:
                 for d in group:
                     for t in d.terminals:
@@ -417,8 +421,8 @@ class Block:
             bounds.append((y, ty + 0.6))
             y = ty + 0.6
             if i < len(self.rows):
-                groups, flip, turn = self.rows[i]
-                y = self._place_row(groups, flip, turn, y, x_left, ring_nets)
+                groups, flip, turn, walled = self.rows[i]
+                y = self._place_row(groups, flip, turn, walled, y, x_left, ring_nets)
 
         # risers from the devices and rings into the channels
         used, tied = defaultdict(list), set()
@@ -592,7 +596,7 @@ def sb_dac(kit):
             else:
                 row.append(mos(kit, f"u{group}_{count[group]}", n, f"X{group}", "VBN", f"S{group}", 4, 4, 1))
                 count[group] += 1
-        block.row([row], flip=r % 2 == 1, turn=r % 2 == 1)
+        block.row([row], flip=r % 2 == 1, turn=r % 2 == 1, walls=False)
     assert count == [1, 2, 4, 8, 16, 32], count
 
     # group cascodes, 16u/1u per unit

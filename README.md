@@ -56,8 +56,8 @@ is forced to the bridge and no_handover is set.
 
 ## Results
 
-The macro's rows are simulated on the schematic with estimated wire loads; sb_bridge is drawn (see
-Layout below) and its own rows are held on its extracted netlist. Each figure names the run that
+The macro's rows are simulated on the schematic with estimated wire loads; sb_bridge and sb_dac are
+drawn (see Layout below) and their own rows are held on their extracted netlists. Each figure names the run that
 made it. Every row of the specification over all corners and mismatch samples is judged by
 `make check`; what it does not meet yet is listed in `signoff/pending`.
 
@@ -108,6 +108,8 @@ Runs:
   the watchdog (commit e1c5fd0).
 - F: `make layout` (layout/core.py, then `signoff run signoff/sb_bridge.toml`) on the branch that
   brought the layout.
+- G: `make layout` (layout/core.py, then `signoff run signoff/sb_bridge.toml` and
+  `signoff/sb_dac.toml`) on the branch that drew sb_dac.
 - P: `signoff sim signoff/sprig_bridge.toml powerup --corner tt --samples 20` on the branch that
   brought the error-case benches (cells of commit e2a40e9).
 - Q: `signoff sim signoff/sprig_bridge.toml clockloss --corner tt --samples 0 --at stop=0,1,2,3` on
@@ -123,12 +125,13 @@ open list. A 2-core machine would not finish within CI's 120 minutes.
 
 ## Layout
 
-`layout/core.py` draws sb_bridge into `build/layout/sb_bridge.gds` (never committed). The devices
+`layout/core.py` draws sb_bridge and sb_dac into `build/layout/` (never committed). The devices
 are the kit's PCells, drawn by KLayout's Python module; the script assembles, ties and routes them
 with gdstk. `make layout` then runs `signoff run signoff/sb_bridge.toml`, which checks the GDS with
 the kit's KLayout DRC deck, matches it against `spice/sb_bridge.spice` (Magic and netgen), extracts
-it and simulates the extracted netlist in `benches/switch.sp` at the four corners. The target fails
-when any of these fails. sb_dac is not drawn yet and `make layout` says so.
+it and simulates the extracted netlist in `benches/switch.sp` at the four corners. sb_dac follows
+with `signoff/sb_dac.toml` and `benches/dac_unit.sp`. The target fails when any of these fails.
+From a clean build folder it takes 24 s (37 CPU-seconds) on two cores.
 
 ![sb_bridge layout](doc/sb_bridge_layout.png)
 
@@ -152,6 +155,33 @@ HI gates' rhigh are eight straight segments of 13.75 um in series and A_LO's is 
 | A_VL on-resistance at 100 uA, four corners, extracted | 157-234 ohm | <= 1 kohm | F |
 
 The planted layout fault `lay_ahi_gate_on_shifter` (A_HI's gate drawn on AHI_B) is caught by LVS.
+
+![sb_dac layout](doc/sb_dac_layout.png)
+
+In sb_dac the 63 units form a 4 x 16 array inside a ring of 44 dummy units (gate, source and drain
+on VSS), with one more dummy in the array's spare place. One quarter of the array is laid out by
+hand and the other three are its mirror images, so every group's centroid is the array's centre
+except the single unit's, which sits half a place off it. Neighbouring rows are rotated against
+each other, so that their drains leave at opposite ends of their cells and share a channel; every
+group but the single unit has half its units in each orientation. Each group's sources run on their own Metal3 tracks and one Metal4 strap at the left edge down to the
+VSS pin's track, where the six straps land within 5 um of each other (the star of design review
+R12). The dummies and tie rings reach the same track on a separate strap. The six group cascodes
+stand in one row above the array. XK and XKR share a p-well isolated by nBuLay under an NWell ring on AVDD,
+with R_D (32 straight rppd segments of 22.625 um) on its left, and the VG2 branch's replica unit,
+its cascode, the enable devices and the PMOS mirror on its right.
+The CODE inverters and the cascode-gate selects form the top row, each PMOS group in its own well
+(DVDD, VCNE).
+
+| figure | value | limit | run |
+|---|---|---|---|
+| area, 132.8 x 158.8 um | 21 092 um2 | | G |
+| DRC (kit deck), LVS | no violation, 102 devices and 14 ports match (dummies dropped) | | G |
+| wiring capacitance, extracted | 1462 fF | | G |
+| full-scale current at D = 1.0 V from ideal bias at Iu, four corners, extracted | 99.990-99.993 uA | 99.21-100.79 uA | G |
+| output resistance, D from 1.0 to 3.0 V, four corners, extracted | 1.75-2.75 Gohm | | G |
+
+The planted layout fault `lay_dac_unit_gate_on_vss` (one group-5 unit's gate drawn on VSS) is caught
+by LVS.
 
 ## Set-up and the two commands
 

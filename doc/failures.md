@@ -387,3 +387,19 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - Not fixed: the rows powerup_* fail while a sample stops (a run that can't finish fails), and
   stand on the open list. The DVDD ramp of 0.2 V/us stays in the bench, so the detector lets go
   while DVDD still rises as it would on a supply of that kind.
+
+## F28. sb_dac's first layout: vias of one net overlapping in part
+- Seen: `signoff run signoff/sb_dac.toml`, first run: 22 DRC errors V2.a (Via2 width) where two
+  VSS risers, a dummy's terminal and a tie ring's, landed 0.05-0.12 um apart on one track.
+- Cause: the router kept risers of different nets apart on Metal2 but let risers of one net land
+  anywhere, and two part-overlapping Via2 squares merge into a shape that is not 0.19 um square.
+- Fix: a riser's Via1 and Via2 must either coincide with a via already placed or keep 0.45 um from
+  it (layout/core.py). The same run is clean since; sb_bridge's layout did not change.
+
+## F29. sb_dac's schematic held elements that no layout can match
+- Seen: the same run. LVS stopped on the estimated wire loads (CWG0-CWG5, CWY): ideal elements
+  can't be drawn. Extraction stopped on XISO: Magic has no isolbox device.
+- Fix: both are gone from `spice/sb_dac.spice`. The isolated p-well is drawn (nBuLay under an NWell
+  ring on AVDD) and Magic extracts it as net Y, the body of XK and XKR. The well's junctions are no
+  longer simulated, and the extracted wiring replaces the estimates: 52-129 fF on G0-G5 and 149 fF
+  on Y, against 5-40 fF estimated.

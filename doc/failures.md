@@ -390,7 +390,7 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 
 ## F28. sb_dac's first layout: vias of one net overlapping in part
 - Seen: `signoff run signoff/sb_dac.toml`, first run: 22 DRC errors V2.a (Via2 width) where two
-  VSS risers, a dummy's terminal and a tie ring's, landed 0.05-0.12 um apart on one track.
+  risers of one net landed 0.05-0.06 um apart on one track.
 - Cause: the router kept risers of different nets apart on Metal2 but let risers of one net land
   anywhere, and two part-overlapping Via2 squares merge into a shape that is not 0.19 um square.
 - Fix: a riser's Via1 and Via2 must either coincide with a via already placed or keep 0.45 um from

@@ -26,7 +26,8 @@ IREF 0 iref 10u
 
 * BIAS, DAC AT CODE 63, R_DAC CLOSED
 XBI iref vbn vcn vset vlg 0 0 0 dvdd dvdd avdd 0 sb_bias
-XDA d vbn vcn avdd 0 dvdd dvdd dvdd dvdd dvdd dvdd dvdd avdd 0 sb_dac
+XDA d vbn vcn avdd 0 dvdd dvdd dvdd dvdd dvdd dvdd dvdd avdd 0 y sb_dac
+XISO y avdd 0 isolbox w=33.5u l=23.1u
 XBR ela elr d vlg vlob vbn avdd avdd 0 0 avdd 0 avdd avdd avdd 0 sb_bridge
 XPA ela avdd 0 sb_pad
 XPR elr avdd 0 sb_pad

@@ -26,7 +26,8 @@ IC 0 VCN 1.5873u
 XTC VCN VCN XT 0 sg13_hv_nmos w=16u l=1u
 VX XT 0 0.35
 
-XD D VBN VCN EN ENB C0 C1 C2 C3 C4 C5 DVDD AVDD 0 sb_dac
+XD D VBN VCN EN ENB C0 C1 C2 C3 C4 C5 DVDD AVDD 0 Y sb_dac
+XISO Y AVDD 0 isolbox w=33.5u l=23.1u
 .control
 dc VD 1.0 3.0 2.0
 let cur = -i(VD)

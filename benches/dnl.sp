@@ -24,7 +24,8 @@ BC3 C3 0 V = v(DVDD)*(floor(v(CODE)/8+0.001) - 2*floor(v(CODE)/16+0.001))
 BC4 C4 0 V = v(DVDD)*(floor(v(CODE)/16+0.001) - 2*floor(v(CODE)/32+0.001))
 BC5 C5 0 V = v(DVDD)*(floor(v(CODE)/32+0.001) - 2*floor(v(CODE)/64+0.001))
 XB IREF VBN VCN VSET VLG T0 T1 T2 T3 DVDD AVDD 0 sb_bias
-XD D VBN VCN EN ENB C0 C1 C2 C3 C4 C5 DVDD AVDD 0 sb_dac
+XD D VBN VCN EN ENB C0 C1 C2 C3 C4 C5 DVDD AVDD 0 Y sb_dac
+XISO Y AVDD 0 isolbox w=33.5u l=23.1u
 .control
 dc VCODE 0 63 1
 let cur = -i(VD)

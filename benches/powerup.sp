@@ -61,9 +61,8 @@ XLOAD EA ELR randles load={load}
 save v(ELA) v(ELR) v(XDUT.D) v(AVDD) v(DVDD) i(VSENSE) v(XLOAD.M) v(CDLV) v(GUARD_N) v(CLK_FAULT)
 + v(XDUT.FORCE) v(XDUT.XBR.AHG) v(XDUT.XBR.RHG) v(XDUT.DMP_B) v(XDUT.AVL) v(XDUT.ADAC) v(XDUT.RDAC)
 + v(XDUT.ALO) v(XDUT.RLO)
-* ngspice lowers trtol from 7 to 1 once an XSPICE device (d_cosim) is in the circuit,
-* which doubles the time points; xtrtol keeps the default that every other bench runs at
-set xtrtol=7
+* trtol stays at 1, where ngspice puts it for the XSPICE devices: with 7, 11 of 20 samples stopped
+* with "timestep too small" in the pad's ESD diode as the guard let go (doc/failures.md, F27)
 tran 2n 17.8u 0 50n uic
 let npts = length(time)
 meas tran cdl find v(CDLV) at=1u

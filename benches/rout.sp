@@ -29,7 +29,8 @@ VC4 C4 0 {dvdd}
 VC5 C5 0 {dvdd}
 
 XB IREF VBN VCN VSET VLG T0 T1 T2 T3 DVDD AVDD 0 sb_bias
-XD D VBN VCN EN ENB C0 C1 C2 C3 C4 C5 DVDD AVDD 0 sb_dac
+XD D VBN VCN EN ENB C0 C1 C2 C3 C4 C5 DVDD AVDD 0 Y sb_dac
+XISO Y AVDD 0 isolbox w=33.5u l=23.1u
 .control
 dc VD 0.8 3.0 0.01
 let cur = -i(VD)

@@ -85,7 +85,8 @@ def deck(header, netlist, settings, load, dvdd=None):
         out.append(f"XL{inp} {inp} {o} {ob} VSS VSS AVDD DVDD AVDD VSS sb_lshift")
     out += [
         "XBI IREF VBN VCN VSET VLG TRIM0 TRIM1 TRIM2 TRIM3 DVDD AVDD VSS sb_bias",
-        "XDA D VBN VCN den den_b CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DVDD AVDD VSS sb_dac",
+        "XDA D VBN VCN den den_b CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DVDD AVDD VSS Y sb_dac",
+        "XISO Y AVDD VSS isolbox w=33.5u l=23.1u",
         "XBR ELA ELR D VLG VLO VBN ahi_b alo avl adac rhi_b rlo rdac dmp_b AVDD VSS sb_bridge",
         "XPA ELA AVDD VSS sb_pad",
         "XPR ELR AVDD VSS sb_pad",

@@ -35,7 +35,8 @@ XB IREF VBN VCN VSET VLG T0 T1 T2 T3 DVDD AVDD 0 sb_bias
 XBR ELA ELR DX VLG VLO VBN AVDD 0 AVDD 0 AVDD 0 0 AVDD AVDD 0 sb_bridge
 IFS ELA 0 100u
 RDX DX 0 1meg
-XD D VBN VCN EN ENB C0 C1 C2 C3 C4 C5 DVDD AVDD 0 sb_dac
+XD D VBN VCN EN ENB C0 C1 C2 C3 C4 C5 DVDD AVDD 0 Y sb_dac
+XISO Y AVDD 0 isolbox w=33.5u l=23.1u
 .control
 dc VD 1.0 0 -0.001
 let vs = v(VSET)

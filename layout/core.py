@@ -633,7 +633,7 @@ def sb_dac(kit):
         spmos,
     ], flip=False)
 
-    ports = ["D", "VBN", "VCN", "EN", "ENB", "C0", "C1", "C2", "C3", "C4", "C5", "DVDD", "AVDD", "VSS"]
+    ports = ["D", "VBN", "VCN", "EN", "ENB", "C0", "C1", "C2", "C3", "C4", "C5", "DVDD", "AVDD", "VSS", "Y"]
     straps = [f"S{g}" for g in range(6)]
     rings = {"ptap": "VSS", "ntap": "AVDD"}
     order = ["VSS", *straps, "VBN", *[f"X{g}" for g in range(6)], "Y", *[f"G{g}" for g in range(6)]]

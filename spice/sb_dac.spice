@@ -14,8 +14,10 @@
 *
 * Pins: D (DAC output, to the bridge's DAC switches), VBN (unit gate), VCN (cascode gate),
 *       EN/ENB (DAC_EN, AVDD level, true and complement), C0..C5 (CODE bits at DVDD level), DVDD,
-*       AVDD, VSS (the DAC's source star; sb_bias references the same net).
-.subckt sb_dac D VBN VCN EN ENB C0 C1 C2 C3 C4 C5 DVDD AVDD VSS
+*       AVDD, VSS (the DAC's source star; sb_bias references the same net), Y (the group
+*       cascodes' common drain and XK's isolated p-well, for the well's isolbox at the level above,
+*       because Magic does not extract it)
+.subckt sb_dac D VBN VCN EN ENB C0 C1 C2 C3 C4 C5 DVDD AVDD VSS Y
 * enable: VCNE follows VCN only while EN is high
 XEP VCN EN VCNE VSS sg13_hv_nmos w=1u l=0.5u   ; pass: carries only gate charge, minimum practical size
 XEN VCNE ENB VSS VSS sg13_hv_nmos w=1u l=0.5u  ; pull-down: holds the cascode gates off when disabled

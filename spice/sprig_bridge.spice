@@ -21,7 +21,10 @@ XLDEN DAC_EN den den_b FORCE VSS FORCE_N DVDD AVDD VSS sb_lshift
 * the DAC's and the trim's cascode-gate selects at DVDD level (no current-path switch), no shifters
 * analog core
 XBI IREF VBN VCN VSET VLG TRIM0 TRIM1 TRIM2 TRIM3 DVDD AVDD VSS sb_bias
-XDA D VBN VCN den den_b CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DVDD AVDD VSS sb_dac
+XDA D VBN VCN den den_b CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DVDD AVDD VSS Y sb_dac
+* sb_dac's isolated p-well (nBuLay 33.5 x 23.1 um, on Y): Magic does not extract the kit's isolbox,
+* so its junctions stand here beside the drawn block
+XISO Y AVDD VSS isolbox w=33.5u l=23.1u
 XBR ELA ELR D VLG VLO VBN ahi_b alo avl adac rhi_b rlo rdac dmp_b AVDD VSS sb_bridge
 * handover comparator: armed from COMP_EN, R_DAC's gate and DUMP at AVDD level (design review R2);
 * BELOW moves ELA to V_LO, HANDOVER_OK (D below V_LO) hands over to the bridge

@@ -5,9 +5,12 @@
 PYTHON ?= python3
 DRAWN := sb_bridge sb_dac
 
-.PHONY: layout layout-png
-layout:
+.PHONY: layout layout-png gds
+# the GDS alone: the macro's benches simulate sb_dac as extracted from it
+gds:
 	$(PYTHON) layout/core.py $(DRAWN)
+
+layout: gds
 	@set -e; for block in $(DRAWN); do signoff run signoff/$$block.toml; done
 
 layout-png: layout

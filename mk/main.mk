@@ -6,11 +6,11 @@ SEEDS ?= 20
 .PHONY: typ trim trim-code check
 # make typ: one pulse pair at typical into each of the four loads, full scale and code 1, with a
 # summary against the limits; the exit status is the sign-off command's or the summary's
-typ: cosim
+typ: cosim gds
 	python3 scripts/typ_summary.py run
 
 # make trim SEEDS=20: the production trim procedure on mismatch samples at every corner
-trim:
+trim: gds
 	signoff sim $(CONFIG) trim --samples $(SEEDS)
 
 # make trim-code MEASURED=93.1e-6: the trim code for one full-scale reading at TRIM = 8

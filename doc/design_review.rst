@@ -89,8 +89,11 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
    * - R12
      - A VSS path shared by A_LO and the DAC's sources shifts the DAC in DISCH.
      - major
-     - The DAC's sources meet in a star that sb_bias references.
-     - open until the layout exists
+     - The DAC's sources meet in a star that sb_bias references: each group's sources run on
+       their own strap to the VSS pin of the drawn sb_dac.
+     - ``make star`` (tests/cases/dac_star_5ohm.patch): 5 ohm between the star and sb_bias's
+       ground moved the net charge on ``capacitive`` at tt from 0.04438 % to 0.04423 % and at
+       code 1 from 0.10154 % to 0.10155 %, against 0.02 %
    * - C1
      - Code 1: the return pad's charge is not returned when D never reaches VSET.
      - serious

@@ -337,14 +337,20 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   idle digital instance (a d_pulldown, no events at all) was added; the comparator bench's strobes
   went from 1 485 to 2 773 points the same way. With maxord=1 the guard deck took 7 697, so the
   integration order is cut back more often when such instances exist.
-- Cause: in ngspice's transient loop, not found in its source. The pulse bench needs the sequencer
-  as a d_cosim instance, so every node that settles slowly after each clock edge is integrated at
-  about twice the cost. In sb_guard that is COPY and the watchdog's pair after every edge (~55
-  points per microsecond of the 115).
-- Tried and not kept (deck of sb_guard, sb_bias and one idle digital instance, 30 us): CLK into
-  gate-driven switches that empty the ramps (9 533 points), shorter mirrors (5 072), a 30x stronger
-  COPY sink (4 590), no COPY sink (4 384), a smaller kick (4 491); 4 429 as drawn.
-- Not fixed: on the open list (pulse_cost).
+- Cause: ngspice lowers the truncation-error tolerance trtol from its default 7 to 1 as soon as
+  the circuit holds one XSPICE instance, and says so in every log ("Reducing trtol to 1 for xspice
+  'A' devices"). The time step is then held about seven times tighter on every node, and the order
+  is cut back more often. The control variable xtrtol sets the value kept instead.
+- Tried before the cause was found and not kept (deck of sb_guard, sb_bias and one idle digital
+  instance, 30 us): CLK into gate-driven switches that empty the ramps (9 533 points), shorter
+  mirrors (5 072), a 30x stronger COPY sink (4 590), no COPY sink (4 384), a smaller kick (4 491);
+  4 429 as drawn.
+- Fix: `set xtrtol=7` before the transient in the pulse, clock-loss and electrode benches, so they
+  run at the trtol of every other bench. `capacitive` at tt went from 26 388 to 14 145 accepted
+  points and 53 280 Newton iterations (89 881 before), with the net charge 2.080 pC against 2.089
+  pC and the over-rail 0.0323 V against 0.0321 V (profiled run of commit cebc607's deck, `rusage
+  all`). The convergence run was repeated at trtol 7 and stands in the pulse deck. The power-up
+  bench keeps trtol at 1 (F27).
 
 ## F25. rhigh drawn with the PCell's bends failed LVS or simulated 6 % low
 - Seen: `signoff extract signoff/sb_bridge.toml sb_bridge` on the first drawing of sb_bridge, with

@@ -28,7 +28,7 @@ sprig-bridge powerup bench: AVDD ramps up with DVDD absent, DVDD comes up later,
 .include tests/cases/loads.spice
 .include benches/inc/seq_dig.inc
 .param load=2 rdrv=2.8k
-.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-16 rshunt=1e12
+.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-16
 VAVDD AVDD 0 PWL(0 0 10u {vdd})
 VDVDD DVDD 0 PWL(0 0 10.5u 0 16.5u {dvdd})
 IREF 0 IREF PWL(0 0 10u 10u)

@@ -390,6 +390,14 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   moves with tens of nA; the solver does not get through that snap in some samples. The nominal
   run spends ~550 time points there. Whether the snap has a fold without a capacitance behind it
   has not been checked.
+- Numerical attempts on the cells of commit b0c0ac2 (sb_dac extracted, `signoff sim
+  signoff/sprig_bridge.toml powerup --corner tt --samples 20`): as the deck stands (gear, trtol 1),
+  2 of 20 samples stop (1 and 2); trtol 7, 11 of 20; rshunt 1 Tohm on every node, 6 of 20; method
+  trap, 6 of 20. Each stop falls where X crosses the first inverter's threshold (X 1.10 V, xb 0.10
+  V, DVDD 1.09 V in sample 1), with the step cut from 44 ns to 1e-19 s and never a single point
+  accepted, so the solver finds no solution next to the last accepted one at any step. The next
+  lever is the circuit: the snap sets sb, FORCE, GUARD_N and the ten shifters' release within one
+  step, and the sequencer's input bridge sees GUARD_N at that instant.
 - Not fixed: the rows powerup_* fail while a sample stops (a run that can't finish fails), and
   stand on the open list. The DVDD ramp of 0.2 V/us stays in the bench, so the detector lets go
   while DVDD still rises as it would on a supply of that kind.

@@ -392,7 +392,7 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   has not been checked.
 - Numerical attempts on the cells of commit b0c0ac2 (sb_dac extracted, `signoff sim
   signoff/sprig_bridge.toml powerup --corner tt --samples 20`): as the deck stands (gear, trtol 1),
-  2 of 20 samples stop (1 and 2); trtol 7, 11 of 20; rshunt 1 Tohm on every node, 6 of 20; method
+  2 of 20 samples stop (1 and 12); trtol 7, 11 of 20; rshunt 1 Tohm on every node, 6 of 20; method
   trap, 6 of 20. Each stop falls where X crosses the first inverter's threshold (X 1.10 V, xb 0.10
   V, DVDD 1.09 V in sample 1), with the step cut from 44 ns to 1e-19 s and never a single point
   accepted, so the solver finds no solution next to the last accepted one at any step. The next

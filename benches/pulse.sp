@@ -68,9 +68,10 @@ XLOAD EA ELR randles load={load}
 .control
 save v(ELA) v(ELR) v(XDUT.D) v(AVDD) v(DVDD) i(VAVDD) i(VDVDD) i(VSENSE) v(XLOAD.M) v(A_DAC) v(R_DAC)
 + v(A_HI) v(A_VL) v(NO_HANDOVER) v(CDLV) v(CODEV) v(START)
-* ngspice lowers trtol from 7 to 1 once an XSPICE device (d_cosim) is in the circuit,
-* which doubles the time points; xtrtol keeps the default that every other bench runs at
-set xtrtol=7
+* ngspice lowers trtol from 7 to 1 once an XSPICE device (d_cosim) is in the circuit, which
+* doubles the time points. 3 keeps most of the saving; at 7 the isolated p-well's diodes stopped
+* 3 of 10 tt samples with "timestep too small" (doc/failures.md, F24)
+set xtrtol=3
 tran 2n 117.5u 0 50n uic
 let npts = length(time)
 meas tran dvm avg v(DVDD) from=1.5u to=2u

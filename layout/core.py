@@ -458,7 +458,9 @@ def sb_bridge(kit):
          mos(kit, "alo", n, "ELA", "ALG", "VSS", 4, 0.5, 4),
          mos(kit, "adac", n, "ELA", "ADAC", "D", 4, 0.5, 3),
          mos(kit, "rdac", n, "ELR", "RDAC", "D", 4, 0.5, 3),
-         mos(kit, "rlo", n, "ELR", "RLO", "VSS", 4, 0.5, 2)],
+         mos(kit, "rlo", n, "ELR", "RLO", "VSS", 4, 0.5, 14),
+         mos(kit, "inn", n, "RLON", "RLO", "VSS", 1, 0.5, 1),
+         mos(kit, "tgn", n, "ALM", "RLON", "ALO", 1, 0.5, 1, source_side=+1, reach=1.2)],
     ], flip=False)
 
     # HI switches with their slow gates, and DUMP, mirrored about DUMP: gates and drains down
@@ -470,14 +472,17 @@ def sb_bridge(kit):
          mos(kit, "rhi", p, "ELR", "RHG", "AVDD", 4, 0.5, 5)],
         [mos(kit, "nrh", n, "RHI_B", "AVDD", "RHG", 1, 0.5, 1, source_side=+1, reach=1.2)],
         [rhigh(kit, "rrh", "RHI_B", "RHG", SEGMENTS, LENGTH)],
-        [rhigh(kit, "ral", "ALO", "ALG", 2, 7.5)],          # A_LO's slow gate, 15 um
+        [rhigh(kit, "ral", "ALM", "ALG", 2, 7.5)],          # A_LO's gate with R_LO open, 15 um
+        [rhigh(kit, "ras", "ALO", "ALG", SEGMENTS, LENGTH)],  # A_LO's gate with R_LO closed, 110 um
+        [mos(kit, "inp", p, "RLON", "RLO", "AVDD", 1, 0.5, 1),
+         mos(kit, "tgp", p, "ALM", "RLO", "ALO", 1, 0.5, 1, source_side=+1, reach=1.2)],
     ], flip=True)
 
     ports = ["ELA", "ELR", "D", "VLG", "VLO", "VBN", "AHI_B", "ALO", "AVL", "ADAC",
              "RHI_B", "RLO", "RDAC", "DUMP_B", "AVDD", "VSS"]
     block.build(
         [["VSS", "VLO", "D"],
-         ["VBN", "VLG", "AVL", "ALO", "ALG", "ADAC", "RDAC", "RLO", "AVDD", "ELA", "ELR", "D", "DUMP_B",
+         ["VBN", "VLG", "AVL", "ALO", "ALM", "ALG", "ADAC", "RDAC", "RLO", "RLON", "AVDD", "ELA", "ELR", "D", "DUMP_B",
           "AHI_B", "AHG", "RHG", "RHI_B"],
          ["AVDD", "VSS"]],
         ring_nets={"ptap": "VSS", "ntap": "AVDD"}, ports=ports, wide={"AVDD", "VSS"})

@@ -458,7 +458,7 @@ def sb_bridge(kit):
          mos(kit, "alo", n, "ELA", "ALG", "VSS", 4, 0.5, 4),
          mos(kit, "adac", n, "ELA", "ADAC", "D", 4, 0.5, 3),
          mos(kit, "rdac", n, "ELR", "RDAC", "D", 4, 0.5, 3),
-         mos(kit, "rlo", n, "ELR", "RLO", "VSS", 4, 0.5, 14),
+         mos(kit, "rlo", n, "ELR", "RLO", "VSS", 4, 0.5, 16),
          mos(kit, "inn", n, "RLON", "RLO", "VSS", 1, 0.5, 1),
          mos(kit, "tgn", n, "ALM", "RLON", "ALO", 1, 0.5, 1, source_side=+1, reach=1.2)],
     ], flip=False)
@@ -482,7 +482,7 @@ def sb_bridge(kit):
              "RHI_B", "RLO", "RDAC", "DUMP_B", "AVDD", "VSS"]
     block.build(
         [["VSS", "VLO", "D"],
-         ["VBN", "VLG", "AVL", "ALO", "ALM", "ALG", "ADAC", "RDAC", "RLO", "RLON", "AVDD", "ELA", "ELR", "D", "DUMP_B",
+         ["VBN", "VLG", "AVL", "ALO", "ALG", "ALM", "ADAC", "RDAC", "RLO", "RLON", "AVDD", "ELA", "ELR", "D", "DUMP_B",
           "AHI_B", "AHG", "RHG", "RHI_B"],
          ["AVDD", "VSS"]],
         ring_nets={"ptap": "VSS", "ntap": "AVDD"}, ports=ports, wide={"AVDD", "VSS"})

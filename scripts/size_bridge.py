@@ -14,7 +14,8 @@ SW = [  # name, device, width um, Vgs, source level (V from VSS)
     ("A_HI / R_HI", P, 20, 3.0, 3.0),
     ("A_DAC / R_DAC", N, 12, 3.0 - 0.5, 0.5),
     ("A_VL", N, 12, 3.0 - 0.5, 0.5),
-    ("A_LO / R_LO", N, 16, 3.0, 0.0),
+    ("A_LO", N, 16, 3.0, 0.0),
+    ("R_LO", N, 64, 3.0, 0.0),
 ]
 
 
@@ -28,6 +29,8 @@ def main():
               % (name, w, ron, ron * w, ron * 100e-3))
     d = r["A_DAC / R_DAC"] + r["A_VL"] - r["A_HI / R_HI"]
     print("R_DAC + R_VL - R_HI = %.0f ohm -> %.0f mV of the V_LO - VSET budget at full scale" % (d, d * 100e-3))
+    print("R_LO: a load left charged past compliance (2 kohm, 2.0 V as SHORT starts) returns %.2f mA"
+          " through it, so ELR sits %.0f mV below VSS" % (0.9, 0.9 * r["R_LO"]))
     print("V_LO follower W=100u L=0.5u: ~1 uA/um at full scale; standby sink 2 units (3.2 uA)")
     print("DUMP PMOS W=2u L=1u: weak on purpose (~10 kohm), holds D about 1 V under AVDD at full scale")
     return 0

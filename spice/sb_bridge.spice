@@ -29,19 +29,19 @@ XRRH RHI_B RHG VSS rhigh w=0.5u l=110u
 XNRH RHI_B AVDD RHG VSS sg13_hv_nmos w=1u l=0.5u
 XAHI ELA AHG AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; A_HI: 8.8k*um/20u = 440 ohm at ss_hot, 44 mV at FS; narrow: its turn-off kicks a node at AVDD up by ~30 mV
 XRHI ELR RHG AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; R_HI: as A_HI
-* A_LO's gate: ~2 ns through XRAL while R_LO is open (DISCH and the armed edge), so the switch
-* holds ELA as the DAC's step arrives and its turn-off kick stays small (F22). While R_LO is closed
-* (PASSIVE, SHORT, IDLE) the transmission gate is open and A_LO turns on through XRAS over ~10 ns,
-* so an electrode left charged is discharged through a gate ramp and cannot drag ELR below VSS
-* through its own capacitance (F26).
+* A_LO's gate moves in ~2 ns through XRAL while R_LO is open (DISCH, the armed edge), so A_LO holds
+* ELA as R_DAC's step arrives and its turn-off kick at BELOW stays small (F22). While R_LO is closed
+* (PASSIVE, SHORT, IDLE) the transmission gate is off and the gate rises through XRAS over ~50 ns:
+* an electrode still charged when SHORT starts then takes ~6 ns to fall instead of ~2 ns, and its
+* capacitance no longer drags ELR below VSS (F26).
 XINP RLON RLO AVDD AVDD sg13_hv_pmos w=1u l=0.5u   ; RLON: R_LO inverted, AVDD level
 XINN RLON RLO VSS VSS sg13_hv_nmos w=1u l=0.5u
 XTGN ALO RLON ALM VSS sg13_hv_nmos w=1u l=0.5u     ; transmission gate, a few kohm beside XRAL
 XTGP ALO RLO ALM AVDD sg13_hv_pmos w=1u l=0.5u
 XRAL ALM ALG VSS rhigh w=0.5u l=15u                ; ~50 kohm into ~30 fF: a 150 ps fall kicked ELA 43 mV below VSS at BELOW (ff_hot, F22)
-XRAS ALO ALG VSS rhigh w=0.5u l=110u               ; 300 kohm into ~30 fF: the slow turn-on while R_LO is closed
+XRAS ALO ALG VSS rhigh w=0.5u l=110u               ; 300 kohm: A_LO's turn-on while R_LO is closed
 XALO ELA ALG VSS VSS sg13_hv_nmos w=16u l=0.5u     ; A_LO: 170 ohm; carries FS in DISCH-1, where ELA sits 17 mV below VSS
-XRLO ELR RLO VSS VSS sg13_hv_nmos w=56u l=0.5u     ; R_LO: ~30 ohm; returns the discharge current of a charged load in SHORT and IDLE (0.9 mA through 2 kohm) within 30 mV of VSS
+XRLO ELR RLO VSS VSS sg13_hv_nmos w=64u l=0.5u     ; R_LO: 25 ohm (33 at ss_hot); a load left charged returns ~0.9 mA through it in SHORT, and ELR sits that times R_LO below VSS
 XADAC ELA ADAC D VSS sg13_hv_nmos w=12u l=0.5u     ; A_DAC: 2.7k*um/12u = 225 ohm, 23 mV at FS
 XRDAC ELR RDAC D VSS sg13_hv_nmos w=12u l=0.5u     ; R_DAC: as A_DAC
 XAVL ELA AVL VLO VSS sg13_hv_nmos w=12u l=0.5u     ; A_VL: 225 ohm; R_DAC + R_VL - R_HI ~ 0 at ss_hot

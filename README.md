@@ -26,7 +26,7 @@ SystemVerilog sequencer, outside the macro, runs it from a 1 MHz clock at 1.08-1
 |---|---|---|
 | sb_bias | spice/sb_bias.spice | IREF mirror with a 15-element equal-step gain trim and a low-voltage cascode PMOS mirror; VBN, VCN; VSET (2 pF, two unit sinks); V_LO's gate |
 | sb_dac | spice/sb_dac.spice | 63 unit sinks in binary groups, each group cascoded and switched by its cascode gate, one shared output cascode in an isolated p-well |
-| sb_bridge | spice/sb_bridge.spice | HI, LO, DAC switches per electrode; V_LO follower and VL switch on ELA; DUMP; HI gates that turn off slowly over their last 0.7 V, A_LO's gate through 50 kohm |
+| sb_bridge | spice/sb_bridge.spice | HI, LO, DAC switches per electrode; V_LO follower and VL switch on ELA; DUMP; HI gates that turn off slowly over their last 0.7 V; A_LO's gate through 50 kohm while R_LO is open and 300 kohm while it is closed |
 | sb_lshift | spice/sb_lshift.spice | cross-coupled DVDD-to-AVDD shifter with force-to-IDLE inputs |
 | sb_comp | spice/sb_comp.spice | preamp and StrongARM against VSET (BELOW), armed at AVDD level, blanked ~190 ns, self-timed strobe within ~20 mV of VSET only; a continuous-time pair against V_LO (HANDOVER_OK) |
 | sb_guard | spice/sb_guard.spice | forces IDLE while DVDD is absent or the clock has stopped at either level for 2-4 us |
@@ -87,9 +87,9 @@ made it. Every row of the specification over all corners and mismatch samples is
 | clock stopped, CATH high / CATH low / discharge high / discharge low, tt: to the IDLE row | 2.76 / 2.97 / 2.76 / 2.94 us | 2-4 us (R7) | Q |
 | clock stopped high in CATH / low in the discharge, ss_hot and ff_hot: to the IDLE row | 3.02-3.20 us (ff_hot discharge case: ELA 0.057 V below VSS at the discharge's start, F22) | 2-4 us | Q' |
 | clock stopped, charge taken after the stop, same four cases | 274 / 296 / 0 / 0 pC | <= 400 pC | Q |
-| shorted electrode, current error in both phases, tt | 0.66 % | <= 5 % | R |
-| open lead, largest excursion past a rail, tt | 0.569 V (ELR, SHORT's start): missed | <= 0.05 V (R22) | R |
-| load past compliance, code 16, pw 200, 3.0 V, tt: over-rail / charge left | 0.180 V: missed / 1069 pC | <= 0.05 V (C2) | R |
+| shorted electrode, current error in both phases, tt | 0.66 % | <= 5 % | S |
+| open lead, largest excursion past a rail, tt | 0.174 V (ELR above AVDD as the armed cycle starts; 0.014 V at SHORT's start, was 0.311 V, F26): missed | <= 0.05 V (R22) | S |
+| load past compliance, code 16, pw 200, 3.0 V, tt: over-rail / charge left | 0.024 V / 1016 pC | <= 0.05 V (C2) | S |
 
 Runs:
 - A: `signoff sim signoff/sprig_bridge.toml pulse --corner tt --samples 0` (six runs: `capacitive`,
@@ -107,7 +107,7 @@ Runs:
 - E: `signoff sim signoff/sprig_bridge.toml guard --corner X --samples 0` on the branch that brought
   the watchdog (commit e1c5fd0).
 - F: `make layout` (layout/core.py, then `signoff run signoff/sb_bridge.toml`) on the branch that
-  brought the layout.
+  brought the layout; area, devices and wiring again on the branch that brought F26's fix.
 - P: `signoff sim signoff/sprig_bridge.toml powerup --corner tt --samples 20` on the branch that
   brought the error-case benches (cells of commit e2a40e9).
 - Q: `signoff sim signoff/sprig_bridge.toml clockloss --corner tt --samples 0 --at stop=0,1,2,3` on
@@ -115,6 +115,9 @@ Runs:
 - Q': `signoff sim signoff/sprig_bridge.toml clockloss --corner ss_hot,ff_hot --samples 0 --at stop=0,3`
   on the same branch.
 - R: `make errors` (the electrode bench) on the same branch.
+- S: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0` with `--at load=5`,
+  `--at load=6` and `--at load=4 --at code=16 --at pw=200 --at vdd=3.0` on the branch that brought
+  F26's fix (cells of commit a4d1d19 and the new sb_bridge).
 
 A clean-clone `.ci/run` of commit 9556816 on this 8-core machine, with an empty HOME, took 80.4
 minutes and 555 CPU-minutes (user time), over the plan's 45 minutes and 200 CPU-minutes; both
@@ -134,19 +137,20 @@ when any of these fails. sb_dac is not drawn yet and `make layout` says so.
 
 The NMOS switches, the V_LO follower and its standby sinks stand in one row, each in its own
 substrate ring. Above them, A_HI, DUMP and R_HI share one NWell and its ring, with the slow-gate
-NMOS and rhigh of each HI switch mirrored on either side, and A_LO's gate resistor at the right end.
+NMOS and rhigh of each HI switch mirrored on either side, then A_LO's two gate resistors and, in
+a small NWell ring at the right end, the PMOS halves of R_LO's inverter and A_LO's transmission gate.
 Every device terminal rises on Metal2 into a channel of Metal3 tracks, and the nets used in more
 than one channel are joined on Metal4 at the left edge, where every port is labelled on its Metal3
-track. An inner net's track (AHG, RHG, ALG) spans its own risers only, because ALG drawn from the
-left edge beside ALO coupled 7 fF past its 50 kohm (1.2 fF now, 5.8 fF of wiring on ALG in all). The
-HI gates' rhigh are eight straight segments of 13.75 um in series and A_LO's is two of 7.5 um
+track. An inner net's track (AHG, RHG, ALG, ALM) spans its own risers only, because ALG drawn from the
+left edge beside ALO coupled 7 fF past its 50 kohm (1.7 fF now, 9.2 fF of wiring on ALG in all). The
+HI gates' rhigh and XRAS are eight straight segments of 13.75 um in series and XRAL is two of 7.5 um
 (Design failures met on the way, F25).
 
 | figure | value | limit | run |
 |---|---|---|---|
-| area, 70.1 x 39.8 um | 2790 um2 | | F |
-| DRC (kit deck), LVS | no violation, 16 devices and 16 ports match | | F |
-| wiring capacitance, extracted | 210 fF | | F |
+| area, 91.3 x 41.1 um | 3753 um2 | | F |
+| DRC (kit deck), LVS | no violation, 21 devices and 16 ports match | | F |
+| wiring capacitance, extracted | 270 fF | | F |
 | A_DAC, R_DAC on-resistance at 100 uA, four corners, extracted | 171-265 ohm | <= 1 kohm | F |
 | A_HI, R_HI on-resistance at 100 uA, four corners, extracted | 255-434 ohm | <= 1 kohm | F |
 | A_VL on-resistance at 100 uA, four corners, extracted | 157-234 ohm | <= 1 kohm | F |

@@ -362,16 +362,46 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   ELR dips 0.569 V below VSS 5 ns after SHORT starts (17.505 us), against 0.05 V; the
   shorted electrode stays within 0.010 V. The same bench with the load past compliance (code 16,
   pw 200, 3.0 V, `make errors`) gives ELR 0.180 V below VSS, also as SHORT starts (409.507 us),
-  and 1.07 V still on its double layer at the end.
-- Cause: with no electrode to carry the current, BRIDGE charges the open lead's 1 pF to AVDD
-  (ELA at AVDD, ELR at D near VSS), and PASSIVE leaves it there. When SHORT closes A_LO (16 um)
-  next to R_LO (8 um), ELA falls at once and the charge's current, limited only by the switches,
-  pulls ELR below VSS until the pad's ESD diode clamps it. The pulse bench ends 1 us after
-  BRIDGE, so it never sees SHORT. The DAC also pulls D 54 mV below VSS in CATH while it sinks into
-  nothing (design review R22).
-- Not fixed yet, as it needs a circuit change: a slower A_LO turn-on in SHORT (as F17 did for the
-  HI gates) or a series resistance in the SHORT path would bound the dip, and the DAC needs to
-  stop sinking when D collapses. On the open list.
+  and 1.07 V still on its double layer at the end. With commit a4d1d19's cells and trtol 7 the
+  open lead gives 0.311 V (17.507 us) and the load past compliance 0.179 V (409.514 us).
+- Cause, open lead: BRIDGE charges the lead's 1 pF to AVDD (ELA at AVDD, ELR at D near VSS), and
+  PASSIVE, with R_LO alone, leaves ELA floating there. SHORT then closed A_LO through XRAL in
+  ~2 ns, ELA fell at up to ~3 V/ns, and the lead capacitance drove that edge's current (~1.4 mA)
+  through R_LO (8 um, ~200 ohm), so ELR went below VSS until the pad's ESD diode took over.
+- Cause, load past compliance: 2.04 V is left on the double layer as SHORT starts. It drives
+  0.94 mA through Rs (2 kohm) and both LO switches, and the current returns from VSS through
+  R_LO, so ELR sits I x R_LO below VSS for as long as the load discharges, in SHORT and in IDLE.
+  No gate timing helps here; only R_LO's resistance does.
+- Fix, in sb_bridge only: R_LO from 8 to 64 um (25 ohm at tt, 33 ohm at ss_hot, 3.0 V), which
+  adds ~33 fF to ELR. A_LO's gate now depends on R_LO. While R_LO is open (DISCH, the armed
+  edge) the gate still moves in ~2 ns, through a transmission gate and XRAL, because A_LO must
+  hold ELA as R_DAC's step arrives and its turn-off at BELOW must stay as F22 left it. While R_LO
+  is closed (PASSIVE, SHORT, IDLE) the transmission gate is off and the gate rises through
+  300 kohm of rhigh (XRAS) over ~50 ns, so ELA falls in ~6 ns. An inverter makes R_LO's
+  complement for the transmission gate. The sequencer is unchanged. The layout draws the five
+  new devices and passes DRC and LVS (21 devices, 3753 um2).
+- Result (same commands, tt, the fix on commit a4d1d19's cells):
+
+| case | before | after |
+|---|---|---|
+| load past compliance: ELR below VSS, at SHORT's start | 0.179 V | 0.024 V |
+| load past compliance: charge left at the end / final_idle | 1069 pC / 1 | 1016 pC / 1 |
+| open lead: ELR below VSS at SHORT's start (waveforms written) | 0.311 V | 0.014 V |
+| shorted electrode: overrail_v / current error | 0.0121 V / 0.66 % | 0.0120 V / 0.66 % |
+| `pulse --at load=2`, tt: overrail_v | 0.0323 V | 0.0327 V |
+| `pulse --at load=2`, tt: net charge, full scale / code 1 | 0.0419 / 0.0860 % | 0.0419 / 0.0868 % |
+
+- Still open on the open lead, so its row still misses: ELR 0.174 V above AVDD as the armed cycle
+  starts (5.508 us, 0.202 V before the fix), and D 0.054 V below VSS in CATH (design review R22).
+  The first is A_LO's turn-off through XRAL, which its own gate charge slows to ~3 ns while A_HI
+  already lifts ELA: ELA rises late, after R_HI has put ELR at AVDD, and the lead's 1 pF carries
+  ELR past AVDD. Holding A_LO's gate low whenever A_HI is commanded would remove it, but was not
+  tried here.
+- Not covered: a residual of the other polarity (ELA below ELR), which no bench load produces.
+  PASSIVE with R_LO alone lets ELA float below VSS then, and in SHORT A_LO (16 um, ~100 ohm) would
+  set the dip.
+- The shorted electrode's run stopped at 1.773 us with "timestep too small" in sb_dac's isolation
+  well when R_LO was 48 or 56 um, while the guard's DVDD detector snaps (F27); at 64 um it runs.
 
 ## F27. Power-up samples stop where the guard's DVDD detector snaps
 - Seen: `signoff sim signoff/sprig_bridge.toml powerup --corner tt --samples 20` with DVDD rising

@@ -459,7 +459,8 @@ def sb_bridge(kit):
          mos(kit, "adac", n, "ELA", "ADAC", "D", 4, 0.5, 3),
          mos(kit, "rdac", n, "ELR", "RDAC", "D", 4, 0.5, 3),
          mos(kit, "rlo", n, "ELR", "RLO", "VSS", 4, 0.5, 16),
-         mos(kit, "inn", n, "RLON", "RLO", "VSS", 1, 0.5, 1),
+         mos(kit, "inn", n, "RLOD", "RLO", "VSS", 1, 0.5, 1),
+         mos(kit, "cld", n, "VSS", "RLON", "VSS", 4, 4, 3, drain_side=-1),
          mos(kit, "tgn", n, "ALM", "RLON", "ALO", 1, 0.5, 1, source_side=+1, reach=1.2)],
     ], flip=False)
 
@@ -474,7 +475,8 @@ def sb_bridge(kit):
         [rhigh(kit, "rrh", "RHI_B", "RHG", SEGMENTS, LENGTH)],
         [rhigh(kit, "ral", "ALM", "ALG", 2, 7.5)],          # A_LO's gate with R_LO open, 15 um
         [rhigh(kit, "ras", "ALO", "ALG", SEGMENTS, LENGTH)],  # A_LO's gate with R_LO closed, 110 um
-        [mos(kit, "inp", p, "RLON", "RLO", "AVDD", 1, 0.5, 1),
+        [rhigh(kit, "rld", "RLON", "RLOD", SEGMENTS, LENGTH)],  # RLON's slow fall, 110 um
+        [mos(kit, "inp", p, "RLON", "RLO", "AVDD", 4, 0.5, 1),
          mos(kit, "tgp", p, "ALM", "RLO", "ALO", 1, 0.5, 1, source_side=+1, reach=1.2)],
     ], flip=True)
 
@@ -482,7 +484,7 @@ def sb_bridge(kit):
              "RHI_B", "RLO", "RDAC", "DUMP_B", "AVDD", "VSS"]
     block.build(
         [["VSS", "VLO", "D"],
-         ["VBN", "VLG", "AVL", "ALO", "ALG", "ALM", "ADAC", "RDAC", "RLO", "RLON", "AVDD", "ELA", "ELR", "D", "DUMP_B",
+         ["VBN", "VLG", "AVL", "ALO", "ALG", "ALM", "ADAC", "RDAC", "RLO", "RLON", "RLOD", "AVDD", "ELA", "ELR", "D", "DUMP_B",
           "AHI_B", "AHG", "RHG", "RHI_B"],
          ["AVDD", "VSS"]],
         ring_nets={"ptap": "VSS", "ntap": "AVDD"}, ports=ports, wide={"AVDD", "VSS"})

@@ -26,7 +26,7 @@ SystemVerilog sequencer, outside the macro, runs it from a 1 MHz clock at 1.08-1
 |---|---|---|
 | sb_bias | spice/sb_bias.spice | IREF mirror with a 15-element equal-step gain trim and a low-voltage cascode PMOS mirror; VBN, VCN; VSET (2 pF, two unit sinks); V_LO's gate |
 | sb_dac | spice/sb_dac.spice | 63 unit sinks in binary groups, each group cascoded and switched by its cascode gate, one shared output cascode in an isolated p-well |
-| sb_bridge | spice/sb_bridge.spice | HI, LO, DAC switches per electrode; V_LO follower and VL switch on ELA; DUMP; HI gates that turn off slowly over their last 0.7 V; A_LO's gate through 50 kohm while R_LO is open and 300 kohm while it is closed |
+| sb_bridge | spice/sb_bridge.spice | HI, LO, DAC switches per electrode; V_LO follower and VL switch on ELA; DUMP; HI gates that turn off slowly over their last 0.7 V; A_LO's gate through 50 kohm while R_LO is open and through 300 kohm once R_LO has been closed ~40 ns |
 | sb_lshift | spice/sb_lshift.spice | cross-coupled DVDD-to-AVDD shifter with force-to-IDLE inputs |
 | sb_comp | spice/sb_comp.spice | preamp and StrongARM against VSET (BELOW), armed at AVDD level, blanked ~190 ns, self-timed strobe within ~20 mV of VSET only; a continuous-time pair against V_LO (HANDOVER_OK) |
 | sb_guard | spice/sb_guard.spice | forces IDLE while DVDD is absent or the clock has stopped at either level for 2-4 us |
@@ -137,20 +137,21 @@ when any of these fails. sb_dac is not drawn yet and `make layout` says so.
 
 The NMOS switches, the V_LO follower and its standby sinks stand in one row, each in its own
 substrate ring. Above them, A_HI, DUMP and R_HI share one NWell and its ring, with the slow-gate
-NMOS and rhigh of each HI switch mirrored on either side, then A_LO's two gate resistors and, in
-a small NWell ring at the right end, the PMOS halves of R_LO's inverter and A_LO's transmission gate.
+NMOS and rhigh of each HI switch mirrored on either side, then A_LO's two gate resistors, RLON's
+resistor and, in a small NWell ring at the right end, the PMOS halves of R_LO's inverter and A_LO's
+transmission gate; their NMOS halves and RLON's gate capacitor end the lower row.
 Every device terminal rises on Metal2 into a channel of Metal3 tracks, and the nets used in more
 than one channel are joined on Metal4 at the left edge, where every port is labelled on its Metal3
 track. An inner net's track (AHG, RHG, ALG, ALM) spans its own risers only, because ALG drawn from the
-left edge beside ALO coupled 7 fF past its 50 kohm (1.7 fF now, 9.2 fF of wiring on ALG in all). The
-HI gates' rhigh and XRAS are eight straight segments of 13.75 um in series and XRAL is two of 7.5 um
+left edge beside ALO coupled 7 fF past its 50 kohm (1.8 fF now, 9.4 fF of wiring on ALG in all). The
+HI gates' rhigh, XRAS and XRLD are eight straight segments of 13.75 um in series and XRAL is two of 7.5 um
 (Design failures met on the way, F25).
 
 | figure | value | limit | run |
 |---|---|---|---|
-| area, 91.3 x 41.1 um | 3753 um2 | | F |
-| DRC (kit deck), LVS | no violation, 21 devices and 16 ports match | | F |
-| wiring capacitance, extracted | 270 fF | | F |
+| area, 107.2 x 41.8 um | 4479 um2 | | F |
+| DRC (kit deck), LVS | no violation, 23 devices and 16 ports match | | F |
+| wiring capacitance, extracted | 302 fF | | F |
 | A_DAC, R_DAC on-resistance at 100 uA, four corners, extracted | 171-265 ohm | <= 1 kohm | F |
 | A_HI, R_HI on-resistance at 100 uA, four corners, extracted | 255-434 ohm | <= 1 kohm | F |
 | A_VL on-resistance at 100 uA, four corners, extracted | 157-234 ohm | <= 1 kohm | F |

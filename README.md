@@ -88,7 +88,7 @@ made it. Every row of the specification over all corners and mismatch samples is
 | clock stopped high in CATH / low in the discharge, ss_hot and ff_hot: to the IDLE row | 3.02-3.20 us (ff_hot discharge case: ELA 0.057 V below VSS at the discharge's start, F22) | 2-4 us | Q' |
 | clock stopped, charge taken after the stop, same four cases | 274 / 296 / 0 / 0 pC | <= 400 pC | Q |
 | shorted electrode, current error in both phases, tt | 0.66 % | <= 5 % | S |
-| open lead, largest excursion past a rail, tt | 0.174 V (ELR above AVDD as the armed cycle starts; 0.014 V at SHORT's start, was 0.311 V, F26): missed | <= 0.05 V (R22) | S |
+| open lead, largest excursion past a rail, tt | 0.191 V (ELR above AVDD as the armed cycle starts; 0.014 V at SHORT's start, was 0.311 V, F26): missed | <= 0.05 V (R22) | S |
 | load past compliance, code 16, pw 200, 3.0 V, tt: over-rail / charge left | 0.024 V / 1016 pC | <= 0.05 V (C2) | S |
 
 Runs:

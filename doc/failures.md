@@ -385,20 +385,22 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - First cut, dropped: the transmission gate driven straight from R_LO's complement. When the guard
   forced IDLE in the discharge (`clockloss`, stop 3, with trtol left at 1 so that the run could
   finish) R_LO closed ELR in ~1 ns while A_LO took ~10 ns, and ELA fell 0.063 V below VSS; the
-  delayed complement gives 0.032 V in the same run. Its wider inverter PMOS (4 um) keeps RLON's
-  rise, and so A_LO's turn-off at the armed edge, as fast as before.
+  delayed complement gave 0.032 V in the same run. The inverter's PMOS is 4 um so that RLON still
+  rises within ~1 ns at the armed edge: with 1 um, A_LO let go later there and the open lead's
+  ELR rose 0.222 V above AVDD.
 - Result (same commands, tt, the fix on commit a4d1d19's cells):
 
 | case | before | after |
 |---|---|---|
 | load past compliance: ELR below VSS, at SHORT's start | 0.179 V | 0.024 V |
 | load past compliance: charge left at the end / final_idle | 1069 pC / 1 | 1016 pC / 1 |
-| open lead: ELR below VSS at SHORT's start (waveforms written) | 0.311 V | 0.014 V |
-| shorted electrode: overrail_v / current error | 0.0121 V / 0.66 % | 0.0120 V / 0.66 % |
-| `pulse --at load=2`, tt: overrail_v | 0.0323 V | 0.0327 V |
-| `pulse --at load=2`, tt: net charge, full scale / code 1 | 0.0419 / 0.0860 % | 0.0419 / 0.0868 % |
+| open lead: ELR below VSS at SHORT's start (the deck with its waveforms written) | 0.311 V | 0.014 V |
+| shorted electrode: overrail_v / current error / final_idle | 0.0121 V / 0.66 % / 1 | 0.0120 V / 0.66 % / 1 |
+| `pulse --at load=2`, tt: overrail_v / handover | 0.0323 V / 0 | 0.0323 V / 0 |
+| `pulse --at load=2`, tt: net charge, full scale / code 1 | 0.0419 / 0.0860 % | 0.0416 / 0.0862 % |
+| `clockloss --at stop=0,3`, tt: overrail_v / forced_us / final_idle | both runs stop with "timestep too small" (11.22 and 25.88 us) | 0.019 / 0.031 V, 2.75 / 2.94 us, 1 / 1 |
 
-- Still open on the open lead, so its row still misses: ELR 0.174 V above AVDD as the armed cycle
+- Still open on the open lead, so its row still misses: ELR 0.191 V above AVDD as the armed cycle
   starts (5.508 us, 0.202 V before the fix), and D 0.054 V below VSS in CATH (design review R22).
   The first is A_LO's turn-off through XRAL, which its own gate charge slows to ~3 ns while A_HI
   already lifts ELA: ELA rises late, after R_HI has put ELR at AVDD, and the lead's 1 pF carries
@@ -407,6 +409,10 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - Not covered: a residual of the other polarity (ELA below ELR), which no bench load produces.
   PASSIVE with R_LO alone lets ELA float below VSS then, and in SHORT A_LO (16 um, ~100 ohm) would
   set the dip.
+- The clockloss runs at trtol 7 are fragile where the guard's watchdog fires: with commit a4d1d19's
+  cells both stop there, and one intermediate version of this fix let the set-only latch behind
+  HANDOVER_OK flip within a single 16 ns step, so A_HI closed 15 ns before the forced IDLE and ELR
+  went 0.130 V above AVDD (the same deck at trtol 1 shows no such handover).
 - The shorted electrode's run stopped at 1.773 us with "timestep too small" in sb_dac's isolation
   well when R_LO was 48 or 56 um, while the guard's DVDD detector snaps (F27); at 64 um it runs.
 

@@ -174,6 +174,8 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
    * - R22
      - An open lead pulls D and ELR ~60 mV below VSS.
      - major
-     - Not fixed. The open-electrode case also shows ELR 0.569 V below VSS as SHORT starts
-       (doc/failures.md, F26).
+     - D in CATH not fixed. ELR's dip as SHORT starts (0.569 V, also 0.18 V past compliance) is
+       fixed in sb_bridge: R_LO 64 um and A_LO's slow turn-on in SHORT, 0.014 V on the open lead
+       (doc/failures.md, F26). The open lead still shows ELR 0.19 V above AVDD as the armed cycle
+       starts.
      - the electrode bench in ``make errors``; open

@@ -388,7 +388,7 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   delayed complement gave 0.032 V in the same run. The inverter's PMOS is 4 um so that RLON still
   rises within ~1 ns at the armed edge: with 1 um, A_LO let go later there and the open lead's
   ELR rose 0.222 V above AVDD.
-- Result (same commands, tt, the fix on commit a4d1d19's cells):
+- Result (same commands, tt unless named, the fix on commit a4d1d19's cells):
 
 | case | before | after |
 |---|---|---|
@@ -398,6 +398,7 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 | shorted electrode: overrail_v / current error / final_idle | 0.0121 V / 0.66 % / 1 | 0.0120 V / 0.66 % / 1 |
 | `pulse --at load=2`, tt: overrail_v / handover | 0.0323 V / 0 | 0.0323 V / 0 |
 | `pulse --at load=2`, tt: net charge, full scale / code 1 | 0.0419 / 0.0860 % | 0.0416 / 0.0862 % |
+| `pulse --at load=2`, ff_hot: overrail_v / ELA below VSS / net charge, full scale / code 1 | 0.0489 / 0.0140 V / 0.0293 / 0.0449 % | 0.0488 / 0.0131 V / 0.0302 / 0.0211 % |
 | `clockloss --at stop=0,3`, tt: overrail_v / forced_us / final_idle | both runs stop with "timestep too small" (11.22 and 25.88 us) | 0.019 / 0.031 V, 2.75 / 2.94 us, 1 / 1 |
 
 - Still open on the open lead, so its row still misses: ELR 0.191 V above AVDD as the armed cycle

@@ -394,6 +394,7 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 |---|---|---|
 | load past compliance: ELR below VSS, at SHORT's start | 0.179 V | 0.024 V |
 | load past compliance: charge left at the end / final_idle | 1069 pC / 1 | 1016 pC / 1 |
+| load past compliance at ss_hot: ELR below VSS / charge left / final_idle | not run | 0.030 V / 1035 pC / 1 |
 | open lead: ELR below VSS at SHORT's start (the deck with its waveforms written) | 0.311 V | 0.014 V |
 | shorted electrode: overrail_v / current error / final_idle | 0.0121 V / 0.66 % / 1 | 0.0120 V / 0.66 % / 1 |
 | `pulse --at load=2`, tt: overrail_v / handover | 0.0323 V / 0 | 0.0323 V / 0 |

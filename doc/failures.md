@@ -401,6 +401,7 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 | `pulse --at load=2`, tt: net charge, full scale / code 1 | 0.0419 / 0.0860 % | 0.0416 / 0.0862 % |
 | `pulse --at load=2`, ff_hot: overrail_v / ELA below VSS / net charge, full scale / code 1 | 0.0489 / 0.0140 V / 0.0293 / 0.0449 % | 0.0488 / 0.0131 V / 0.0302 / 0.0211 % |
 | `clockloss --at stop=0,3`, tt: overrail_v / forced_us / final_idle | both runs stop with "timestep too small" (11.22 and 25.88 us) | 0.019 / 0.031 V, 2.75 / 2.94 us, 1 / 1 |
+| `clockloss --at stop=1,2`, tt: overrail_v / forced_us / final_idle | stop 1 stops with "timestep too small" (11.93 us); stop 2 not run | 0.019 / 0.034 V, 2.97 / 2.76 us, 1 / 1 |
 
 - Still open on the open lead, so its row still misses: ELR 0.191 V above AVDD as the armed cycle
   starts (5.508 us, 0.202 V before the fix), and D 0.054 V below VSS in CATH (design review R22).

@@ -29,16 +29,16 @@ XRRH RHI_B RHG VSS rhigh w=0.5u l=110u
 XNRH RHI_B AVDD RHG VSS sg13_hv_nmos w=1u l=0.5u
 XAHI ELA AHG AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; A_HI: 8.8k*um/20u = 440 ohm at ss_hot, 44 mV at FS; narrow: its turn-off kicks a node at AVDD up by ~30 mV
 XRHI ELR RHG AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; R_HI: as A_HI
-* A_LO's gate moves in ~2 ns through XRAL while R_LO is open (DISCH, the armed edge) and for ~40 ns
+* A_LO's gate moves in ~2 ns through XRAL while R_LO is open (DISCH, the armed edge) and for ~60 ns
 * after R_LO closes, so A_LO holds ELA as R_DAC's step arrives, its turn-off kick at BELOW stays
 * small (F22), and a forced IDLE closes A_LO and R_LO together. Once R_LO has been closed longer
 * (PASSIVE, SHORT, IDLE) the transmission gate is off and the gate rises through XRAS over ~50 ns:
 * an electrode still charged when SHORT starts then takes ~6 ns to fall instead of ~2 ns, and its
 * capacitance no longer drags ELR below VSS (F26).
-XINP RLON RLO AVDD AVDD sg13_hv_pmos w=4u l=0.5u   ; RLON: R_LO inverted, up in < 1 ns
+XINP RLON RLO AVDD AVDD sg13_hv_pmos w=4u l=0.5u   ; RLON: R_LO inverted, up in ~1 ns
 XINN RLOD RLO VSS VSS sg13_hv_nmos w=1u l=0.5u
-XRLD RLON RLOD VSS rhigh w=0.5u l=110u             ; 300 kohm into XCLD: RLON falls over ~40 ns
-XCLD VSS RLON VSS VSS sg13_hv_nmos w=12u l=4u      ; ~110 fF of gate
+XRLD RLON RLOD VSS rhigh w=0.5u l=110u             ; 300 kohm into XCLD: RLON below 2 V ~60 ns after R_LO closes
+XCLD VSS RLON VSS VSS sg13_hv_nmos w=12u l=4u      ; ~220 fF of gate
 XTGN ALO RLON ALM VSS sg13_hv_nmos w=1u l=0.5u     ; transmission gate, a few kohm beside XRAL
 XTGP ALO RLO ALM AVDD sg13_hv_pmos w=1u l=0.5u
 XRAL ALM ALG VSS rhigh w=0.5u l=15u                ; ~50 kohm into ~30 fF: a 150 ps fall kicked ELA 43 mV below VSS at BELOW (ff_hot, F22)

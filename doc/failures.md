@@ -374,19 +374,19 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   No gate timing helps here; only R_LO's resistance does.
 - Fix, in sb_bridge only: R_LO from 8 to 64 um (25 ohm at tt, 33 ohm at ss_hot, 3.0 V), which
   adds ~33 fF to ELR. A_LO's gate now depends on how long R_LO has been closed. While R_LO is
-  open (DISCH, the armed edge) and for ~40 ns after it closes, the gate moves in ~2 ns through a
+  open (DISCH, the armed edge) and for ~60 ns after it closes, the gate moves in ~2 ns through a
   transmission gate and XRAL, because A_LO must hold ELA as R_DAC's step arrives, its turn-off at
   BELOW must stay as F22 left it, and a forced IDLE closes A_LO and R_LO together. Once R_LO has
   been closed longer (PASSIVE before SHORT) the transmission gate is off and the gate rises
   through 300 kohm of rhigh (XRAS) over ~50 ns, so ELA falls in ~6 ns. The transmission gate's
-  control RLON is R_LO's complement, which rises at once and falls through 300 kohm into ~110 fF
+  control RLON is R_LO's complement, which rises in ~1 ns and falls through 300 kohm into ~220 fF
   of gate. The sequencer is unchanged. The layout draws the seven new devices and passes DRC and
   LVS (23 devices, 4479 um2, was 16 and 2790 um2).
 - First cut, dropped: the transmission gate driven straight from R_LO's complement. When the guard
   forced IDLE in the discharge (`clockloss`, stop 3, with trtol left at 1 so that the run could
   finish) R_LO closed ELR in ~1 ns while A_LO took ~10 ns, and ELA fell 0.063 V below VSS; the
   delayed complement gave 0.032 V in the same run. The inverter's PMOS is 4 um so that RLON still
-  rises within ~1 ns at the armed edge: with 1 um, A_LO let go later there and the open lead's
+  rises in ~1 ns at the armed edge: with 1 um, A_LO let go later there and the open lead's
   ELR rose 0.222 V above AVDD.
 - Result (same commands, tt unless named, the fix on commit a4d1d19's cells):
 

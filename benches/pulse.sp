@@ -25,10 +25,10 @@ sprig-bridge pulse bench: one cathodic-then-anodic pulse pair of the whole macro
 *   no_handover      the sequencer's flag at the end of BRIDGE (1: HANDOVER_OK never rose)
 *   tran_points      accepted time points of the run
 * Tolerances (stated, design review R8): method gear, reltol 1e-4, abstol 100 pA, vntol 1 uV,
-* chgtol 1e-16, trtol 7, largest step 50 ns. reltol is looser than the plan's 1e-5; the convergence
+* chgtol 1e-16, trtol 3, largest step 50 ns. reltol is looser than the plan's 1e-5; the convergence
 * run allows it: `capacitive` at tt, nominal, this deck with only reltol changed (cells of commit
-* a4d1d19), left a net charge of 2.080 / 2.109 / 2.100 pC at reltol 1e-4 / 1e-5 / 1e-6 (0.028 pC
-* apart at most, against 0.2 pC) in 14 145 / 25 000 / 41 420 accepted points. abstol 1e-9 stopped
+* 83d2996), left a net charge of 2.205 / 2.206 / 2.242 pC at reltol 1e-4 / 1e-5 / 1e-6 (0.037 pC
+* apart at most, against 0.2 pC) in 18 402 / 32 395 / 54 353 accepted points. abstol 1e-9 stopped
 * the run at power-up.
 .include spice/sprig_bridge.spice
 .include tests/cases/loads.spice

@@ -345,12 +345,14 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   instance, 30 us): CLK into gate-driven switches that empty the ramps (9 533 points), shorter
   mirrors (5 072), a 30x stronger COPY sink (4 590), no COPY sink (4 384), a smaller kick (4 491);
   4 429 as drawn.
-- Fix: `set xtrtol=7` before the transient in the pulse, clock-loss and electrode benches, so they
-  run at the trtol of every other bench. `capacitive` at tt went from 26 388 to 14 145 accepted
-  points and 53 280 Newton iterations (89 881 before), with the net charge 2.080 pC against 2.089
-  pC and the over-rail 0.0323 V against 0.0321 V (profiled run of commit cebc607's deck, `rusage
-  all`). The convergence run was repeated at trtol 7 and stands in the pulse deck. The power-up
-  bench keeps trtol at 1 (F27).
+- Fix: `set xtrtol=3` before the transient in the pulse, clock-loss and electrode benches.
+  At 7, `capacitive` at tt went from 26 388 to 14 145 accepted points and 53 280 Newton iterations
+  (89 881 before), with the net charge 2.080 pC against 2.089 pC and the over-rail 0.0323 V against
+  0.0321 V (profiled run of commit cebc607's deck, `rusage all`). With sb_dac extracted and its
+  isolated p-well's isolbox in place, three of ten tt samples of the sign-off then stopped with
+  "timestep too small" in the isolbox's diodes (at 1.8 us and near 98 us); at 3 the same three
+  samples ran through in 13 000-17 500 points. The convergence run was repeated at 3 and stands in
+  the pulse deck. The power-up bench keeps trtol at 1 (F27).
 
 ## F25. rhigh drawn with the PCell's bends failed LVS or simulated 6 % low
 - Seen: `signoff extract signoff/sb_bridge.toml sb_bridge` on the first drawing of sb_bridge, with

@@ -25,12 +25,12 @@ SystemVerilog sequencer, outside the macro, runs it from a 1 MHz clock at 1.08-1
 | block | file | what it is |
 |---|---|---|
 | sb_bias | spice/sb_bias.spice | IREF mirror with a 15-element equal-step gain trim and a low-voltage cascode PMOS mirror; VBN, VCN; VSET (2 pF, two unit sinks); V_LO's gate |
-| sb_dac | spice/sb_dac.spice | 63 unit sinks in binary groups, each group cascoded and switched by its cascode gate, one shared output cascode in an isolated p-well |
+| sb_dac | spice/sb_dac.spice | 63 unit sinks in binary groups, each group cascoded and switched by its cascode gate, one shared output cascode in an isolated p-well; drawn, and simulated as extracted |
 | sb_bridge | spice/sb_bridge.spice | HI, LO, DAC switches per electrode; V_LO follower and VL switch on ELA; DUMP; HI gates that turn off slowly over their last 0.7 V; A_LO's gate through 50 kohm while R_LO is open and through 300 kohm once R_LO has been closed ~60 ns |
 | sb_lshift | spice/sb_lshift.spice | cross-coupled DVDD-to-AVDD shifter with force-to-IDLE inputs |
 | sb_comp | spice/sb_comp.spice | preamp and StrongARM against VSET (BELOW), armed at AVDD level, blanked ~190 ns, self-timed strobe within ~20 mV of VSET only; a continuous-time pair against V_LO (HANDOVER_OK) |
 | sb_guard | spice/sb_guard.spice | forces IDLE while DVDD is absent or the clock has stopped at either level for 2-4 us |
-| sprig_bridge | spice/sprig_bridge.spice | the top: instances, nets and estimated wire loads |
+| sprig_bridge | spice/sprig_bridge.spice | the top: instances, nets, the isolbox of sb_dac's isolated p-well (which the extraction leaves out) and estimated wire loads |
 | sb_seq | rtl/sb_seq.sv | the sequencer; rtl/sb_seq_cosim.sv wraps it for ngspice's d_cosim |
 
 ## Pins
@@ -212,7 +212,8 @@ library), `make trim SEEDS=20` (the production trim on mismatch samples at every
 `make trim-code MEASURED=93.1e-6` (the trim code for one full-scale reading at TRIM = 8; a reading
 outside the trim range, a non-number or an empty value is refused), `make errors` (the error
 cases that CI leaves out for their time: two stopped-clock cases, the open and shorted electrodes,
-the load past compliance as the review wrote it), `make layout` (the drawn blocks and their
+the load past compliance as the review wrote it), `make star` (the pulse with 5 ohm between the
+DAC's source star and sb_bias's ground, design review R12), `make layout` (the drawn blocks and their
 sign-off, below), `make layout-png` (the layout plots in `doc/`).
 `make model LOAD=deep` is not built yet and says so.
 
@@ -221,6 +222,6 @@ sign-off, below), `make layout-png` (the layout plots in `doc/`).
 `spice/` the blocks; `layout/` the layout script and its plot; `rtl/` the sequencer; `benches/` the benches (plain ngspice decks, and the
 trim and compliance procedures as commands); `scripts/` tables, sizing, the trim law, the netlist
 name check and `make typ`'s summary; `tests/unit/` the measurement code's tests; `tests/cases/` the
-electrode loads, the pad and the name check's cases; `tests/faults/` deliberate test bugs that the
+electrode loads, the pad, the name check's cases and the R12 case; `tests/faults/` deliberate test bugs that the
 sign-off must catch; `signoff/` the configuration, the locked limits and the open list; `doc/` the
 design review table and the design failures met.

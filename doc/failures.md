@@ -462,6 +462,25 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - Seen: the same run. LVS stopped on the estimated wire loads (CWG0-CWG5, CWY): ideal elements
   can't be drawn. Extraction stopped on XISO: Magic has no isolbox device.
 - Fix: both are gone from `spice/sb_dac.spice`. The isolated p-well is drawn (nBuLay under an NWell
-  ring on AVDD) and Magic extracts it as net Y, the body of XK and XKR. The well's junctions are no
-  longer simulated, and the extracted wiring replaces the estimates: 52-129 fF on G0-G5 and 149 fF
-  on Y, against 5-40 fF estimated.
+  ring on AVDD) and Magic extracts it as net Y, the body of XK and XKR. The extracted wiring
+  replaces the estimates: 52-129 fF on G0-G5 and 149 fF on Y, against 5-40 fF estimated.
+- The well's junctions then went unsimulated, and ELR's overshoot after the handover on
+  `capacitive` at tt fell from 0.032 to 0.003 V, so they matter. sb_dac now brings Y out as a pin,
+  and the top and every bench that holds sb_dac place the kit's isolbox (33.5 x 23.1 um, the drawn
+  nBuLay) on it: 0.021 V (`signoff sim signoff/sprig_bridge.toml pulse --corner tt --samples 0
+  --at load=2`, commit b0c0ac2's cells).
+
+## F30. Two trim readings found no operating point
+- Seen: the clean-clone CI of commit b6dd61c. The trim bench's readings at ss_cold sample 2
+  (TRIM 1) and ss_hot sample 12 (TRIM 11) ended with "DC solution failed", so those two samples
+  gave no trim figures and the rows fs_trimmed, trim_inl and trim_step lacked values.
+- Cause: every reading's direct Newton solve fails (829 iterations in all for one reading at tt,
+  100 of them the failed direct solve; still failing with 400 allowed), and dynamic gmin stepping
+  then starts from where those iterations left the nodes. From there, at these two settings, gmin
+  stepping and source stepping both failed. The reading alone with gmin stepping from the start
+  (option noopiter) converged.
+- Fix: the trim and compliance decks set noopiter. `signoff sim signoff/sprig_bridge.toml trim
+  --corner ss_cold --samples 2` and `--corner ss_hot --samples 12` then ran every sample, with
+  the figures of the samples that had run before unchanged to the last printed digit, and each
+  reading took about two thirds of its former time. Which node stalls the direct solve is not
+  known yet.

@@ -56,75 +56,64 @@ is forced to the bridge and no_handover is set.
 
 ## Results
 
-The macro's rows are simulated on the schematic with estimated wire loads; sb_bridge and sb_dac are
-drawn (see Layout below) and their own rows are held on their extracted netlists. Each figure names the run that
-made it. Every row of the specification over all corners and mismatch samples is judged by
-`make check`; what it does not meet yet is listed in `signoff/pending`.
+The macro's benches hold sb_dac as drawn and extracted (with the isolbox of its isolated p-well
+on its Y pin, which the extraction leaves out) and the other blocks as schematics with estimated
+wire loads. sb_bridge is drawn too, and its own rows are held on its extracted netlist (see Layout
+below). Every row of the specification over all corners and mismatch samples is judged by `make
+check`; what it does not meet yet is listed in `signoff/pending`. Most figures come from the
+clean-clone CI of commit b6dd61c (run CI below); each other figure names its run.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| net charge per pulse pair, `capacitive`, full scale, tt | 0.041 % | <= 1 % (stretch 0.3 %) | A |
-| net charge, `deep` / `cortical` / `resistive`, full scale, tt | 0.096 / 0.065 / 0.335 % | <= 1 % | A |
-| net charge, `capacitive`, code 1, tt | 0.0078 % | <= 1 % | A |
-| current error 1 us after CATH start / anodic start / handover, tt | 0.70 / 0.71 / 0.70 % | <= 5 % | A |
-| supply power during a full-scale phase, tt | 0.491 mW | <= 1 mW | A |
-| AVDD current by state: IDLE / armed / CATH / GAP / anodic, tt | 35.9 / 123.8 / 138.8 / 139.0 / 82.9 uA | <= 200 uA (R20) | A |
-| largest excursion past a rail, `capacitive` / past compliance, tt | 0.045 / 0.035 V | <= 0.05 V | A |
-| handover from the anodic phase's start, `capacitive` / `deep` | 43.5 / 0.17 us | | A |
-| accepted time points of a pulse run, `capacitive` / `deep`, tt | 40 800 / 22 081 | <= 150 000 (R8) | A |
-| comparator latency, tt / ss_cold, ss_hot, ff_hot | 79.3 / 62.1-98.9 ns (76.0 ns at tt after the preamp's capacitors, B') | <= 150 ns | B |
-| BELOW to HANDOVER_OK, four corners | 109-191 ns | 50-300 ns | B |
-| comparator offset, sigma over 10 samples, tt | 1.56 mV (C); 3.18 mV after the preamp's capacitors (the clean-clone run below): missed | <= 3 mV | C |
-| DAC output resistance at full scale, D 0.8-2.5 V, four corners | 1466-2283 Mohm | >= 50 Mohm (R16) | D |
-| untrimmed DNL, 20 samples x four corners | <= 0.281 LSB | <= 0.5 LSB (stretch 0.25) | D |
-| VSET above the DAC's dropout, 10 samples x four corners | 116.9-185.8 mV | >= 60 mV (R3) | C |
-| full-scale error after trim, nominal, four corners | -0.40 ... -0.70 % | +-2 % | C |
-| full scale from 3.6 to 3.0 V at ss_cold | 0.027 % | <= 0.05 % (R17) | C |
-| current error with 2.2 V across the electrode, ss_cold | 0.74 % | <= 5 % | C |
-| guard clock timeout (stopped high / low), four corners | 2.65-3.23 us | 2-4 us | E |
-| guard DVDD trip / release, four corners | 0.932-1.023 / 0.965-1.057 V | >= 0.9 / <= 1.08 V | E |
-| power-up with DVDD absent, 20 samples, tt: over-rail / largest V(Cdl) / charge left | <= 6.4 uV / <= 0.0066 mV / <= 0.0025 pC over 19 samples; sample 12 stops at the guard's release (F27): missed | 0.05 V / 1 mV / 1 pC (R4) | P |
-| clock stopped, CATH high / CATH low / discharge high / discharge low, tt: to the IDLE row | 2.76 / 2.97 / 2.76 / 2.94 us | 2-4 us (R7) | Q |
-| clock stopped high in CATH / low in the discharge, ss_hot and ff_hot: to the IDLE row | 3.02-3.20 us (ff_hot discharge case: ELA 0.057 V below VSS at the discharge's start, F22) | 2-4 us | Q' |
-| clock stopped, charge taken after the stop, same four cases | 274 / 296 / 0 / 0 pC | <= 400 pC | Q |
+| net charge per pulse pair, `capacitive`, full scale, tt nominal | 0.044 % | <= 1 % (stretch 0.3 %) | CI |
+| net charge, `capacitive`, 10 samples at tt / ss_cold / ss_hot / ff_hot | 0.044-0.045 / 0.044-0.046 / 0.046-0.047 / 0.033-0.039 % | <= 1 % | CI |
+| net charge, `deep` / `cortical` / `resistive`, full scale, tt | 0.283 / 0.050 / 0.106 % | <= 1 % (R14) | CI |
+| net charge, `capacitive`, code 1, tt | 0.102 % | <= 1 % | CI |
+| current error 1 us after CATH start / anodic start / handover, tt | 0.70 / 0.72 / 0.70 % | <= 5 % | CI |
+| the same, all samples at the four corners, worst | 3.27 % | <= 5 % | CI |
+| supply power during a full-scale phase, tt | 0.491 mW | <= 1 mW | CI |
+| AVDD current by state: IDLE / armed / CATH / GAP / anodic, tt | 35.9 / 135.5 / 138.8 / 139.0 / 82.0 uA | <= 200 uA (R20) | CI |
+| largest excursion past a rail, `capacitive`, tt / all samples at the four corners | 0.021 V (ELR above AVDD after the handover) / 0.039 V (ff_hot) | <= 0.05 V | CI |
+| largest excursion past a rail, `deep` / `cortical` / `resistive` / past compliance, tt | 0.018 / 0.021 / 0.021 / 0.019 V | <= 0.05 V | CI |
+| ELR above AVDD after the handover, `deep` / `cortical` / `capacitive` / `resistive`, tt | 0.011 / 0.0004 / 0.021 / 0.0003 V | <= 0.05 V | CI |
+| handover from the anodic phase's start, `capacitive` / the other three loads | 43.9 / 0.30 us | | CI |
+| accepted time points of a pulse run, `capacitive` at tt / all runs | 18 516 / 15 323-21 012 | <= 150 000 (R8) | CI |
+| comparator latency, tt / ss_cold, ss_hot, ff_hot | 70.6 / 71.0-111.0 ns | <= 150 ns | CI |
+| comparator blanking, four corners | 161-280 ns | >= 20 ns (R2) | CI |
+| BELOW to HANDOVER_OK, four corners | 109-191 ns | 50-300 ns | CI |
+| comparator offset, sigma over 10 samples, tt | 3.24 mV: missed | <= 3 mV | CI |
+| DAC output resistance at full scale, D 0.8-2.5 V, four corners | 1515-2287 Mohm | >= 50 Mohm (R16) | CI |
+| untrimmed DNL, 20 samples | <= 0.203 LSB | <= 0.5 LSB (stretch 0.25) | CI |
+| VSET above the DAC's dropout, 10 samples | 149.5-156.2 mV | >= 60 mV (R3) | CI |
+| full-scale error after trim, 20 samples x four corners | -0.87 ... +0.72 % | +-2 % | T |
+| current error with 2.2 V across the electrode, ss_cold | 0.43 % | <= 5 % | CI |
+| guard clock timeout (stopped high / low), four corners | 2.65-3.23 us | 2-4 us | CI |
+| guard DVDD trip / release, four corners | 0.932-1.023 / 0.965-1.057 V | >= 0.9 / <= 1.08 V | CI |
+| power-up with DVDD absent, 20 samples, tt: over-rail / charge left | <= 3.4 uV / <= 0.0016 pC over 19 samples; sample 9 stops at the guard's release (F27): missed | 0.05 V / 1 pC (R4) | CI |
+| clock stopped high in CATH / high in the discharge, tt: to the IDLE row | 2.75 / 2.94 us | 2-4 us (R7) | CI |
+| the same two cases: largest excursion past a rail | 0.019 / 0.055 V (D below VSS at the forced IDLE): missed | <= 0.05 V | CI |
 | shorted electrode, current error in both phases, tt | 0.66 % | <= 5 % | S |
-| open lead, largest excursion past a rail, tt | 0.191 V (ELR above AVDD as the armed cycle starts; 0.014 V at SHORT's start, was 0.311 V, F26): missed | <= 0.05 V (R22) | S |
+| open lead, largest excursion past a rail, tt | 0.191 V (ELR above AVDD at the armed cycle's start): missed | <= 0.05 V (R22) | S |
 | load past compliance, code 16, pw 200, 3.0 V, tt: over-rail / charge left | 0.024 V / 1016 pC | <= 0.05 V (C2) | S |
+| net charge with 5 ohm between the DAC's star and sb_bias's ground, tt | 0.0442 % (0.0444 % without) | moves < 0.02 % (R12) | M |
 
 Runs:
-- A: `signoff sim signoff/sprig_bridge.toml pulse --corner tt --samples 0` (six runs: `capacitive`,
-  code 1, loads 0, 1, 3 and 4) at commit 0c66c9e.
-- B: `signoff sim signoff/sprig_bridge.toml comp --corner X --samples 0` at the four corners, at
-  commit 5178ac0 and its successor with the comparator bench's shunt.
-- B': the same at tt at commit 9556816 (38 mV near window, 150 fF on the preamp's outputs):
-  offset -0.15 mV, D 0.26 mV peak to peak while strobing; the other corners of this commit run in
-  CI only.
-- C: `signoff sim signoff/sprig_bridge.toml comp --corner tt --samples 10`, `vset --samples 10`,
-  `trim --samples 0` and `compliance --corner ss_cold` on the branch that brought the preamp and
-  the low-voltage cascode mirror (commit e9814ce), before the later merges.
-- D: `signoff sim signoff/sprig_bridge.toml rout` and `dnl --samples 20` at the four corners on the
-  branch that brought the output cascode (commit 173c18e).
-- E: `signoff sim signoff/sprig_bridge.toml guard --corner X --samples 0` on the branch that brought
-  the watchdog (commit e1c5fd0).
+- CI: the clean-clone `.ci/run` of commit b6dd61c on this 8-core machine with an empty HOME
+  (`make check`; figures read from its run logs in `build/signoff/sprig_bridge/spec/`). It took
+  91.7 minutes and 627 CPU-minutes (user time), over the plan's 45 minutes and 200 CPU-minutes.
+  Its misses outside the open list were then mended or listed: four trim samples that found no
+  operating point (F30), the R2 planted fault's patch, which no longer applied to sb_comp, and
+  the rows comp_offset and clockloss_overrail, now on the open list.
+- T: `signoff sim signoff/sprig_bridge.toml trim` (20 samples at the four corners) at commit
+  da28539, with the readings' noopiter of F30.
+- S: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0` with `--at load=5`,
+  `--at load=6` and `--at load=4 --at code=16 --at pw=200 --at vdd=3.0` on the branch that brought
+  F26's fix (sb_dac schematic, trtol 7).
+- M: `make star` at commit af6dd99's cells (sb_dac extracted, sb_bridge before F26's fix).
 - F: `make layout` (layout/core.py, then `signoff run signoff/sb_bridge.toml`) on the branch that
   brought the layout; area, devices and wiring again on the branch that brought F26's fix.
 - G: `make layout` (layout/core.py, then `signoff run signoff/sb_bridge.toml` and
   `signoff/sb_dac.toml`) on the branch that drew sb_dac.
-- P: `signoff sim signoff/sprig_bridge.toml powerup --corner tt --samples 20` on the branch that
-  brought the error-case benches (cells of commit e2a40e9).
-- Q: `signoff sim signoff/sprig_bridge.toml clockloss --corner tt --samples 0 --at stop=0,1,2,3` on
-  the same branch.
-- Q': `signoff sim signoff/sprig_bridge.toml clockloss --corner ss_hot,ff_hot --samples 0 --at stop=0,3`
-  on the same branch.
-- R: `make errors` (the electrode bench) on the same branch.
-- S: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0` with `--at load=5`,
-  `--at load=6` and `--at load=4 --at code=16 --at pw=200 --at vdd=3.0` on the branch that brought
-  F26's fix (cells of commit a4d1d19 and the new sb_bridge).
-
-A clean-clone `.ci/run` of commit 9556816 on this 8-core machine, with an empty HOME, took 80.4
-minutes and 555 CPU-minutes (user time), over the plan's 45 minutes and 200 CPU-minutes; both
-planted faults were caught, and its one unlisted miss (comp_offset, sigma 3.18 mV) is now on the
-open list. A 2-core machine would not finish within CI's 120 minutes.
 
 ## Layout
 
@@ -180,7 +169,7 @@ The CODE inverters and the cascode-gate selects form the top row, each PMOS grou
 | figure | value | limit | run |
 |---|---|---|---|
 | area, 132.8 x 158.8 um | 21 092 um2 | | G |
-| DRC (kit deck), LVS | no violation, 102 devices and 14 ports match (dummies dropped) | | G |
+| DRC (kit deck), LVS | no violation, 102 devices and 15 ports match (dummies dropped) | | G, CI |
 | wiring capacitance, extracted | 1462 fF | | G |
 | full-scale current at D = 1.0 V from ideal bias at Iu, four corners, extracted | 99.990-99.993 uA | 99.21-100.79 uA | G |
 | output resistance, D from 1.0 to 3.0 V, four corners, extracted | 1.75-2.75 Gohm | | G |

@@ -104,8 +104,9 @@ Runs:
   Its misses outside the open list were then mended or listed: four trim samples that found no
   operating point (F30), the R2 planted fault's patch, which no longer applied to sb_comp, and
   the rows comp_offset and clockloss_overrail, now on the open list.
-- T: `signoff sim signoff/sprig_bridge.toml trim` (20 samples at the four corners) at commit
-  da28539, with the readings' noopiter of F30.
+- T: `signoff sim signoff/sprig_bridge.toml trim` (20 samples at the four corners and the
+  nominal tt run) at commit da28539, with the readings' noopiter of F30: all 81 runs gave every
+  figure, in 75 CPU-minutes (six at once), against ~2 CPU-minutes a run in CI before.
 - S: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0` with `--at load=5`,
   `--at load=6` and `--at load=4 --at code=16 --at pw=200 --at vdd=3.0` on the branch that brought
   F26's fix (sb_dac schematic, trtol 7).

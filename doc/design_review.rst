@@ -66,10 +66,10 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - major
      - The run ends 1 us after BRIDGE, the strobe runs only within ~20 mV of VSET, the clock
        watchdog moves only tens of nA on a clock edge, the handover needs no second strobe burst.
-       ``capacitive`` takes 26 400 points (40 800 before the narrower window) and a run still costs
-       ~6-7 CPU-minutes against 3: each clock edge costs twice what it would without the
-       co-simulated sequencer (F24).
-     - ``tran_points`` of every pulse run; the convergence run (2.061-2.089 pC over reltol 1e-4 to
+       The decks with the co-simulated sequencer keep trtol at 3, where ngspice would lower it to 1
+       (F24). ``capacitive`` takes 18 500 points at tt, 2.5-3.4 CPU-minutes alone on this machine
+       and ~8 with eight runs at once.
+     - ``tran_points`` of every pulse run; the convergence run (2.205-2.242 pC over reltol 1e-4 to
        1e-6, within 0.2 pC) is stated in the pulse deck; the run's cost and the CI time are open
    * - R9
      - A binary trim carry toggles four elements at once: ~21 % of samples fail +-2 %.

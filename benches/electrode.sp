@@ -1,7 +1,7 @@
 sprig-bridge electrode bench: one whole pulse sequence into a faulty electrode, back to IDLE
 * The whole macro (spice/sprig_bridge.spice) with sb_seq co-simulated through d_cosim (build it with
 * `make cosim`), the electrode pads on ELA and ELR and a load chosen by `load` from
-* tests/cases/loads.spice: 5 an open lead, 6 a shorted electrode, 4 the load driven past
+* tests/cases/loads.spice: 5 an open electrode, 6 a shorted electrode, 4 the load driven past
 * compliance. TRIM 8; code, pw and gap are parameters (full scale, 4 and 1 cycles by default), pdis
 * and sdis 1 cycle each. Start is sampled at the 5.5 us edge: armed 5.5-6.5 us, CATH for pw
 * cycles, GAP, the anodic phase for pw cycles, PASSIVE (one open cycle, then pdis), SHORT, IDLE;

@@ -175,10 +175,10 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - HANDOVER_OK compares D with V_LO + ~5 mV, which such a load reaches at once.
      - rows ``pulse_handover`` (every corner), ``pulse_handover_loads``
    * - R22
-     - An open lead pulls D and ELR ~60 mV below VSS.
+     - An open electrode pulls D and ELR ~60 mV below VSS.
      - major
      - D in CATH not fixed. ELR's dip as SHORT starts (0.569 V, also 0.18 V past compliance) is
-       fixed in sb_bridge: R_LO 64 um and A_LO's slow turn-on in SHORT, 0.014 V on the open lead
-       (doc/failures.md, F26). The open lead still shows ELR 0.19 V above AVDD as the armed cycle
+       fixed in sb_bridge: R_LO 64 um and A_LO's slow turn-on in SHORT, 0.014 V on the open electrode
+       (doc/failures.md, F26). The open electrode still shows ELR 0.19 V above AVDD as the armed cycle
        starts.
      - the electrode bench in ``make errors``; open

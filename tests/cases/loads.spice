@@ -5,8 +5,8 @@
 *   2 capacitive 2 kohm, 2.7 nF, 1 Gohm   the most capacitive (90 % of the end voltage on Cdl)
 *   3 resistive 20 kohm, 220 nF, 50 kohm  mostly ohmic
 *   4 overdriven 2 kohm, 1 nF,   1 Gohm   driven past compliance at code 16, pw 200 (a review case)
-*   5 open       1 ohm,  1 pF,   1 Gohm   a broken lead: its stray capacitance and leakage
-*   6 shorted   10 ohm,  1 pF,   1 ohm    the two leads touching
+*   5 open       1 ohm,  1 pF,   1 Gohm   a broken electrode wire: its stray capacitance and leakage
+*   6 shorted   10 ohm,  1 pF,   1 ohm    the two electrode wires touching
 * Node M is the Cdl node on the A side. The values are functions of the load number, so a bench
 * reads Cdl from the same table as the load (net charge = load_cdl(load) * the change of V(Cdl)).
 .func load_rs(k) {k==0 ? 1k : k==1 ? 12k : k==2 ? 2k : k==3 ? 20k : k==4 ? 2k : k==5 ? 1 : 10}

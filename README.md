@@ -93,7 +93,7 @@ clean-clone CI of commit b6dd61c (run CI below); each other figure names its run
 | clock stopped high in CATH / high in the discharge, tt: to the IDLE row | 2.75 / 2.94 us | 2-4 us (R7) | CI |
 | the same two cases: largest excursion past a rail | 0.019 / 0.055 V (D below VSS at the forced IDLE): missed | <= 0.05 V | CI |
 | shorted electrode, current error in both phases, tt | 0.66 % | <= 5 % | S |
-| open lead, largest excursion past a rail, tt | 0.191 V (ELR above AVDD at the armed cycle's start): missed | <= 0.05 V (R22) | S |
+| open electrode, largest excursion past a rail, tt | 0.191 V (ELR above AVDD at the armed cycle's start): missed | <= 0.05 V (R22) | S |
 | load past compliance, code 16, pw 200, 3.0 V, tt: over-rail / charge left | 0.024 V / 1016 pC | <= 0.05 V (C2) | S |
 | net charge with 5 ohm between the DAC's star and sb_bias's ground, tt | 0.0442 % (0.0444 % without) | moves < 0.02 % (R12) | M |
 

@@ -366,15 +366,15 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 
 ## F26. An electrode that still holds charge when SHORT starts pulls ELR below VSS
 - Seen: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0 --at load=5,6`
-  (commit e2a40e9's cells). On the open lead (1 pF of lead capacitance across the pins, 1 Gohm),
+  (commit e2a40e9's cells). On the open electrode (1 pF of wire capacitance across the pins, 1 Gohm),
   ELR dips 0.569 V below VSS 5 ns after SHORT starts (17.505 us), against 0.05 V; the
   shorted electrode stays within 0.010 V. The same bench with the load past compliance (code 16,
   pw 200, 3.0 V, `make errors`) gives ELR 0.180 V below VSS, also as SHORT starts (409.507 us),
   and 1.07 V still on its double layer at the end. With commit a4d1d19's cells and trtol 7 the
-  open lead gives 0.311 V (17.507 us) and the load past compliance 0.179 V (409.514 us).
-- Cause, open lead: BRIDGE charges the lead's 1 pF to AVDD (ELA at AVDD, ELR at D near VSS), and
+  open electrode gives 0.311 V (17.507 us) and the load past compliance 0.179 V (409.514 us).
+- Cause, open electrode: BRIDGE charges the open electrode's 1 pF to AVDD (ELA at AVDD, ELR at D near VSS), and
   PASSIVE, with R_LO alone, leaves ELA floating there. SHORT then closed A_LO through XRAL in
-  ~2 ns, ELA fell at up to ~3 V/ns, and the lead capacitance drove that edge's current (~1.4 mA)
+  ~2 ns, ELA fell at up to ~3 V/ns, and the wire capacitance drove that edge's current (~1.4 mA)
   through R_LO (8 um, ~200 ohm), so ELR went below VSS until the pad's ESD diode took over.
 - Cause, load past compliance: 2.04 V is left on the double layer as SHORT starts. It drives
   0.94 mA through Rs (2 kohm) and both LO switches, and the current returns from VSS through
@@ -394,7 +394,7 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   forced IDLE in the discharge (`clockloss`, stop 3, with trtol left at 1 so that the run could
   finish) R_LO closed ELR in ~1 ns while A_LO took ~10 ns, and ELA fell 0.063 V below VSS; the
   delayed complement gave 0.032 V in the same run. The inverter's PMOS is 4 um so that RLON still
-  rises in ~1 ns at the armed edge: with 1 um, A_LO let go later there and the open lead's
+  rises in ~1 ns at the armed edge: with 1 um, A_LO let go later there and the open electrode's
   ELR rose 0.222 V above AVDD.
 - Result (same commands, tt unless named, the fix on commit a4d1d19's cells):
 
@@ -403,7 +403,7 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 | load past compliance: ELR below VSS, at SHORT's start | 0.179 V | 0.024 V |
 | load past compliance: charge left at the end / final_idle | 1069 pC / 1 | 1016 pC / 1 |
 | load past compliance at ss_hot: ELR below VSS / charge left / final_idle | not run | 0.030 V / 1035 pC / 1 |
-| open lead: ELR below VSS at SHORT's start (the deck with its waveforms written) | 0.311 V | 0.014 V |
+| open electrode: ELR below VSS at SHORT's start (the deck with its waveforms written) | 0.311 V | 0.014 V |
 | shorted electrode: overrail_v / current error / final_idle | 0.0121 V / 0.66 % / 1 | 0.0120 V / 0.66 % / 1 |
 | `pulse --at load=2`, tt: overrail_v / handover | 0.0323 V / 0 | 0.0323 V / 0 |
 | `pulse --at load=2`, tt: net charge, full scale / code 1 | 0.0419 / 0.0860 % | 0.0416 / 0.0862 % |
@@ -411,10 +411,10 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 | `clockloss --at stop=0,3`, tt: overrail_v / forced_us / final_idle | both runs stop with "timestep too small" (11.22 and 25.88 us) | 0.019 / 0.031 V, 2.75 / 2.94 us, 1 / 1 |
 | `clockloss --at stop=1,2`, tt: overrail_v / forced_us / final_idle | stop 1 stops with "timestep too small" (11.93 us); stop 2 not run | 0.019 / 0.034 V, 2.97 / 2.76 us, 1 / 1 |
 
-- Still open on the open lead, so its row still misses: ELR 0.191 V above AVDD as the armed cycle
+- Still open on the open electrode, so its row still misses: ELR 0.191 V above AVDD as the armed cycle
   starts (5.508 us, 0.202 V before the fix), and D 0.054 V below VSS in CATH (design review R22).
   The first is A_LO's turn-off through XRAL, which its own gate charge slows to ~3 ns while A_HI
-  already lifts ELA: ELA rises late, after R_HI has put ELR at AVDD, and the lead's 1 pF carries
+  already lifts ELA: ELA rises late, after R_HI has put ELR at AVDD, and the open electrode's 1 pF carries
   ELR past AVDD. Holding A_LO's gate low whenever A_HI is commanded would remove it, but was not
   tried here.
 - Not covered: a residual of the other polarity (ELA below ELR), which no bench load produces.

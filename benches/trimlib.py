@@ -9,7 +9,7 @@ measures there, and then holds that code at its own corner.
 The circuit is the macro's bias, DAC, bridge and command level shifters, with the pads, driven by ideal
 DVDD-level command sources (the sequencer and comparator take no part in a DC reading). Each
 reading is a DC operating point (DC operating points, reltol 1e-6). Each starts straight with gmin
-stepping (noopiter): the direct Newton solve never converged here, and at two mismatch samples the
+stepping (noopiter): the direct Newton solve never converged here, and at four mismatch samples the
 gmin stepping that followed its failed iterations found no solution (doc/failures.md, F30).
 Every figure comes from an ngspice run made here; a run that fails or prints no measurement makes
 the command exit non-zero (no figure is invented).

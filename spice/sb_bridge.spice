@@ -36,11 +36,11 @@ XRHI ELR RHG AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; R_HI: as A_HI
 * an electrode still charged when SHORT starts then takes ~6 ns to fall instead of ~2 ns, and its
 * capacitance no longer drags ELR below VSS (F26).
 XINP RLON RLO AVDD AVDD sg13_hv_pmos w=4u l=0.5u   ; RLON: R_LO inverted, up in ~1 ns
-XINN RLOD RLO VSS VSS sg13_hv_nmos w=1u l=0.5u
+XINN RLOD RLO VSS VSS sg13_hv_nmos w=1u l=0.5u     ; discharges XCLD through XRLD only, so its size sets nothing
 XRLD RLON RLOD VSS rhigh w=0.5u l=110u             ; 300 kohm into XCLD: RLON below 2 V ~60 ns after R_LO closes
 XCLD VSS RLON VSS VSS sg13_hv_nmos w=12u l=4u      ; ~220 fF of gate
 XTGN ALO RLON ALM VSS sg13_hv_nmos w=1u l=0.5u     ; transmission gate, a few kohm beside XRAL
-XTGP ALO RLO ALM AVDD sg13_hv_pmos w=1u l=0.5u
+XTGP ALO RLO ALM AVDD sg13_hv_pmos w=1u l=0.5u     ; its PMOS half, for the gate's rise near AVDD
 XRAL ALM ALG VSS rhigh w=0.5u l=15u                ; ~50 kohm into ~30 fF: a 150 ps fall kicked ELA 43 mV below VSS at BELOW (ff_hot, F22)
 XRAS ALO ALG VSS rhigh w=0.5u l=110u               ; 300 kohm: A_LO's turn-on while R_LO is closed
 XALO ELA ALG VSS VSS sg13_hv_nmos w=16u l=0.5u     ; A_LO: 170 ohm; carries FS in DISCH-1, where ELA sits 17 mV below VSS

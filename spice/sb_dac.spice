@@ -128,7 +128,7 @@ XU5_31 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at
 XK D VG2 Y Y sg13_hv_nmos w=256u l=1u ng=16 ; 0.39 uA/um at full scale: gm/ID 16, saturated from D - Y ~0.15 V
 * The p-well of XK and XKR is drawn isolated (nBuLay under an NWell ring on AVDD). Magic extracts
 * the well as net Y but not the kit's isolbox element, so the well's junctions to AVDD (~0.5 pF,
-* reverse biased) and AVDD's to the substrate are left out of the netlist.
+* reverse biased) and AVDD's to the substrate are placed on pin Y at the level above.
 * VG2 BIAS
 * Y = Iu * R_D tracks x = I_b * R_Y in sb_bias (same rppd, Iu = I_b / 6), so Y ~1.7 x: enough
 * above x for the group cascodes, and low enough that XK stays saturated down to D = 0.8 V.

@@ -350,8 +350,9 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   (89 881 before), with the net charge 2.080 pC against 2.089 pC and the over-rail 0.0323 V against
   0.0321 V (profiled run of commit cebc607's deck, `rusage all`). With sb_dac extracted and its
   isolated p-well's isolbox in place, three of ten tt samples of the sign-off then stopped with
-  "timestep too small" in the isolbox's diodes (at 1.8 us and near 98 us); at 3 the same three
-  samples ran through in 13 000-17 500 points. The convergence run was repeated at 3 and stands in
+  "timestep too small" in the isolbox's diodes (at 1.8 us and near 98 us). At 3, samples 1 and 7
+  ran through (14 878 and 17 545 points) and sample 5 passed the place where it had stopped (run
+  to 5 us only); all 49 pulse runs of the next clean-clone CI (commit b6dd61c) finished. The convergence run was repeated at 3 and stands in
   the pulse deck. The power-up bench keeps trtol at 1 (F27).
 
 ## F25. rhigh drawn with the PCell's bends failed LVS or simulated 6 % low
@@ -471,16 +472,35 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   --at load=2`, commit b0c0ac2's cells).
 
 ## F30. Two trim readings found no operating point
-- Seen: the clean-clone CI of commit b6dd61c. The trim bench's readings at ss_cold sample 2
-  (TRIM 1) and ss_hot sample 12 (TRIM 11) ended with "DC solution failed", so those two samples
-  gave no trim figures and the rows fs_trimmed, trim_inl and trim_step lacked values.
+- Seen: the clean-clone CI of commit b6dd61c. Four trim readings ended with "DC solution
+  failed": ss_cold sample 2 (TRIM 1) and ss_hot sample 12 (TRIM 11) in the corner sweep, and
+  the reading at AVDD 3.6 V of tt sample 15 and ss_cold sample 18. Those samples gave no or only
+  some trim figures, and the rows fs_trimmed, trim_inl, trim_step and fs_dvdd lacked values.
 - Cause: every reading's direct Newton solve fails (829 iterations in all for one reading at tt,
   100 of them the failed direct solve; still failing with 400 allowed), and dynamic gmin stepping
   then starts from where those iterations left the nodes. From there, at these two settings, gmin
   stepping and source stepping both failed. The reading alone with gmin stepping from the start
   (option noopiter) converged.
-- Fix: the trim and compliance decks set noopiter. `signoff sim signoff/sprig_bridge.toml trim
-  --corner ss_cold --samples 2` and `--corner ss_hot --samples 12` then ran every sample, with
-  the figures of the samples that had run before unchanged to the last printed digit, and each
-  reading took about two thirds of its former time. Which node stalls the direct solve is not
+- Fix: the trim and compliance decks set noopiter. `signoff sim signoff/sprig_bridge.toml trim`
+  at every corner and sample (commit da28539) then gave every figure in all 81 runs, 75
+  CPU-minutes six at once against ~2 CPU-minutes a run before. The figures of the samples checked
+  against the CI (ss_cold sample 1) are unchanged to the last printed digit, and compliance at
+  ss_cold stays 0.431 %. Which node stalls the direct solve is not
   known yet.
+
+## F31. D below VSS when the guard forces IDLE in the discharge
+- Seen: the clean-clone CI of commit b6dd61c, clockloss at tt with the clock stopped high in the
+  discharge (stop=3): D 0.055 V below VSS as the guard forces the IDLE row, against 0.05 V. It was
+  0.034 V with sb_dac as a schematic at trtol 7, and 0.019 V with the clock stopped in CATH.
+- Cause, in part: D sits near 0.4 V in the discharge and loses both DAC switches and DUMP at once
+  when every shifter is forced, so R_DAC's falling gate pulls it below VSS through its overlap,
+  the mechanism of design review R22. The extracted DAC's wiring on D is not yet weighed against
+  the schematic's estimate.
+- Not fixed: row clockloss_overrail stands on the open list.
+
+## F32. The comparator's offset spread grew with the DAC drawn
+- Seen: the same CI, comp at tt over 10 samples: sigma 3.24 mV against 3 mV, with sample 9 at
+  -6.47 mV. It was 2.32 mV (commit e2a40e9) while the comparator bench held sb_dac as a schematic.
+- Cause: not found. The bench's D now comes through the extracted DAC and the isolbox on Y; the
+  comparator's own devices did not change.
+- Not fixed: row comp_offset stands on the open list.

@@ -11,8 +11,6 @@ A signoff command bench (cells sb_lshift, sb_bias, sb_dac, sb_bridge). Prints, a
   fs_dvdd_pct          at tt only: FS spread over DVDD 1.08 / 1.20 / 1.32 V at trim_code (magnitude)
   fs_avdd_pct          FS spread over AVDD 3.0 / 3.6 V at trim_code, this corner (magnitude)
 """
-import os
-import re
 import sys
 from pathlib import Path
 
@@ -31,29 +29,27 @@ def main():
     reading, code = trimlib.tt_code(header, netlist, work)
     print(f"tt_reading_ua = {reading * 1e6:.4f}")
     print(f"trim_code = {code}")
-    settings = [("cath", 8, 63), ("anod", 8, 63), ("cath", code, 63), ("anod", code, 63)]
-    settings += [("cath", k, 63) for k in range(16)]
+    # one run: the anodic phase at TRIM 8 and at the code, the cathodic phase at every trim code
+    # (8 and the code among them), then the code at AVDD 3.0 / 3.6 V and, at tt, DVDD 1.08-1.32 V
+    av0 = trimlib.header_param(header, "vdd")
+    dv0 = trimlib.header_param(header, "dvdd")
+    settings = [("anod", 8, 63), ("anod", code, 63)] + [("cath", k, 63) for k in range(16)]
+    settings += [("cath", code, 63, av, dv0) for av in (3.0, 3.6)]
+    dvdds = (1.08, 1.20, 1.32) if corner == "tt" else ()
+    settings += [("cath", code, 63, av0, dv) for dv in dvdds]
     r = run(deck(header, netlist, settings, "r10k"), "corner", work)
-    for i in (0, 1):
-        print(f"untrimmed_error_pct = {trimlib.error_pct(r[(settings[i][0], i)], TARGET):.4f}")
-    for i in (2, 3):
-        print(f"trimmed_error_pct = {trimlib.error_pct(r[(settings[i][0], i)], TARGET):.4f}")
+    fs = [r[("cath", 2 + k)] for k in range(16)]
+    print(f"untrimmed_error_pct = {trimlib.error_pct(fs[8], TARGET):.4f}")
+    print(f"untrimmed_error_pct = {trimlib.error_pct(r[('anod', 0)], TARGET):.4f}")
+    print(f"trimmed_error_pct = {trimlib.error_pct(fs[code], TARGET):.4f}")
+    print(f"trimmed_error_pct = {trimlib.error_pct(r[('anod', 1)], TARGET):.4f}")
     # trim law linearity: every code, cathodic phase
-    inl, step = trimlib.trim_linearity([r[("cath", 4 + k)] for k in range(16)])
+    inl, step = trimlib.trim_linearity(fs)
     print(f"trim_inl_pct = {inl:.4f}")
     print(f"trim_step_max_pct = {step:.4f}")
-    vals = []
-    for av in (3.0, 3.6):
-        h = re.sub(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={av}", header, count=1, flags=re.M)
-        r = run(deck(h, netlist, [("cath", code, 63)], "r10k"), f"avdd{av:.1f}", work)
-        vals.append(r[("cath", 0)])
-    print(f"fs_avdd_pct = {trimlib.spread_pct(vals):.4f}")
-    if corner == "tt":
-        vals = []
-        for dv in (1.08, 1.20, 1.32):
-            r = run(deck(header, netlist, [("cath", code, 63)], "r10k", dvdd=dv), f"dvdd{dv:.2f}", work)
-            vals.append(r[("cath", 0)])
-        print(f"fs_dvdd_pct = {trimlib.spread_pct(vals):.4f}")
+    print(f"fs_avdd_pct = {trimlib.spread_pct([r[('cath', 18)], r[('cath', 19)]]):.4f}")
+    if dvdds:
+        print(f"fs_dvdd_pct = {trimlib.spread_pct([r[('cath', 20 + k)] for k in range(3)]):.4f}")
     return 0
 
 

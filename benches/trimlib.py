@@ -10,7 +10,10 @@ The circuit is the macro's bias, DAC, bridge and command level shifters, with th
 DVDD-level command sources (the sequencer and comparator take no part in a DC reading). Each
 reading is a DC operating point (DC operating points, reltol 1e-6). Each starts straight with gmin
 stepping (noopiter): the direct Newton solve never converged here, and at four mismatch samples the
-gmin stepping that followed its failed iterations found no solution (doc/failures.md, F30).
+gmin stepping that followed its failed iterations found no solution (doc/failures.md, F30). The
+stepping divides gmin by 3 a step instead of ngspice's 10: the readings are the same to every digit
+printed and the steps take about half the Newton iterations (doc/failures.md, F33). The readings of
+one corner, the supply variants included, share one ngspice run.
 Every figure comes from an ngspice run made here; a run that fails or prints no measurement makes
 the command exit non-zero (no figure is invented).
 """
@@ -68,17 +71,19 @@ def typical_header(text):
     return out
 
 
-def deck(header, netlist, settings, load, dvdd=None):
-    """Bias, DAC, bridge, shifters and pads at DC: one operating point for each (phase, trim, code)
-    of `settings`. The shifters' latches have a single DC solution here (FEN_N high, the input
-    drives one side down), so an operating point is a true reading."""
-    dv = header_param(header, "dvdd") if dvdd is None else dvdd
+def deck(header, netlist, settings, load):
+    """Bias, DAC, bridge, shifters and pads at DC: one operating point for each setting, a tuple
+    (phase, trim, code) or (phase, trim, code, avdd, dvdd); the short form keeps the header's
+    supplies. The shifters' latches have a single DC solution here (FEN_N high, the input drives
+    one side down), so an operating point is a true reading."""
+    av0 = header_param(header, "vdd")
+    dv0 = header_param(header, "dvdd")
     out = ["* sprig-bridge trim/compliance run (written by benches/trimlib.py)", header.rstrip(),
            f".include {netlist}",
            f".include {ROOT}/tests/cases/loads.spice",
-           ".options reltol=1e-6 abstol=1e-13 vntol=1e-7 gmin=1e-15 noopiter",
+           ".options reltol=1e-6 abstol=1e-13 vntol=1e-7 gmin=1e-15 noopiter gminfactor=3",
            "VAVDD AVDD 0 {vdd}",
-           f"VDVDD DVDD 0 {dv}",
+           f"VDVDD DVDD 0 {dv0}",
            "IREF 0 IREF 10u",
            "VZ VSS 0 0"]
     for inp in [x[0] for x in SHIFTERS] + STATIC:
@@ -99,7 +104,11 @@ def deck(header, netlist, settings, load, dvdd=None):
     else:  # a 2.2 V source as the electrode, poled so that it opposes the phase's current
         out.append("VE ELR EM 2.2")
     out.append(".control")
-    for i, (ph, trim, code) in enumerate(settings):
+    for i, setting in enumerate(settings):
+        ph, trim, code = setting[:3]
+        av, dv = setting[3:] if len(setting) == 5 else (av0, dv0)
+        out.append(f"alter VAVDD dc = {av}")
+        out.append(f"alter VDVDD dc = {dv}")
         for inp in [x[0] for x in SHIFTERS] + STATIC:
             if inp.startswith("CODE"):
                 bit = (code >> int(inp[4:])) & 1

@@ -504,3 +504,24 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - Cause: not found. The bench's D now comes through the extracted DAC and the isolbox on Y; the
   comparator's own devices did not change.
 - Not fixed: row comp_offset stands on the open list.
+
+## F33. Each trim reading spent ~700 Newton iterations in gmin stepping
+- Seen: a trim run (tt, nominal) took 65 CPU-seconds alone for its 26 readings in six ngspice runs,
+  each reading ~2.7 s and ~700 iterations of dynamic gmin stepping (F30), ~1.3 s of each run
+  spent reading the netlist.
+- Cause, where the direct solve fails: with every node voltage of the solution given as a nodeset,
+  the direct solve converged in 12 iterations; with the level shifters' or sb_bias's internal nodes
+  left out of that nodeset it fell back to gmin stepping (641 iterations). Those nodes (the shifters'
+  latches, the trim decode's stacked passes GAM and GCM, the off trim elements) are held by
+  leakage alone at the start, so Newton's first steps leave them far off. A DC sweep from one
+  reading to the next (trim bits ramped in steps of 0.1) still fell back to gmin stepping at 10 of
+  19 steps, so a nodeset or a sweep does not remove the stepping.
+- Fix: gmin divided by 3 a step instead of 10 (option gminfactor=3): 8 182 iterations for the
+  corner run's 20 readings against 14 848, 24 against 38 s; 2, 3 and 5 gave 8 239, 8 182 and
+  9 716. The readings of one corner, the two AVDD and three DVDD variants included, now share one
+  ngspice run (alter of the supplies), and the cathodic readings at TRIM 8 and at the chosen code
+  are taken from the sweep of the 16 codes instead of being repeated. A tt run now takes 31
+  CPU-seconds alone; `signoff sim signoff/sprig_bridge.toml trim --corner tt,ss_cold,ss_hot,ff_hot -j 8`
+  took 51.7 CPU-minutes for its 84 runs, eight at once (was 75 for 81 six at once), and printed
+  the same figures to the last digit in all 80 runs that the clean-clone CI of commit 8861e07 made.
+  Compliance at ss_cold stays 0.431 %.

@@ -525,3 +525,26 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   took 51.7 CPU-minutes for its 84 runs, eight at once (was 75 for 81 six at once), and printed
   the same figures to the last digit in all 80 runs that the clean-clone CI of commit 8861e07 made.
   Compliance at ss_cold stays 0.431 %.
+
+## F34. Where a pulse run's time points go
+- Seen: `capacitive` at tt, nominal (the deck that `signoff sim signoff/sprig_bridge.toml pulse
+  --corner tt --samples 0` wrote at commit d24ad5e, run alone with `rusage all` and the time vector
+  written): 18 517 accepted and 4 428 rejected time points, 66 340 Newton iterations, 252 s, of
+  which 205 s loading the devices (~3.1 ms an iteration for ~675 MOS instances), 26 s factoring and
+  9 s solving.
+- Where: every clock cycle costs ~83 points while nothing else moves (~9 700 of the run): ~26 at
+  the rising edge and ~28 at the falling edge within 5 ns (the 2 ns ramp's two breakpoints, after
+  each of which the step restarts near 5 ps), and ~18 at the 50 ns largest step. The comparator's
+  eight strobes before BELOW cost ~440 points each (~3 500; steps of 14 ps median through the
+  StrongARM's regeneration and reset). Power-up, the armed cycle, the phase edges and the handover
+  take most of the rest.
+- Tried, none kept: (1) itl4 30 instead of 10: the same points to the last one, so the rejections
+  are truncation-error ones, not failed Newton solves. (2) The clock as a smooth logistic edge of
+  the same 2 ns with no breakpoints (a B source): 20 212 points and 7 134 rejections, more. (3) The
+  KLU solver: 18 545 points, 75 059 iterations, 242 s (factoring 20 s instead of 26), about the
+  same. The stated tolerances (chgtol 1e-16 above all, which sets the step in the strobes and at
+  the clock edges) were not touched.
+- Not fixed: a pulse run costs ~4.2 CPU-minutes alone on this machine and more when eight run at
+  once; row pulse_cost stays on the open list. The levers left are in the circuit: fewer strobes
+  (a narrower near gate, which moves the comparator's latency and offset rows) and fewer
+  breakpoints at the clock's edges.

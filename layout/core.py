@@ -638,6 +638,7 @@ def sb_dac(kit):
         ipmos,
         [mos(kit, f"s{g}n", n, f"G{g}", f"C{g}B", "VSS", 1, 0.5, 1) for g in range(6)],
         spmos,
+        [mos(kit, f"s{g}d", n, f"G{g}", "ENB", "VSS", 0.5, 0.5, 1) for g in range(6)],
     ], flip=False)
 
     ports = ["D", "VBN", "VCN", "EN", "ENB", "C0", "C1", "C2", "C3", "C4", "C5", "DVDD", "AVDD", "VSS", "Y"]

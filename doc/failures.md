@@ -492,18 +492,31 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - Seen: the clean-clone CI of commit b6dd61c, clockloss at tt with the clock stopped high in the
   discharge (stop=3): D 0.055 V below VSS as the guard forces the IDLE row, against 0.05 V. It was
   0.034 V with sb_dac as a schematic at trtol 7, and 0.019 V with the clock stopped in CATH.
-- Cause, in part: D sits near 0.4 V in the discharge and loses both DAC switches and DUMP at once
-  when every shifter is forced, so R_DAC's falling gate pulls it below VSS through its overlap,
-  the mechanism of design review R22. The extracted DAC's wiring on D is not yet weighed against
-  the schematic's estimate.
-- Not fixed: row clockloss_overrail stands on the open list.
+- Cause: the forced IDLE opens R_DAC and DUMP and takes DAC_EN low in the same nanosecond. VCNE
+  then falls in ~2 ns, but a selected group's cascode gate follows it only through its PMOS pass,
+  which stops conducting once the gate is within a threshold of VCNE: the 32-unit group's gate hung
+  near 0.9 V and took ~30 ns to decay. The units went on sinking from D and Y with nothing left to
+  supply them, so D fell from 0.71 V to 0, and the cascode gates' last fall coupled D and Y another
+  0.05 V below VSS (the same run with D, Y, VCNE and the cascode gates written out).
+- Fix: an NMOS on ENB (0.5u/0.5u) takes each group's cascode gate to VSS while the DAC is disabled.
+  sb_dac redrawn (108 devices, 22 175 um2, was 102 and 21 092), SIGNOFF PASS. `signoff sim
+  signoff/sprig_bridge.toml clockloss --corner tt --samples 0 --at stop=0,1,2,3`: D no longer goes
+  below VSS in any case; over-rail 0.019 / 0.019 / 0.034 / 0.031 V (ELA below VSS at the forced
+  IDLE), forced_us 2.75 / 2.97 / 2.76 / 2.94, final_idle 1 in all four.
 
 ## F32. The comparator's offset spread grew with the DAC drawn
 - Seen: the same CI, comp at tt over 10 samples: sigma 3.24 mV against 3 mV, with sample 9 at
   -6.47 mV. It was 2.32 mV (commit e2a40e9) while the comparator bench held sb_dac as a schematic.
-- Cause: not found. The bench's D now comes through the extracted DAC and the isolbox on Y; the
-  comparator's own devices did not change.
-- Not fixed: row comp_offset stands on the open list.
+- Cause: sampling, not the DAC. `signoff sim signoff/sprig_bridge.toml comp --corner tt --samples
+  30` (commit 008c3ea) gives a sigma of 2.91 mV over 30 samples (mean -0.13 mV), 3.24 mV over
+  samples 1-10, 3.21 over 11-20 and 2.12 over 21-30, with samples 9, 16 and 20 at -6.47, -6.38 and
+  -5.00 mV. The comparator's spread sits at its 3 mV budget, and ten samples land on either side.
+- Also seen there: in samples 9 and 16 latency_ns reads 3.5 us. The latency segments take D only
+  to 5 mV below VSET, so a comparator whose offset is beyond -5 mV never trips in them, and the
+  figure is then the time to a later segment's trip. Row comp_latency is judged on the nominal
+  runs only.
+- Not fixed: row comp_offset stands on the open list. Reducing the spread needs larger preamp or
+  StrongARM devices; no attempt has been made.
 
 ## F33. Each trim reading spent ~700 Newton iterations in gmin stepping
 - Seen: a trim run (tt, nominal) took 65 CPU-seconds alone for its 26 readings in six ngspice runs,

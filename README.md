@@ -81,7 +81,7 @@ clean-clone CI of commit b6dd61c (run CI below); each other figure names its run
 | comparator latency, tt / ss_cold, ss_hot, ff_hot | 70.6 / 71.0-111.0 ns | <= 150 ns | CI |
 | comparator blanking, four corners | 161-280 ns | >= 20 ns (R2) | CI |
 | BELOW to HANDOVER_OK, four corners | 109-191 ns | 50-300 ns | CI |
-| comparator offset, sigma over 10 samples, tt | 3.24 mV: missed | <= 3 mV | CI |
+| comparator offset, sigma over 10 samples, tt | 3.24 mV: missed (2.91 mV over 30 samples, O) | <= 3 mV | CI, O |
 | DAC output resistance at full scale, D 0.8-2.5 V, four corners | 1515-2287 Mohm | >= 50 Mohm (R16) | CI |
 | untrimmed DNL, 20 samples | <= 0.203 LSB | <= 0.5 LSB (stretch 0.25) | CI |
 | VSET above the DAC's dropout, 10 samples | 149.5-156.2 mV | >= 60 mV (R3) | CI |
@@ -90,8 +90,8 @@ clean-clone CI of commit b6dd61c (run CI below); each other figure names its run
 | guard clock timeout (stopped high / low), four corners | 2.65-3.23 us | 2-4 us | CI |
 | guard DVDD trip / release, four corners | 0.932-1.023 / 0.965-1.057 V | >= 0.9 / <= 1.08 V | CI |
 | power-up with DVDD absent, 20 samples, tt: over-rail / charge left | <= 3.4 uV / <= 0.0016 pC over 19 samples; sample 9 stops at the guard's release (F27): missed | 0.05 V / 1 pC (R4) | CI |
-| clock stopped high in CATH / high in the discharge, tt: to the IDLE row | 2.75 / 2.94 us | 2-4 us (R7) | CI |
-| the same two cases: largest excursion past a rail | 0.019 / 0.055 V (D below VSS at the forced IDLE): missed | <= 0.05 V | CI |
+| clock stopped high / low in CATH, high / low in the discharge, tt: to the IDLE row | 2.75 / 2.97 / 2.76 / 2.94 us | 2-4 us (R7) | K |
+| the same four cases: largest excursion past a rail | 0.019 / 0.019 / 0.034 / 0.031 V (0.055 V, D below VSS, before F31's fix) | <= 0.05 V | K |
 | shorted electrode, current error in both phases, tt | 0.66 % | <= 5 % | S |
 | open electrode, largest excursion past a rail, tt | 0.191 V (ELR above AVDD at the armed cycle's start): missed | <= 0.05 V (R22) | S |
 | load past compliance, code 16, pw 200, 3.0 V, tt: over-rail / charge left | 0.024 V / 1016 pC | <= 0.05 V (C2) | S |
@@ -115,6 +115,11 @@ Runs:
   brought the layout; area, devices and wiring again on the branch that brought F26's fix.
 - G: `make layout` (layout/core.py, then `signoff run signoff/sb_bridge.toml` and
   `signoff/sb_dac.toml`) on the branch that drew sb_dac.
+- O: `signoff sim signoff/sprig_bridge.toml comp --corner tt --samples 30` at commit 008c3ea
+  (F32).
+- G2: `make layout` at commit c378be0 (sb_dac with the cascode-gate pull-downs of F31).
+- K: `signoff sim signoff/sprig_bridge.toml clockloss --corner tt --samples 0 --at stop=0,1,2,3`
+  at commit c378be0.
 
 ## Layout
 
@@ -164,15 +169,15 @@ R12). The dummies and tie rings reach the same track on a separate strap. The si
 stand in one row above the array. XK and XKR share a p-well isolated by nBuLay under an NWell ring on AVDD,
 with R_D (32 straight rppd segments of 22.625 um) on its left, and the VG2 branch's replica unit,
 its cascode, the enable devices and the PMOS mirror on its right.
-The CODE inverters and the cascode-gate selects form the top row, each PMOS group in its own well
-(DVDD, VCNE).
+The CODE inverters, the cascode-gate selects and their pull-downs for the disabled DAC form the top
+rows, each PMOS group in its own well (DVDD, VCNE).
 
 | figure | value | limit | run |
 |---|---|---|---|
-| area, 132.8 x 158.8 um | 21 092 um2 | | G |
-| DRC (kit deck), LVS | no violation, 102 devices and 15 ports match (dummies dropped) | | G, CI |
-| wiring capacitance, extracted | 1462 fF | | G |
-| full-scale current at D = 1.0 V from ideal bias at Iu, four corners, extracted | 99.990-99.993 uA | 99.21-100.79 uA | G |
+| area, 139.0 x 159.5 um | 22 175 um2 | | G2 |
+| DRC (kit deck), LVS | no violation, 108 devices and 15 ports match (dummies dropped) | | G2, CI |
+| wiring capacitance, extracted | 1515 fF | | G2 |
+| full-scale current at D = 1.0 V from ideal bias at Iu, four corners, extracted | 99.990-99.993 uA | 99.21-100.79 uA | G2 |
 | output resistance, D from 1.0 to 3.0 V, four corners, extracted | 1.75-2.75 Gohm | | G |
 
 The planted layout fault `lay_dac_unit_gate_on_vss` (one group-5 unit's gate drawn on VSS) is caught

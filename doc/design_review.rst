@@ -60,7 +60,8 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - serious
      - sb_guard's watchdog forces IDLE 2-4 us after the last edge and latches CLK_FAULT.
      - rows ``guard_timeout``, ``guard_latched``; rows ``clockloss_*`` (the macro at tt, clock
-       stopped high in CATH and low in the discharge); the other two cases run in ``make errors``
+       stopped high or low in CATH and in the discharge); D's dip below VSS at the forced IDLE
+       was mended in sb_dac (F31)
    * - R8
      - No simulation budget: 44 pulse runs at 6-45 min each.
      - major

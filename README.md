@@ -206,8 +206,8 @@ sizing scripts print the sizes used in `spice/`), `make cosim` (the sequencer's 
 library), `make trim SEEDS=20` (the production trim on mismatch samples at every corner),
 `make trim-code MEASURED=93.1e-6` (the trim code for one full-scale reading at TRIM = 8; a reading
 outside the trim range, a non-number or an empty value is refused), `make errors` (the error
-cases that CI leaves out for their time: two stopped-clock cases, the open and shorted electrodes,
-the load past compliance as the review wrote it), `make star` (the pulse with 5 ohm between the
+cases that CI leaves out for their time: the open and shorted electrodes, the load past
+compliance as the review wrote it), `make star` (the pulse with 5 ohm between the
 DAC's source star and sb_bias's ground, design review R12), `make layout` (the drawn blocks and their
 sign-off, below), `make layout-png` (the layout plots in `doc/`).
 `make model LOAD=deep` is not built yet and says so.

@@ -504,7 +504,7 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   below VSS in any case; over-rail 0.019 / 0.019 / 0.034 / 0.031 V (ELA below VSS at the forced
   IDLE), forced_us 2.75 / 2.97 / 2.76 / 2.94, final_idle 1 in all four.
 
-## F32. The comparator's offset spread grew with the DAC drawn
+## F32. The comparator's offset spread sits at its budget
 - Seen: the same CI, comp at tt over 10 samples: sigma 3.24 mV against 3 mV, with sample 9 at
   -6.47 mV. It was 2.32 mV (commit e2a40e9) while the comparator bench held sb_dac as a schematic.
 - Cause: sampling, not the DAC. `signoff sim signoff/sprig_bridge.toml comp --corner tt --samples
@@ -515,8 +515,16 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   to 5 mV below VSET, so a comparator whose offset is beyond -5 mV never trips in them, and the
   figure is then the time to a later segment's trip. Row comp_latency is judged on the nominal
   runs only.
-- Not fixed: row comp_offset stands on the open list. Reducing the spread needs larger preamp or
-  StrongARM devices; no attempt has been made.
+- Where the spread comes from: the preamp alone (its tail, pair and diode loads as in sb_comp, D
+  swept across VSET at DC over 40 seeds) has an input-referred sigma of 2.02 mV with 2u/4u loads,
+  1.92 mV with the pair doubled in W and L, 1.36 mV with the loads doubled, 1.03 mV with both. The
+  loads carry most of it. The rest of the comparator's ~2.9 mV (~2.1 mV, if the parts are
+  independent) comes after the preamp.
+- Attempt 1, kept: diode loads 4u/8u (same W/L, so the same gain and output level, four times the
+  area). `signoff sim signoff/sprig_bridge.toml comp --corner tt --samples 10` then gave 2.92 mV and
+  `--samples 20 --seed 2` 2.05 mV: 2.34 mV over the 30 samples, against 2.91 mV over 30 before. A sample
+  of one design is not the same draw as the same sample of the other (sample 2 moved from +0.42 to
+  +5.27 mV), so the two are compared as populations.
 
 ## F33. Each trim reading spent ~700 Newton iterations in gmin stepping
 - Seen: a trim run (tt, nominal) took 65 CPU-seconds alone for its 26 readings in six ngspice runs,

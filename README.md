@@ -78,10 +78,10 @@ clean-clone CI of commit b6dd61c (run CI below); each other figure names its run
 | ELR above AVDD after the handover, `deep` / `cortical` / `capacitive` / `resistive`, tt | 0.011 / 0.0004 / 0.021 / 0.0003 V | <= 0.05 V | CI |
 | handover from the anodic phase's start, `capacitive` / the other three loads | 43.9 / 0.30 us | | CI |
 | accepted time points of a pulse run, `capacitive` at tt / all runs | 18 516 / 15 323-21 012 | <= 150 000 (R8) | CI |
-| comparator latency, tt / ss_cold, ss_hot, ff_hot | 70.6 / 71.0-111.0 ns | <= 150 ns | CI |
+| comparator latency, tt / ss_cold, ss_hot, ff_hot | 70.6 / 77.3-111.0 ns | <= 150 ns | O |
 | comparator blanking, four corners | 161-280 ns | >= 20 ns (R2) | CI |
 | BELOW to HANDOVER_OK, four corners | 109-191 ns | 50-300 ns | CI |
-| comparator offset, sigma over 10 samples, tt | 3.24 mV: missed (2.91 mV over 30 samples, O) | <= 3 mV | CI, O |
+| comparator offset, sigma over 10 samples, tt | 2.92 mV (2.34 mV over 30 samples; 3.24 mV in CI, 2.91 mV over 30, before F32's larger preamp loads) | <= 3 mV | O |
 | DAC output resistance at full scale, D 0.8-2.5 V, four corners | 1515-2287 Mohm | >= 50 Mohm (R16) | CI |
 | untrimmed DNL, 20 samples | <= 0.203 LSB | <= 0.5 LSB (stretch 0.25) | CI |
 | VSET above the DAC's dropout, 10 samples | 149.5-156.2 mV | >= 60 mV (R3) | CI |
@@ -115,8 +115,9 @@ Runs:
   brought the layout; area, devices and wiring again on the branch that brought F26's fix.
 - G: `make layout` (layout/core.py, then `signoff run signoff/sb_bridge.toml` and
   `signoff/sb_dac.toml`) on the branch that drew sb_dac.
-- O: `signoff sim signoff/sprig_bridge.toml comp --corner tt --samples 30` at commit 008c3ea
-  (F32).
+- O: `signoff sim signoff/sprig_bridge.toml comp` at tt with `--samples 10` and with `--samples 20
+  --seed 2`, and at the other three corners with `--samples 0`, with F32's larger preamp loads
+  (commit e7b3ebe); the figures before it from `--samples 30` at commit 008c3ea.
 - G2: `make layout` at commit c378be0 (sb_dac with the cascode-gate pull-downs of F31).
 - K: `signoff sim signoff/sprig_bridge.toml clockloss --corner tt --samples 0 --at stop=0,1,2,3`
   at commit c378be0.

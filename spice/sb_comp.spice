@@ -76,7 +76,7 @@ XRT P DRN AVDD AVDD sg13_hv_pmos w=1u l=0.5u            $ re-arm, ~4x XPN; also 
 XPT TP ARMN AVDD AVDD sg13_hv_pmos w=0.5u l=8u          $ tail ~4 uA, on only while armed
 XP1 PD D TP AVDD sg13_hv_pmos w=16u l=2u                $ 32 um2 each: sigma(dVt) ~1.1 mV, the comparator's main offset
 XP2 PV VSET TP AVDD sg13_hv_pmos w=16u l=2u
-XPL1 PD PD VSS VSS sg13_hv_nmos w=4u l=8u               $ diode loads, Vov ~0.4 V: gain ~5, outputs near 1 V; 32 um2, sigma ~1.4 mV at the input (2u/4u: ~2.0 mV)
+XPL1 PD PD VSS VSS sg13_hv_nmos w=4u l=8u               $ diode loads, Vov ~0.4 V, outputs near 0.9 V; 32 um2 each: the preamp alone ~1.4 mV sigma at the input (2.0 with 2u/4u)
 XPL2 PV PV VSS VSS sg13_hv_nmos w=4u l=8u
 XPC1 PD VSS cap_cmim w=10u l=10u                        $ 150 fF each: the StrongARM's tail edge kicked PD and PV by ~0.8 V
 XPC2 PV VSS cap_cmim w=10u l=10u                        $ through its pair's gates; now ~0.06 V, and the preamp still settles in ~5 ns

@@ -117,8 +117,9 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - serious
      - A preamp in front of the StrongARM (~4 uA while armed) keeps its kickback off D and VSET;
        VSET has a 2 pF MIM and two unit sinks. The blanking lasts ~190 ns, so the preamp's outputs
-       have settled before the first strobe (strobes right after arming tripped early, F18). Offset
-       sigma 2.32 mV over 10 samples at tt; VSET moves ~1.5 mV while strobing.
+       have settled before the first strobe (strobes right after arming tripped early, F18). The
+       preamp's diode loads are 4u/8u (F32): offset sigma 2.34 mV over 30 samples at tt (2.91 mV
+       with 2u/4u); VSET moves ~1.5 mV while strobing.
      - rows ``comp_offset`` (tt, 10 samples), ``comp_latency`` (every corner); the comparator
        bench takes VSET from sb_bias and D through the DAC, R_DAC and Rs
    * - R14

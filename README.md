@@ -61,52 +61,49 @@ on its Y pin, which the extraction leaves out) and the other blocks as schematic
 wire loads. sb_bridge is drawn too, and its own rows are held on its extracted netlist (see Layout
 below). Every row of the specification over all corners and mismatch samples is judged by `make
 check`; what it does not meet yet is listed in `signoff/pending`. Most figures come from the
-clean-clone CI of commit b6dd61c (run CI below); each other figure names its run.
+clean-clone CI of commit 30c8fc5 (run CI below); each other figure names its run.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | net charge per pulse pair, `capacitive`, full scale, tt nominal | 0.044 % | <= 1 % (stretch 0.3 %) | CI |
-| net charge, `capacitive`, 10 samples at tt / ss_cold / ss_hot / ff_hot | 0.044-0.045 / 0.044-0.046 / 0.046-0.047 / 0.033-0.039 % | <= 1 % | CI |
+| net charge, `capacitive`, 10 samples at tt / ss_cold / ss_hot / ff_hot | 0.043-0.045 (samples 2 and 6 stop, F24) / 0.044-0.046 / 0.046-0.047 / 0.033-0.038 % | <= 1 % | CI |
 | net charge, `deep` / `cortical` / `resistive`, full scale, tt | 0.283 / 0.050 / 0.106 % | <= 1 % (R14) | CI |
 | net charge, `capacitive`, code 1, tt | 0.102 % | <= 1 % | CI |
 | current error 1 us after CATH start / anodic start / handover, tt | 0.70 / 0.72 / 0.70 % | <= 5 % | CI |
-| the same, all samples at the four corners, worst | 3.27 % | <= 5 % | CI |
+| the same, all samples at the four corners, worst | 3.51 % | <= 5 % | CI |
 | supply power during a full-scale phase, tt | 0.491 mW | <= 1 mW | CI |
-| AVDD current by state: IDLE / armed / CATH / GAP / anodic, tt | 35.9 / 135.5 / 138.8 / 139.0 / 82.0 uA | <= 200 uA (R20) | CI |
-| largest excursion past a rail, `capacitive`, tt / all samples at the four corners | 0.021 V (ELR above AVDD after the handover) / 0.039 V (ff_hot) | <= 0.05 V | CI |
+| AVDD current by state: IDLE / armed / CATH / GAP / anodic, tt | 35.9 / 134.6 / 138.8 / 139.0 / 82.0 uA | <= 200 uA (R20) | CI |
+| largest excursion past a rail, `capacitive`, tt / all samples at the four corners | 0.021 V (ELR above AVDD after the handover) / 0.036 V (ff_hot) | <= 0.05 V | CI |
 | largest excursion past a rail, `deep` / `cortical` / `resistive` / past compliance, tt | 0.018 / 0.021 / 0.021 / 0.019 V | <= 0.05 V | CI |
 | ELR above AVDD after the handover, `deep` / `cortical` / `capacitive` / `resistive`, tt | 0.011 / 0.0004 / 0.021 / 0.0003 V | <= 0.05 V | CI |
 | handover from the anodic phase's start, `capacitive` / the other three loads | 43.9 / 0.30 us | | CI |
-| accepted time points of a pulse run, `capacitive` at tt / all runs | 18 516 / 15 323-21 012 | <= 150 000 (R8) | CI |
-| comparator latency, tt / ss_cold, ss_hot, ff_hot | 70.6 / 77.3-111.0 ns | <= 150 ns | O |
+| accepted time points of a pulse run, `capacitive` at tt / all runs that finished | 18 539 / 14 787-20 900 | <= 150 000 (R8) | CI |
+| comparator latency, tt / ss_cold, ss_hot, ff_hot | 70.6 / 77.3-111.0 ns | <= 150 ns | CI |
 | comparator blanking, four corners | 161-280 ns | >= 20 ns (R2) | CI |
 | BELOW to HANDOVER_OK, four corners | 109-191 ns | 50-300 ns | CI |
-| comparator offset, sigma over 10 samples, tt | 2.92 mV (2.34 mV over 30 samples; 3.24 mV in CI, 2.91 mV over 30, before F32's larger preamp loads) | <= 3 mV | O |
+| comparator offset, sigma over 10 samples, tt | 2.92 mV (2.34 mV over 30 samples; 3.24 / 2.91 mV over 10 / 30 before F32's larger preamp loads) | <= 3 mV | CI, O |
 | DAC output resistance at full scale, D 0.8-2.5 V, four corners | 1515-2287 Mohm | >= 50 Mohm (R16) | CI |
-| untrimmed DNL, 20 samples | <= 0.203 LSB | <= 0.5 LSB (stretch 0.25) | CI |
-| VSET above the DAC's dropout, 10 samples | 149.5-156.2 mV | >= 60 mV (R3) | CI |
-| full-scale error after trim, 20 samples x four corners | -0.87 ... +0.72 % | +-2 % | T |
+| untrimmed DNL, 20 samples | <= 0.211 LSB | <= 0.5 LSB (stretch 0.25) | CI |
+| VSET above the DAC's dropout, 10 samples | 149.5-156.0 mV | >= 60 mV (R3) | CI |
+| full-scale error after trim, 20 samples x four corners | -0.73 ... +0.59 % | +-2 % | CI |
 | current error with 2.2 V across the electrode, ss_cold | 0.43 % | <= 5 % | CI |
 | guard clock timeout (stopped high / low), four corners | 2.65-3.23 us | 2-4 us | CI |
 | guard DVDD trip / release, four corners | 0.932-1.023 / 0.965-1.057 V | >= 0.9 / <= 1.08 V | CI |
-| power-up with DVDD absent, 20 samples, tt: over-rail / charge left | <= 3.4 uV / <= 0.0016 pC over 19 samples; sample 9 stops at the guard's release (F27): missed | 0.05 V / 1 pC (R4) | CI |
-| clock stopped high / low in CATH, high / low in the discharge, tt: to the IDLE row | 2.75 / 2.97 / 2.76 / 2.94 us | 2-4 us (R7) | K |
-| the same four cases: largest excursion past a rail | 0.019 / 0.019 / 0.034 / 0.031 V (0.055 V, D below VSS, before F31's fix) | <= 0.05 V | K |
+| power-up with DVDD absent, 20 samples, tt: over-rail / charge left | <= 3.4 uV / <= 0.0017 pC over 17 samples; samples 4, 10 and 13 stop at the guard's release (F27): missed | 0.05 V / 1 pC (R4) | CI |
+| clock stopped high / low in CATH, high / low in the discharge, tt: to the IDLE row | 2.75 / 2.97 / 2.76 / 2.94 us | 2-4 us (R7) | CI |
+| the same four cases: largest excursion past a rail | 0.019 / 0.019 / 0.034 / 0.031 V (0.055 V, D below VSS, before F31's fix) | <= 0.05 V | CI |
 | shorted electrode, current error in both phases, tt | 0.66 % | <= 5 % | S |
 | open electrode, largest excursion past a rail, tt | 0.191 V (ELR above AVDD at the armed cycle's start): missed | <= 0.05 V (R22) | S |
 | load past compliance, code 16, pw 200, 3.0 V, tt: over-rail / charge left | 0.024 V / 1016 pC | <= 0.05 V (C2) | S |
 | net charge with 5 ohm between the DAC's star and sb_bias's ground, tt | 0.0442 % (0.0444 % without) | moves < 0.02 % (R12) | M |
 
 Runs:
-- CI: the clean-clone `.ci/run` of commit b6dd61c on this 8-core machine with an empty HOME
+- CI: the clean-clone `.ci/run` of commit 30c8fc5 on this 8-core machine with an empty HOME
   (`make check`; figures read from its run logs in `build/signoff/sprig_bridge/spec/`). It took
-  91.7 minutes and 627 CPU-minutes (user time), over the plan's 45 minutes and 200 CPU-minutes.
-  Its misses outside the open list were then mended or listed: four trim samples that found no
-  operating point (F30), the R2 planted fault's patch, which no longer applied to sb_comp, and
-  the rows comp_offset and clockloss_overrail, now on the open list.
-- T: `signoff sim signoff/sprig_bridge.toml trim` (20 samples at the four corners and the
-  nominal tt run) at commit da28539, with the readings' noopiter of F30: all 81 runs gave every
-  figure, in 75 CPU-minutes (six at once), against ~2 CPU-minutes a run in CI before.
+  64.1 minutes and 462 CPU-minutes (user time), over the plan's 45 minutes and 200 CPU-minutes
+  (91.7 and 627 for commit b6dd61c; the trim bench now takes ~6 minutes of it, F33). Its one miss
+  outside the open list, two pulse samples that stop in the isolbox's diodes (F24), was then
+  listed.
 - S: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0` with `--at load=5`,
   `--at load=6` and `--at load=4 --at code=16 --at pw=200 --at vdd=3.0` on the branch that brought
   F26's fix (sb_dac schematic, trtol 7).
@@ -119,8 +116,6 @@ Runs:
   --seed 2`, and at the other three corners with `--samples 0`, with F32's larger preamp loads
   (commit e7b3ebe); the figures before it from `--samples 30` at commit 008c3ea.
 - G2: `make layout` at commit c378be0 (sb_dac with the cascode-gate pull-downs of F31).
-- K: `signoff sim signoff/sprig_bridge.toml clockloss --corner tt --samples 0 --at stop=0,1,2,3`
-  at commit c378be0.
 
 ## Layout
 

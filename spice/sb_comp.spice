@@ -74,7 +74,7 @@ XRT P DRN AVDD AVDD sg13_hv_pmos w=1u l=0.5u            $ re-arm, ~4x XPN; also 
 * switch and Rs) that was a 60-70 mV dip lasting longer than the 1.5 ns reset, so the next decision
 * saw D low. The StrongARM now reads the preamp's outputs, whose two sides are equal by construction.
 XPT TP ARMN AVDD AVDD sg13_hv_pmos w=0.5u l=8u          $ tail ~4 uA, on only while armed
-XP1 PD D TP AVDD sg13_hv_pmos w=16u l=2u                $ 32 um2 each: sigma(dVt) ~1.1 mV, the comparator's main offset
+XP1 PD D TP AVDD sg13_hv_pmos w=16u l=2u                $ 32 um2 each: sigma(dVt) ~1.2 mV at the input (scripts/size_comp.py)
 XP2 PV VSET TP AVDD sg13_hv_pmos w=16u l=2u
 XPL1 PD PD VSS VSS sg13_hv_nmos w=4u l=8u               $ diode loads, Vov ~0.4 V, outputs near 0.9 V; 32 um2 each: the preamp alone ~1.4 mV sigma at the input (2.0 with 2u/4u)
 XPL2 PV PV VSS VSS sg13_hv_nmos w=4u l=8u

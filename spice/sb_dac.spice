@@ -28,7 +28,7 @@ XI0P C0B C0 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's com
 XI0N C0B C0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XS0P G0 C0B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
 XS0N G0 C0B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
-XS0D G0 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS
+XS0D G0 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS; minimum size held D above VSS in F31's run
 XC0 Y G0 X0 VSS sg13_hv_nmos w=16u l=1u ng=1 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
 XU0_0 X0 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 * group 1: 2 unit(s)
@@ -36,7 +36,7 @@ XI1P C1B C1 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's com
 XI1N C1B C1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XS1P G1 C1B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
 XS1N G1 C1B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
-XS1D G1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS
+XS1D G1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS; minimum size held D above VSS in F31's run
 XC1 Y G1 X1 VSS sg13_hv_nmos w=32u l=1u ng=2 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
 XU1_0 X1 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU1_1 X1 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
@@ -45,7 +45,7 @@ XI2P C2B C2 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's com
 XI2N C2B C2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XS2P G2 C2B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
 XS2N G2 C2B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
-XS2D G2 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS
+XS2D G2 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS; minimum size held D above VSS in F31's run
 XC2 Y G2 X2 VSS sg13_hv_nmos w=64u l=1u ng=4 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
 XU2_0 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU2_1 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
@@ -56,7 +56,7 @@ XI3P C3B C3 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's com
 XI3N C3B C3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XS3P G3 C3B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
 XS3N G3 C3B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
-XS3D G3 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS
+XS3D G3 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS; minimum size held D above VSS in F31's run
 XC3 Y G3 X3 VSS sg13_hv_nmos w=128u l=1u ng=8 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
 XU3_0 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU3_1 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
@@ -71,7 +71,7 @@ XI4P C4B C4 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's com
 XI4N C4B C4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XS4P G4 C4B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
 XS4N G4 C4B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
-XS4D G4 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS
+XS4D G4 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS; minimum size held D above VSS in F31's run
 XC4 Y G4 X4 VSS sg13_hv_nmos w=256u l=1u ng=16 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
 XU4_0 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU4_1 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
@@ -94,7 +94,7 @@ XI5P C5B C5 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's com
 XI5N C5B C5 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XS5P G5 C5B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for CODE bit 1), gate charge only
 XS5N G5 C5B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
-XS5D G5 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS
+XS5D G5 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS; minimum size held D above VSS in F31's run
 XC5 Y G5 X5 VSS sg13_hv_nmos w=512u l=1u ng=32 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
 XU5_0 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
 XU5_1 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %

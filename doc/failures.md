@@ -569,3 +569,15 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   once; row pulse_cost stays on the open list. The levers left are in the circuit: fewer strobes
   (a narrower near gate, which moves the comparator's latency and offset rows) and fewer
   breakpoints at the clock's edges.
+
+## F35. Two pulse samples stop in the isolbox's diodes
+- Seen: the clean-clone CI of commit 30c8fc5 (F31's and F32's cells). `capacitive` at tt, samples
+  2 and 6, stopped with "timestep too small" in the diodes of the isolbox on sb_dac's Y, at 98.43
+  and 98.31 us, while the comparator strobes. All 49 pulse runs of the CI of commit b6dd61c had
+  finished; the draws of every sample moved with the two circuit changes.
+- Cause, in part: the same fragility as F24's at trtol 7. Both samples run through alone with
+  trtol 2 (net charge 0.0448 / 0.0446 %) and 4 (0.0445 / 0.0440 %), so the stop depends on where
+  trtol 3 happens to place the steps near the well's junctions, not on the circuit's behaviour.
+- Not fixed: choosing a trtol that suits this set of draws would only move the stop to other
+  samples. Row net_charge stands on the open list for the two samples; the isolbox placed on Y at
+  the top level (sb_dac_isolbox, a tool item) is where a lasting fix must start.

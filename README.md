@@ -104,8 +104,9 @@ Runs:
   (91.7 and 627 for commit b6dd61c; the trim bench now takes ~6 minutes of it, F33). Its one miss
   outside the open list, two pulse samples that stop in the isolbox's diodes (F24), was then
   listed. The same runs at commit ad1ef1e, where only the open list had changed, gave the same
-  figures and ended SIGNOFF OPEN (exit 0) in 45.7 minutes and 330 CPU-minutes: the machine's speed
-  varies that much between runs.
+  figures and ended SIGNOFF OPEN (exit 0) in 45.7 minutes and 330 CPU-minutes, and at commit
+  906c9e7 (comments and documents changed) in 33.5 minutes and 243 CPU-minutes: the machine's
+  speed varies that much between runs.
 - S: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0` with `--at load=5`,
   `--at load=6` and `--at load=4 --at code=16 --at pw=200 --at vdd=3.0` on the branch that brought
   F26's fix (sb_dac schematic, trtol 7).

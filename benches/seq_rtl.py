@@ -47,11 +47,13 @@ def main():
     except report.ReportError as error:
         raise SystemExit(f"seq_rtl: {error}; see {work}")
 
-    lines = report.failure_lines(bench_text) + report.failure_lines(reset_text)
+    for line in report.failure_lines(bench_text, ("failures of ",)):
+        print(line)
+    lines = report.failure_lines(bench_text, ("FAIL ",)) + report.failure_lines(reset_text, ("UNKNOWN ",))
     for line in lines[:SHOWN]:
         print(line)
     if len(lines) > SHOWN:
-        print(f"... {len(lines) - SHOWN} more lines in {work / 'bench.log'} and {work / 'reset.log'}")
+        print(f"... {len(lines) - SHOWN} more in {work / 'bench.log'} and {work / 'reset.log'}")
     print(f"testbench: {bench['pulses']} pulses, {bench['pairs']} pulse pairs, {bench['cycles']} cycles, "
           f"{bench['resets']} resets")
     print(f"reset test: {reset['samples']} output samples, {reset['unknown_before_reset']} output bits unknown before reset")

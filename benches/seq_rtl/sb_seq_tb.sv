@@ -68,7 +68,7 @@ module sb_seq_tb;
     M_IDLE, M_ARMED, M_CATH, M_GAP, M_DISCH, M_BRIDGE, M_OPEN, M_PASSIVE, M_SHORT
   } phase_t;
 
-  phase_t     ph = M_IDLE;
+  phase_t     phase = M_IDLE;
   int         left;        // cycles left in the phase, this one included
   int         anodic;      // cycle of the anodic phase, from 1
   int         hok_first;   // anodic cycle whose closing edge first saw HANDOVER_OK, 0 if none
@@ -79,7 +79,7 @@ module sb_seq_tb;
   logic [7:0] m_pw, m_gap, m_pdis, m_sdis;
 
   task automatic model_reset();
-    ph = M_IDLE;
+    phase = M_IDLE;
     left = 0;
     anodic = 0;
     hok_first = 0;
@@ -95,19 +95,19 @@ module sb_seq_tb;
     anodic = 1;
     hok_first = 0;
     if (m_pw == 8'd1) begin
-      ph = M_BRIDGE;
+      phase = M_BRIDGE;
       m_nho = 1'b1;
     end else begin
-      ph = M_DISCH;
+      phase = M_DISCH;
     end
   endtask
 
   task automatic enter_after_passive();
     if (m_sdis != 0) begin
-      ph = M_SHORT;
+      phase = M_SHORT;
       left = m_sdis;
     end else begin
-      ph = M_IDLE;
+      phase = M_IDLE;
     end
   endtask
 
@@ -119,7 +119,7 @@ module sb_seq_tb;
       return;
     end
 
-    idle = (ph == M_IDLE);
+    idle = (phase == M_IDLE);
     take = start && idle && pw != 0;
     if (take) begin
       m_nho = 1'b0;
@@ -130,20 +130,20 @@ module sb_seq_tb;
       m_cfg = 1'b1;
     end
 
-    case (ph)
+    case (phase)
       M_IDLE:
         if (take) begin
           {m_code, m_trim, m_pw, m_gap, m_pdis, m_sdis} = {code, trim, pw, gap, pdis, sdis};
-          ph = M_ARMED;
+          phase = M_ARMED;
         end
       M_ARMED: begin
-        ph = M_CATH;
+        phase = M_CATH;
         left = m_pw;
       end
       M_CATH:
         if (left > 1) left--;
         else if (m_gap != 0) begin
-          ph = M_GAP;
+          phase = M_GAP;
           left = m_gap;
         end else enter_anodic();
       M_GAP:
@@ -153,18 +153,18 @@ module sb_seq_tb;
         if (handover_ok && hok_first == 0) hok_first = anodic;
         anodic++;
         if (hok_first != 0 && anodic >= hok_first + 3) begin
-          ph = M_BRIDGE;
+          phase = M_BRIDGE;
         end else if (anodic == m_pw) begin
-          ph = M_BRIDGE;
+          phase = M_BRIDGE;
           if (hok_first == 0) m_nho = 1'b1;
         end
       end
       M_BRIDGE:
         if (anodic < m_pw) anodic++;
-        else ph = M_OPEN;
+        else phase = M_OPEN;
       M_OPEN:
         if (m_pdis != 0) begin
-          ph = M_PASSIVE;
+          phase = M_PASSIVE;
           left = m_pdis;
         end else enter_after_passive();
       M_PASSIVE:
@@ -172,8 +172,8 @@ module sb_seq_tb;
         else enter_after_passive();
       M_SHORT:
         if (left > 1) left--;
-        else ph = M_IDLE;
-      default: ph = M_IDLE;
+        else phase = M_IDLE;
+      default: phase = M_IDLE;
     endcase
   endtask
 
@@ -185,7 +185,7 @@ module sb_seq_tb;
   task model_outputs();
     {e_ahi, e_alo, e_avl, e_adac, e_rhi, e_rlo, e_rdac, e_dump, e_cen, e_daen} = '0;
     e_handover = 1'b0;
-    case (ph)
+    case (phase)
       M_IDLE:    {e_alo, e_rlo} = 2'b11;
       M_ARMED:   {e_ahi, e_rhi, e_dump, e_daen} = 4'b1111;
       M_CATH:    {e_adac, e_rhi, e_daen} = 3'b111;
@@ -201,7 +201,7 @@ module sb_seq_tb;
       M_SHORT:   {e_alo, e_rlo} = 2'b11;
       default:   ;
     endcase
-    case (ph)
+    case (phase)
       M_IDLE, M_ARMED:    e_state = 3'd0;
       M_CATH:             e_state = 3'd1;
       M_GAP:              e_state = 3'd2;
@@ -251,7 +251,7 @@ module sb_seq_tb;
     failures++;
     failed[which]++;
     $display("FAIL %0.3f ns, %s: %s (model: %s, anodic cycle %0d of %0d, BELOW %b, HANDOVER_OK %b)",
-               $time / 1000.0, test_name, what, phase_name(ph), anodic, m_pw, below, handover_ok);
+               $time / 1000.0, test_name, what, phase_name(phase), anodic, m_pw, below, handover_ok);
   endtask
 
   task automatic compare(input int which, input logic [7:0] got, input logic [7:0] want,
@@ -268,7 +268,7 @@ module sb_seq_tb;
     model_outputs();
     checks += 17;
     if (outs === {e_ahi, e_alo, e_avl, e_adac, e_rhi, e_rlo, e_rdac, e_dump, e_cen, e_daen, m_code,
-                  m_trim, ph != M_IDLE, e_state, e_handover, m_nho, m_cfg}) begin
+                  m_trim, phase != M_IDLE, e_state, e_handover, m_nho, m_cfg}) begin
       for (int i = 0; i < 17; i++) wrong[i] = 1'b0;
       return;
     end
@@ -284,7 +284,7 @@ module sb_seq_tb;
     compare(9, dac_en, e_daen, where);
     compare(10, code_q, m_code, where);
     compare(11, trim_q, m_trim, where);
-    compare(12, busy, ph != M_IDLE, where);
+    compare(12, busy, phase != M_IDLE, where);
     compare(13, state, e_state, where);
     compare(14, handover, e_handover, where);
     compare(15, no_handover, m_nho, where);
@@ -383,9 +383,9 @@ module sb_seq_tb;
 
   // Keeps an event at least 1 ns from a rising edge, where the model and the DUT would race.
   function automatic longint off_edge(input longint at);
-    longint phase = at % PERIOD;
-    if (phase < NS) return at - phase + NS;
-    if (phase > PERIOD - NS) return at - phase + PERIOD - NS;
+    longint offset = at % PERIOD;
+    if (offset < NS) return at - offset + NS;
+    if (offset > PERIOD - NS) return at - offset + PERIOD - NS;
     return at;
   endfunction
 
@@ -579,21 +579,21 @@ module sb_seq_tb;
           4: pdis = c_value[i];
           default: sdis = c_value[i];
         endcase
-    if (since_start > p_hold + 1 && ph == M_IDLE && !start && held == 0 && rst_n && !reset_pending())
+    if (since_start > p_hold + 1 && phase == M_IDLE && !start && held == 0 && rst_n && !reset_pending())
       pulse_done = 1'b1;
   endtask
 
   function automatic bit reset_due();
-    if (!reset_armed || ph != phase_t'(p_reset_phase)) return 1'b0;
-    if (ph == M_DISCH && p_reset_step == 1) return below;
-    if (ph == M_DISCH && p_reset_step == 2) return below && handover_ok;
+    if (!reset_armed || phase != phase_t'(p_reset_phase)) return 1'b0;
+    if (phase == M_DISCH && p_reset_step == 1) return below;
+    if (phase == M_DISCH && p_reset_step == 2) return below && handover_ok;
     return 1'b1;
   endfunction
 
   function automatic bit disch_next();
     if (!rst_n || held > 0) return 1'b0;
-    if (ph == M_CATH) return left == 1 && m_gap == 0 && m_pw > 1;
-    if (ph == M_GAP) return left == 1 && m_pw > 1;
+    if (phase == M_CATH) return left == 1 && m_gap == 0 && m_pw > 1;
+    if (phase == M_GAP) return left == 1 && m_pw > 1;
     return 1'b0;
   endfunction
 
@@ -609,12 +609,12 @@ module sb_seq_tb;
     post(tick + HALF, K_FALL, 0, 1'b0);
     post(tick + pick(50, 950) * NS, K_SYNC, 0, 1'b0);
 
-    if (ph == M_DISCH && phase_before != M_DISCH) plan_discharge(tick);
-    if (was_disch && ph != M_DISCH) clear_comparator(tick);
-    was_disch = (ph == M_DISCH);
-    phase_before = ph;
+    if (phase == M_DISCH && phase_before != M_DISCH) plan_discharge(tick);
+    if (was_disch && phase != M_DISCH) clear_comparator(tick);
+    was_disch = (phase == M_DISCH);
+    phase_before = phase;
 
-    if (p_noise && ph != M_DISCH && !disch_next()) begin
+    if (p_noise && phase != M_DISCH && !disch_next()) begin
       if (chance(20)) post(tick + pick(70, 980) * NS, K_BELOW, pick(0, 1), 1'b0);
       if (chance(20)) post(tick + pick(70, 980) * NS, K_HOK, pick(0, 1), 1'b0);
     end
@@ -734,7 +734,7 @@ module sb_seq_tb;
       11: begin test_name = "HANDOVER_OK in anodic cycle pw-3"; p_pw = 12; p_below_cycle = -3; p_below_at = 200 * NS; end
       12: begin test_name = "HANDOVER_OK in anodic cycle pw-2"; p_pw = 12; p_below_cycle = -2; p_below_at = 200 * NS; end
       13: begin test_name = "HANDOVER_OK in anodic cycle pw-1"; p_pw = 12; p_below_cycle = -1; p_below_at = 200 * NS; end
-      14: begin test_name = "HANDOVER_OK in the last anodic cycle"; p_pw = 12; p_below_cycle = 0; p_below_at = 200 * NS; end
+      14: begin test_name = "BELOW due only in the last anodic cycle"; p_pw = 12; p_below_cycle = 0; p_below_at = 200 * NS; end
       15: begin test_name = "HANDOVER_OK 1 ns before an edge"; p_pw = 8; p_below_cycle = 2; p_below_at = 500 * NS;
                 p_hok_after = 499 * NS; end
       16: begin test_name = "HANDOVER_OK 1 ns after an edge"; p_pw = 8; p_below_cycle = 2; p_below_at = 500 * NS;

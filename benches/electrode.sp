@@ -137,7 +137,7 @@ let iau = abs(i_s4)*1e6
 * handover
 meas tran t_h when v(A_HI)=th rise=2
 let hus = (t_h - t_a0)*1e6
-let tnh = t_a1 - 0.5u
+let tnh = t_a1 + 0.5u
 meas tran nhv find v(NO_HANDOVER) at=$&tnh
 let nh = floor(nhv/dvm + 0.5)
 

@@ -22,7 +22,7 @@ sprig-bridge pulse bench: one cathodic-then-anodic pulse pair of the whole macro
 *   below_us         from the anodic phase's start to BELOW (ELA leaves VSS for V_LO)
 *   handover_us      from the anodic phase's start to the handover (A_HI rising)
 *   i_cath_ua, i_anod_ua  electrode current 1 us before the end of each phase
-*   no_handover      the sequencer's flag at the end of BRIDGE (1: HANDOVER_OK never rose)
+*   no_handover      the sequencer's flag 0.5 us after BRIDGE ends (1: HANDOVER_OK never rose)
 *   tran_points      accepted time points of the run
 * Tolerances (stated, design review R8): method gear, reltol 1e-4, abstol 100 pA, vntol 1 uV,
 * chgtol 1e-16, trtol 3, largest step 50 ns. reltol is looser than the plan's 1e-5; the convergence
@@ -166,7 +166,7 @@ meas tran dmina min v(XDUT.D) from=$&t_a0 to=$&t_h
 let hus = (t_h - t_a0)*1e6
 meas tran t_vl when v(A_VL)=th rise=1
 let bus = (t_vl - t_a0)*1e6
-let tnh = t_a1 - 0.5u
+let tnh = t_a1 + 0.5u
 meas tran nhv find v(NO_HANDOVER) at=$&tnh
 let nh = floor(nhv/dvm + 0.5)
 echo "net_charge_pct = $&net"

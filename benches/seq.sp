@@ -88,7 +88,7 @@ meas tran m_a_vl_min min v(a_vl) from=t_vl+2n to=t_b2
 let a_vl_min_v = m_a_vl_min
 meas tran m_cen_min min v(comp_en) from=t_dis+2n to=t_hi
 let comp_en_min_v = m_cen_min
-meas tran nho_v find v(no_handover) at=115.5u
+meas tran nho_v find v(no_handover) at=116.5u
 let no_handover = nho_v gt h
 * Forbidden pairs, on every accepted time point
 let ov = ((v(a_hi) gt h) and (v(a_lo) gt h)) or ((v(r_hi) gt h) and (v(r_lo) gt h))
@@ -120,7 +120,7 @@ meas tran n_dis when v(r_dac)=h2 rise=1
 meas tran n_ano_end when v(r_dac)=h2 fall=1
 meas tran n_hi when v(a_hi)=h2 rise=2
 meas tran n_below_max max v(below) from=0 to=130u
-meas tran n_nho_v find v(no_handover) at=115.5u
+meas tran n_nho_v find v(no_handover) at=116.5u
 meas tran n_alo_idle find v(a_lo) at=3u
 meas tran n_code5 find v(code5) at=10u
 let nh_cath_us = (n_cath_f - n_cath_r)*1e6

@@ -65,6 +65,8 @@ module sb_seq (
   logic       hen_q, hen_n;          // enables HANDOVER_OK -> A_HI, to the end of BRIDGE
   logic       ho_q, ho_n;            // registered handover (to the end of BRIDGE)
   logic       nho_q, nho_n;          // sticky no_handover
+  logic       frc_q, frc_n;          // last anodic cycle forced to the bridge
+  logic       hseen_q, hseen_n;      // HANDOVER_OK sampled in this discharge
   logic       cfg_q, cfg_n;          // sticky cfg_err
   row_t       row_q, row_n;
   logic       hs1, hs2;              // HANDOVER_OK synchroniser
@@ -93,6 +95,8 @@ module sb_seq (
     hen_n    = hen_q;
     ho_n     = ho_q;
     nho_n    = accept ? 1'b0 : nho_q;
+    frc_n    = frc_q;
+    hseen_n  = hseen_q | hs1;
     cfg_n    = accept ? 1'b0 : (cfg_q || pw_zero || cfg_change);
 
     unique case (st_q)
@@ -140,7 +144,7 @@ module sb_seq (
           // through the electrode
           st_n   = BRIDGE;
           ho_n   = 1'b1;
-          nho_n  = 1'b1;
+          frc_n  = 1'b1;
           d1en_n = 1'b0;
         end
       end
@@ -149,8 +153,12 @@ module sb_seq (
         if (cnt_q != 8'd0) begin
           cnt_n = cnt_q - 8'd1;
         end else begin
+          // A HANDOVER_OK in the two cycles before the forced edge reaches the state only after
+          // it, so no_handover is decided here, once every sample up to that edge has been seen
+          if (frc_q && !(hseen_q || hs1)) nho_n = 1'b1;
           st_n     = PASSIVE;
           pfirst_n = 1'b1;
+          frc_n    = 1'b0;
           d1en_n   = 1'b0;
           d1m_n    = 1'b0;
           hen_n    = 1'b0;
@@ -218,6 +226,8 @@ module sb_seq (
       hen_q    <= 1'b0;
       ho_q     <= 1'b0;
       nho_q    <= 1'b0;
+      frc_q    <= 1'b0;
+      hseen_q  <= 1'b0;
       cfg_q    <= 1'b0;
       row_q    <= ROW_IDLE;
       hs1      <= 1'b0;
@@ -239,9 +249,11 @@ module sb_seq (
       hen_q    <= hen_n;
       ho_q     <= ho_n;
       nho_q    <= nho_n;
+      frc_q    <= frc_n;
+      hseen_q  <= hseen_n & !hflush;
       cfg_q    <= cfg_n;
       row_q    <= row_n;
-      hs1      <= handover_ok & !hflush;
+      hs1      <= handover_ok & below & !hflush;
       hs2      <= hs1 & !hflush;
       if (accept) begin
         code_r <= code;

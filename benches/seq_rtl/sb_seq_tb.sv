@@ -61,9 +61,9 @@ module sb_seq_tb;
   // ---- REFERENCE MODEL ------------------------------------------------------------------
   // The sequence table with the discharge in two steps: DISCH holds ELA on VSS, BELOW moves it
   // to V_LO, and HANDOVER_OK with BELOW hands over to the bridge at once. The state follows
-  // HANDOVER_OK sampled at an edge of the discharge two edges later. If HANDOVER_OK has not
+  // HANDOVER_OK (with BELOW) sampled at an edge of the discharge two edges later. If it has not
   // been sampled by the edge that starts the anodic phase's last cycle, that cycle is forced to
-  // the bridge and no_handover is set.
+  // the bridge, and no_handover is set as the phase ends.
   typedef enum int {
     M_IDLE, M_ARMED, M_CATH, M_GAP, M_DISCH, M_BRIDGE, M_OPEN, M_PASSIVE, M_SHORT
   } phase_t;
@@ -72,6 +72,7 @@ module sb_seq_tb;
   int         left;        // cycles left in the phase, this one included
   int         anodic;      // cycle of the anodic phase, from 1
   int         hok_first;   // anodic cycle whose closing edge first saw HANDOVER_OK, 0 if none
+  bit         nho_due;     // forced with no HANDOVER_OK seen: no_handover as the phase ends
   int         held;        // edges still held in reset after RST_N rose
   logic       m_nho, m_cfg;
   logic [5:0] m_code;
@@ -83,6 +84,7 @@ module sb_seq_tb;
     left = 0;
     anodic = 0;
     hok_first = 0;
+    nho_due = 0;
     held = 2;
     m_nho = 1'b0;
     m_cfg = 1'b0;
@@ -94,6 +96,7 @@ module sb_seq_tb;
   task automatic enter_anodic();
     anodic = 1;
     hok_first = 0;
+    nho_due = 0;
     if (m_pw == 8'd1) begin
       phase = M_BRIDGE;
       m_nho = 1'b1;
@@ -150,18 +153,21 @@ module sb_seq_tb;
         if (left > 1) left--;
         else enter_anodic();
       M_DISCH: begin
-        if (handover_ok && hok_first == 0) hok_first = anodic;
+        if (handover_ok && below && hok_first == 0) hok_first = anodic;
         anodic++;
         if (hok_first != 0 && anodic >= hok_first + 3) begin
           phase = M_BRIDGE;
         end else if (anodic == m_pw) begin
           phase = M_BRIDGE;
-          if (hok_first == 0) m_nho = 1'b1;
+          nho_due = (hok_first == 0);
         end
       end
       M_BRIDGE:
         if (anodic < m_pw) anodic++;
-        else phase = M_OPEN;
+        else begin
+          phase = M_OPEN;
+          if (nho_due) m_nho = 1'b1;
+        end
       M_OPEN:
         if (m_pdis != 0) begin
           phase = M_PASSIVE;

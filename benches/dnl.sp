@@ -42,5 +42,8 @@ echo "dnl_lsb = $&dnl"
 echo "inl_lsb = $&inl"
 echo "fs_ua = $&fs"
 echo "vset_v = $&vset"
+* DATASHEET PLOT DATA
+set wr_vecnames
+wrdata dnl_codes.txt cur
 .endc
 .end

@@ -194,5 +194,13 @@ echo "i_cath_ua = $&icu"
 echo "i_anod_ua = $&iau"
 echo "no_handover = $&nh"
 echo "tran_points = $&npts"
+* DATASHEET PLOT DATA
+* after every figure is printed; five digits keep the waveform file near 1 MB
+echo "t_arm t_c0 t_c1 t_a0 t_below t_handover t_a1" > pulse_phases.txt
+echo "$&t_arm $&t_c0 $&t_c1 $&t_a0 $&t_vl $&t_h $&t_a1" >> pulse_phases.txt
+set numdgt=5
+set wr_singlescale
+set wr_vecnames
+wrdata pulse_wave.txt v(ELA) v(ELR) v(XDUT.D) i(VSENSE)
 .endc
 .end

@@ -161,6 +161,8 @@ def test_place_between_markers():
     "row,where,value,unit,netlist\n",
     VALUES.replace("settling,ff_hot,0.33,%", "settling,ff_hot,0.33,V"),
     VALUES + "unknown_row,tt,1.0,%,schematic\n",
+    VALUES.replace("row,where,value,unit,netlist", "row,where,value,netlist,unit"),
+    VALUES.replace(",%,", ",mV,"),
 ])
 def test_missing_or_garbled_values_fail(tmp_path, values):
     run, config = make_run(tmp_path, values=values)
@@ -177,6 +179,7 @@ def test_missing_or_garbled_values_fail(tmp_path, values):
     TABLE.replace("| Row |", "| Name |"),
     TABLE.replace("|---|---|---|---|---|---|---|---|", "| a | b | c | d | e | f | g | h |"),
     TABLE.replace("Untrimmed DNL over all codes |", "Untrimmed DNL |"),
+    TABLE.replace("The model's current, each phase", "The model's current"),
     TABLE.replace("| met on the schematic |\n| Current", "|\n| Current"),
 ])
 def test_missing_or_garbled_table_fails(tmp_path, table):

@@ -39,6 +39,8 @@ def main():
     settings += [("cath", code, 63, av0, dv) for dv in dvdds]
     r = run(deck(header, netlist, settings, "r10k"), "corner", work)
     fs = [r[("cath", 2 + k)] for k in range(16)]
+    (work / "trim_fs.csv").write_text("trim,fs_ua,picked\n" + "".join(
+        f"{k},{current * 1e6:.5f},{int(k == code)}\n" for k, current in enumerate(fs)))
     print(f"untrimmed_error_pct = {trimlib.error_pct(fs[8], TARGET):.4f}")
     print(f"untrimmed_error_pct = {trimlib.error_pct(r[('anod', 0)], TARGET):.4f}")
     print(f"trimmed_error_pct = {trimlib.error_pct(fs[code], TARGET):.4f}")

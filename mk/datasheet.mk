@@ -2,7 +2,8 @@
 # each run by signoff into its own folder under build/plots/. A run is repeated only when its
 # sources change; a failed run leaves no values.csv behind, so it is never taken for a result.
 # make datasheet RUN=build/signoff/sprig_bridge: the electrical-characteristics table of
-# doc/datasheet.md from a sign-off run's spec/values.csv and spec/table.md.
+# doc/datasheet.md from a sign-off run's spec/values.csv and spec/table.md; CONFIG names the
+# configuration that made the run when it is not signoff/sprig_bridge.toml.
 PLOTS_DIR := build/plots
 PLOT_SAMPLES := 20
 PLOT_RUNS := $(PLOTS_DIR)/pulse/spec/values.csv $(PLOTS_DIR)/dnl/spec/values.csv $(PLOTS_DIR)/trim/spec/values.csv
@@ -28,4 +29,4 @@ $(PLOTS_DIR)/trim/spec/values.csv: benches/trim.py benches/trimlib.py scripts/tr
 
 datasheet:
 	@test -n "$(RUN)" || { echo "usage: make datasheet RUN=build/signoff/sprig_bridge"; exit 2; }
-	python3 doc/datasheet_data.py $(RUN)
+	python3 doc/datasheet_data.py $(RUN) --config $(CONFIG)

@@ -581,3 +581,40 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - Not fixed: choosing a trtol that suits this set of draws would only move the stop to other
   samples. Row net_charge stands on the open list for the two samples; the isolbox placed on Y at
   the top level (sb_dac_isolbox, a tool item) is where a lasting fix must start.
+
+## F36. no_handover set although HANDOVER_OK came in time
+- Seen: the sequencer's testbench (`signoff sim signoff/sprig_bridge.toml seq_rtl --corner tt`,
+  its first run) failed 160 of 3 193 624 checks, every one on `no_handover`: an anodic phase whose
+  HANDOVER_OK came one or two cycles before its last cycle, and every anodic phase of pw 2 or 3,
+  raised the flag although A_HI had closed at once through the asynchronous term.
+- Cause: the state follows HANDOVER_OK through two flops, and the last anodic cycle is forced to
+  the bridge before the second flop can take over, so the forced branch set the flag on its own.
+  The flag is meant for a phase whose HANDOVER_OK never came (design review R21: a flag that
+  reports a fault that is not there).
+- Fix: the forced branch only notes that it forced the cycle. The flag is decided as BRIDGE ends,
+  from every HANDOVER_OK sample up to the forced edge (a sticky copy of the first synchroniser
+  stage), so it rises one cycle later than before and the pulse, electrode and seq benches read it
+  0.5 us after BRIDGE. The synchroniser also takes HANDOVER_OK with BELOW, as the asynchronous
+  term does, so a HANDOVER_OK without BELOW can never hand over from ELA on VSS. The testbench's
+  model states the same rule; its run then gave 0 failures in 3 345 867 checks.
+
+## F37. Icarus cannot read the sequencer's struct patterns
+- Seen: Icarus Verilog 13 stops on `rtl/sb_seq.sv` at the packed-struct assignment pattern of the
+  IDLE row.
+- Fix: the testbench and the reset test simulate Yosys's `read_slang` elaboration of the RTL,
+  written out as plain Verilog after `proc` (the front end that the flow synthesises from), still
+  in Icarus with its four-state values, so an unknown output after reset shows as X.
+
+## F38. Settings that the sequencer's flow needed
+- A 140 um die was 100.9 % full and global placement stopped (GPL-0301): sb_seq maps to 536 cells
+  and 8750 um2. The die is 190 um with a 150 um core.
+- Detailed routing took 226 CPU-seconds at a placement density of 0.60. A site of padding and a
+  density of 0.35 spread the cells and halve it (~105 CPU-seconds); two sites gained nothing.
+- At a clock buffer distance of 100 um the root buffer drove 16 leaves, over Liberty's fanout
+  limit of 8. 50 um keeps it within.
+- `sta::max_fanout_violation_count` crashes openroad unless `report_check_types` has run first,
+  and `drt::check_drc` run after `extract_parasitics` reported 3632 false violations (0 before),
+  so benches/seq_flow_sta.tcl checks the layout before it extracts.
+- `set_max_delay` to an output port subtracts the port's output delay (-980 ns of slack with the
+  host's 200 ns budget). The commands, which nothing samples on an edge, have no external delay
+  and a 10 ns bound from the clock instead.

@@ -54,7 +54,8 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - serious
      - sb_seq registers code, trim and the counts on an accepted start; changes while busy set
        ``cfg_err``.
-     - the RTL testbench is open
+     - row ``seq_bench``: the testbench ``seq_rtl`` changes CODE, TRIM and the counts while busy and
+       checks ``cfg_err`` and that both phases of every pair run the registered code and pw
    * - R7
      - A clock stopped in CATH holds the current path.
      - serious

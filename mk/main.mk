@@ -33,10 +33,3 @@ check: cosim
 	grep -vE '^\s*(#|$$)' signoff/pending; \
 	if [ $$rc -eq 0 ]; then rc=$$lrc; fi; \
 	exit $$rc
-
-# Not built yet: it says so and fails, so that no script takes its silence for a result.
-.PHONY: model
-model:
-	@echo "make model: not built yet. The Python error and noise model (model/, LOAD=$(LOAD)) is on"
-	@echo "the open list in signoff/pending."
-	@exit 2

@@ -127,10 +127,10 @@ def report(here, load, rate, result, dies):
         ("corner, load", f"{here.name}, {load.name}"),
         ("pulse pairs, rate", f"{len(result.residual)} at {rate:g} a second"),
         ("net charge, first pair", f"{result.first.net_charge_pct:+.4f} % of {q * 1e9:.3f} nC"),
-        ("net charge, all pairs", f"mean {np.mean(net_pct):+.4f} %, largest |{np.max(np.abs(net_pct)):.4f}| %"),
+        ("net charge, all pairs", f"mean {np.mean(net_pct):+.4f} %, largest magnitude {np.max(np.abs(net_pct)):.4f} %"),
         ("net charge noise a pair (.noise estimate)", f"{result.noise * 1e12:.3f} pC rms"),
-        ("residual at START, last / largest", f"{result.residual[-1] * 1e3:+.4f} / "
-                                              f"{np.max(np.abs(result.residual)) * 1e3:.4f} mV"),
+        ("V(Cdl) left at START, last / largest", f"{result.residual[-1] * 1e6:+.3f} / "
+                                                 f"{np.max(np.abs(result.residual)) * 1e6:.3f} uV"),
         ("handover, first pair", f"{result.first.handover * 1e6:.3f} us"
                                  f"{' (forced: no_handover)' if result.first.forced else ''}"),
         ("ELR above AVDD at the handover", f"{result.first.elr_above * 1e3:.1f} mV"),

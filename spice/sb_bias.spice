@@ -57,7 +57,7 @@ XGCP GCM T2B IREF IREF sg13_hv_pmos w=0.5u l=4u
 XGCQ GC T3B GCM IREF sg13_hv_pmos w=0.5u l=4u
 XGCN GC T2B VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XGCO GC T3B VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-*--- 15 trim elements, each 2u/25u (sigma(I)/I ~0.6 %), each with a 1u/2u cascode
+*--- 15 trim elements, each 2u/25u (sigma(I)/I ~1.0 % in the model bench's mismatch decks at tt), each with a 1u/2u cascode
 XE0C SUM G0 E0 VSS sg13_hv_nmos w=1u l=2u
 XE0  E0 XIN VSS VSS sg13_hv_nmos w=2u l=25u
 XE1C SUM G1 E1 VSS sg13_hv_nmos w=1u l=2u

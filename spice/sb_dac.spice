@@ -30,7 +30,7 @@ XS0P G0 C0B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for COD
 XS0N G0 C0B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
 XS0D G0 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS; minimum size held D above VSS in F31's run
 XC0 Y G0 X0 VSS sg13_hv_nmos w=16u l=1u ng=1 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
-XU0_0 X0 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU0_0 X0 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
 * group 1: 2 unit(s)
 XI1P C1B C1 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's complement
 XI1N C1B C1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
@@ -38,8 +38,8 @@ XS1P G1 C1B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for COD
 XS1N G1 C1B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
 XS1D G1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS; minimum size held D above VSS in F31's run
 XC1 Y G1 X1 VSS sg13_hv_nmos w=32u l=1u ng=2 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
-XU1_0 X1 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU1_1 X1 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU1_0 X1 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU1_1 X1 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
 * group 2: 4 unit(s)
 XI2P C2B C2 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's complement
 XI2N C2B C2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
@@ -47,10 +47,10 @@ XS2P G2 C2B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for COD
 XS2N G2 C2B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
 XS2D G2 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS; minimum size held D above VSS in F31's run
 XC2 Y G2 X2 VSS sg13_hv_nmos w=64u l=1u ng=4 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
-XU2_0 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU2_1 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU2_2 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU2_3 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU2_0 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU2_1 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU2_2 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU2_3 X2 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
 * group 3: 8 unit(s)
 XI3P C3B C3 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's complement
 XI3N C3B C3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
@@ -58,14 +58,14 @@ XS3P G3 C3B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for COD
 XS3N G3 C3B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
 XS3D G3 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS; minimum size held D above VSS in F31's run
 XC3 Y G3 X3 VSS sg13_hv_nmos w=128u l=1u ng=8 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
-XU3_0 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU3_1 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU3_2 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU3_3 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU3_4 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU3_5 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU3_6 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU3_7 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU3_0 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU3_1 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU3_2 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU3_3 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU3_4 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU3_5 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU3_6 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU3_7 X3 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
 * group 4: 16 unit(s)
 XI4P C4B C4 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's complement
 XI4N C4B C4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
@@ -73,22 +73,22 @@ XS4P G4 C4B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for COD
 XS4N G4 C4B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
 XS4D G4 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS; minimum size held D above VSS in F31's run
 XC4 Y G4 X4 VSS sg13_hv_nmos w=256u l=1u ng=16 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
-XU4_0 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU4_1 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU4_2 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU4_3 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU4_4 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU4_5 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU4_6 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU4_7 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU4_8 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU4_9 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU4_10 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU4_11 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU4_12 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU4_13 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU4_14 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU4_15 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU4_0 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU4_1 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU4_2 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU4_3 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU4_4 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU4_5 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU4_6 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU4_7 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU4_8 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU4_9 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU4_10 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU4_11 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU4_12 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU4_13 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU4_14 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU4_15 X4 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
 * group 5: 32 unit(s)
 XI5P C5B C5 DVDD DVDD sg13_hv_pmos w=1u l=0.5u ; DVDD inverter: the select's complement
 XI5N C5B C5 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
@@ -96,38 +96,38 @@ XS5P G5 C5B VCNE VCNE sg13_hv_pmos w=1u l=0.5u ; cascode-gate select (on for COD
 XS5N G5 C5B VSS VSS sg13_hv_nmos w=1u l=0.5u ; cascode-gate off (CODE bit 0)
 XS5D G5 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; disabled: cascode gate to VSS; minimum size held D above VSS in F31's run
 XC5 Y G5 X5 VSS sg13_hv_nmos w=512u l=1u ng=32 ; group cascode, 16u/1u per unit: weak inversion at Iu, Vdsat ~0.1 V; it sees only Y - x
-XU5_0 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_1 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_2 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_3 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_4 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_5 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_6 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_7 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_8 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_9 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_10 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_11 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_12 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_13 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_14 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_15 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_16 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_17 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_18 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_19 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_20 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_21 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_22 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_23 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_24 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_25 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_26 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_27 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_28 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_29 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_30 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
-XU5_31 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2 for sigma(I)/I ~1.3 %
+XU5_0 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_1 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_2 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_3 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_4 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_5 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_6 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_7 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_8 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_9 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_10 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_11 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_12 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_13 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_14 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_15 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_16 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_17 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_18 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_19 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_20 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_21 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_22 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_23 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_24 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_25 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_26 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_27 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_28 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_29 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_30 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
+XU5_31 X5 VBN VSS VSS sg13_hv_nmos w=4u l=4u ; unit 4u/4u: moderate inversion at 1.587 uA, 16 um2, sigma(I)/I 1.6-1.7 % (the model bench's mismatch decks at tt)
 * OUTPUT CASCODE
 * XK takes D's swing, so the group cascodes see only Y - x (~0.25 V). Its body is its source Y, in
 * an isolated p-well: the impact-ionisation current of a device with 2-3 V across it then flows back

@@ -86,8 +86,11 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
    * - R11
      - A model that picks its own trim code flips it near a boundary.
      - major
-     - The model takes the trim procedure's code.
-     - the model is open
+     - The model takes the trim procedure's code; its full scale comes from sb_dac's current along
+       a Vds axis at the same corner, with D solved through the bridge's switch resistances.
+     - row ``model`` (every corner) and row ``model_code`` (its own law's code against the
+       procedure's, every corner); planted fault ``model_trim_element_long`` fails row
+       ``model_trim_inl``
    * - R12
      - A VSS path shared by A_LO and the DAC's sources shifts the DAC in DISCH.
      - major

@@ -618,3 +618,20 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - `set_max_delay` to an output port subtracts the port's output delay (-980 ns of slack with the
   host's 200 ns budget). The commands, which nothing samples on an edge, have no external delay
   and a 10 ns bound from the clock instead.
+
+## F39. The model's first block decks and integrator
+- The comparator deck at ss_hot (blanking 280 ns) gave only two strobes before BELOW, and
+  HANDOVER_OK came after the run's end. The ramp now starts at 350 ns and the run lasts 0.95 us.
+- The mismatch deck with 16 sb_bias and the sb_dac copies in one matrix took 57 s for 99 Newton
+  iterations. It is two decks now, the bias copies starting from the nominal operating point
+  (.nodeset): 15 iterations.
+- Sweeping CODE 0 to 63 took 14.6 s (about 5000 iterations). The group currents are read from the
+  group cascodes' device currents during the D sweep instead.
+- Pulse integration: on the open electrode one 0.5 us step carried V(Cdl) to 22 V, and applying the
+  pads' charge steps apart from V(Cdl) sent it to -14 V; the step is now cut while V would move more
+  than 20 mV, and each step is solved together with V(Cdl). On the shorted electrode the
+  trapezoid rule for the charge through Rct (a 1 ps time constant) gave 38 nC a phase; the exact
+  integral of the linearised step replaced it.
+- The model's tests first used `pytest.approx` with its default absolute floor of 1e-12, under
+  which charges and noise of 1e-13 to 1e-9 passed with a planted factor of two. They now compare
+  with no absolute floor.

@@ -103,6 +103,18 @@ def test_where_fields():
             dd.parse_where(bad, CORNERS)
 
 
+def test_a_statistic_over_samples():
+    assert dd.parse_where("tt, sigma of 10 samples", CORNERS) == ("tt", None, "sigma of 10 samples")
+    assert dd.parse_where("ss_hot, mean of 20 samples", CORNERS) == ("ss_hot", None, "mean of 20 samples")
+    for bad in ("nokit, sigma of 10 samples", "tt, sigma of ten samples", "tt, median of 10 samples",
+                "tt, sigma 10 samples", "tt,"):
+        with pytest.raises(dd.DataError):
+            dd.parse_where(bad, CORNERS)
+    row = dd.summary(entries(("tt, sigma of 10 samples", 2.9)), CORNERS)
+    assert (row["min"], row["typ"], row["max"]) == ("2.9", "2.9", "2.9")
+    assert dd.over_text(row) == "tt; sigma of 10 samples; 1 value"
+
+
 def test_over_names_corners_conditions_and_samples():
     rows = [("tt load=0.0", 1), ("tt load=1.0", 2), ("ss_hot load=0.0", 3), ("tt load=0.0", 4)]
     assert dd.over_text(dd.summary(entries(*rows), CORNERS)) == "tt, ss_hot; load=0.0, load=1.0; 4 values"

@@ -56,12 +56,15 @@ is forced to the bridge and no_handover is set.
 
 ## Results
 
+The integrator's datasheet, with the pins, the command sequence, the electrical characteristics over
+the four corners, power, area, the noise estimate and the trim procedure, is `doc/datasheet.md`.
+
 The macro's benches hold sb_dac as drawn and extracted (with the isolbox of its isolated p-well
 on its Y pin, which the extraction leaves out) and the other blocks as schematics with estimated
 wire loads. sb_bridge is drawn too, and its own rows are held on its extracted netlist (see Layout
 below). Every row of the specification over all corners and mismatch samples is judged by `make
 check`; what it does not meet yet is listed in `signoff/pending`. Most figures come from the
-clean-clone CI of commit 30c8fc5 (run CI below); each other figure names its run.
+clean-clone CI of commit a326191 (run CI below); each other figure names its run.
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -98,15 +101,16 @@ clean-clone CI of commit 30c8fc5 (run CI below); each other figure names its run
 | net charge with 5 ohm between the DAC's star and sb_bias's ground, tt | 0.0442 % (0.0444 % without) | moves < 0.02 % (R12) | M |
 
 Runs:
-- CI: the clean-clone `.ci/run` of commit 30c8fc5 on this 8-core machine with an empty HOME
-  (`make check`; figures read from its run logs in `build/signoff/sprig_bridge/spec/`). It took
-  64.1 minutes and 462 CPU-minutes (user time), over the plan's 45 minutes and 200 CPU-minutes
-  (91.7 and 627 for commit b6dd61c; the trim bench now takes ~6 minutes of it, F33). Its one miss
-  outside the open list, two pulse samples that stop in the isolbox's diodes (F24), was then
-  listed. The same runs at commit ad1ef1e, where only the open list had changed, gave the same
-  figures and ended SIGNOFF OPEN (exit 0) in 45.7 minutes and 330 CPU-minutes, and at commit
-  906c9e7 (comments and documents changed) in 33.5 minutes and 243 CPU-minutes: the machine's
-  speed varies that much between runs.
+- CI: the clean-clone `.ci/run` of commit a326191 on this 8-core machine with an empty HOME
+  (`make check`; figures read from its run logs and `spec/values.csv` in
+  `build/signoff/sprig_bridge/`). It ended SIGNOFF OPEN (exit 0; every miss on the open list, the
+  four planted faults caught) in 117.7 minutes and 849 CPU-minutes of user time (2.6 of system
+  time), far over the plan's 45 minutes and 200 CPU-minutes. The 49 pulse runs took ~531 of those
+  CPU-minutes (10.8 a run, eight at once), the 14 comparator runs ~151, the 81 trim runs ~76, the
+  power-up samples ~28, and the model, noise, sequencer and flow benches added here ~11. Every
+  figure that the clean-clone CI of commit 30c8fc5 printed (64.1 minutes, 462 CPU-minutes) came out
+  the same to the digits shown here. Earlier clean-clone runs took 33.5 to 91.7 minutes on this
+  machine, whose speed varies a great deal between runs.
 - S: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0` with `--at load=5`,
   `--at load=6` and `--at load=4 --at code=16 --at pw=200 --at vdd=3.0` on the branch that brought
   F26's fix (sb_dac schematic, trtol 7).
@@ -119,6 +123,81 @@ Runs:
   --seed 2`, and at the other three corners with `--samples 0`, with F32's larger preamp loads
   (commit e7b3ebe); the figures before it from `--samples 30` at commit 008c3ea.
 - G2: `make layout` at commit c378be0 (sb_dac with the cascode-gate pull-downs of F31).
+
+## Model
+
+`model/` is a Python model of the macro, one module a block (bias and trim law, DAC, bridge and
+discharge, comparator, sequencer timing, electrode, noise). Every parameter comes from a simulation
+of one block at the same corner, and `model/README.md` gives the equations. The bench `model` runs
+those block simulations at each corner of the sign-off, fits the parameters and compares the
+model's full-scale current in each phase with the transistors' (bias, DAC, bridge and shifters at
+DC, read as the trim procedure reads them). The model takes the procedure's trim code, and its own
+fitted law must pick the same code from its own reading. The planted fault
+`model_trim_element_long` draws one trim element at twice its length: the model's trim table then
+loses its linearity and row `model_trim_inl` fails.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| model's full-scale current against the transistors', each phase, tt / ss_cold / ss_hot / ff_hot | 0.0008 / 0.0006 / 0.0001 / 0.0010 % | <= 1 % | CI |
+| the model's own trim code against the procedure's, four corners | 0 | 0 (R11) | CI |
+| trim step and span fitted to sb_bias's table, tt | 1.186 %, -8.90 / +8.90 % | | CI |
+| a unit's / the reference's / a trim element's sigma(I)/I, mismatch decks at tt | 1.73 / 0.49 / 1.04 % | unit <= 1.5 % (plan) | CI |
+| one pair into `capacitive`, model, tt: net charge, handover | -0.046 %, 43.8 us | | CI |
+| current noise density of full scale at 1 kHz, tt (estimate) | 88 pA/rtHz | | CI |
+| charge noise of a phase / of a pair's net charge, tt (estimate) | 0.53 / 0.29 pC rms | | CI |
+
+`make model LOAD=deep` runs the bench at tt for the parameters, then the model over 10 000 pulse
+pairs at 1000 pairs a second into the load, 10 000 mismatch draws of the DAC for the DNL, and the
+trim procedure on each draw. It prints a short table and writes `build/model/LOAD.png`; `LOAD` is
+any load of `tests/cases/loads.spice` (deep, cortical, capacitive, resistive, overdriven, open,
+shorted). On `deep` (commit c524415, 57 s) it gave:
+
+| figure (model, tt, `deep`) | value |
+|---|---|
+| net charge a pulse pair, first pair / mean over 10 000 / largest | 0.351 / 0.351 / 0.374 % of 5.026 nC |
+| charge noise of the net charge a pair (estimate) | 0.290 pC rms |
+| V(Cdl) left at START after the passive discharge, last / largest | 11.8 / 12.4 uV |
+| handover from the anodic phase's start | 0.304 us |
+| dies within row `dnl` (0.5 LSB) / `dnl_stretch` (0.25 LSB), 10 000 draws | 99.96 / 92.53 % (median 0.128 LSB) |
+| untrimmed full scale, sigma over the draws | 0.890 % |
+| dies within `fs_trimmed` after the procedure at tt | 100 % (-0.932 ... +0.821 %) |
+| dies whose code the model's own fitted law would change | 8.98 % |
+
+The model loses more charge than the transistors on a load that starves the DAC in the discharge
+(`deep`: 0.351 % against the pulse bench's 0.283 %), because it leaves out the switches' gate
+kicks, the armed edge's skew and the comparator's kickback on VSET; on `capacitive` the two agree
+(model -0.046 %, transistors 0.044 % as a magnitude).
+
+The noise figures are `.noise` estimates of the bias and DAC at one operating point, because
+ngspice has no periodic noise analysis. The bench `noise` also shows that the kit's poly resistors
+and fully-on hv switches in the path make their thermal noise (rows `noise_*`).
+
+## Sequencer
+
+`rtl/sb_seq.sv` has a self-checking testbench (`benches/seq_rtl/sb_seq_tb.sv`) with its own model
+of the sequence table. It checks every output after each clock edge, after every input change and
+just before each edge, flags an output that changes twice in one time step, and checks that both
+phases of every pair run the registered code and pw. Forty directed cases (START and configuration
+changes while busy, pw 0 to 3, gap 0, BELOW and HANDOVER_OK early, late, glitching and never, reset
+in every state) are followed by 200 random pulses from each of three fixed seeds. A reset test in
+Icarus (`benches/seq_rtl/sb_seq_reset_tb.sv`) fails on any X or Z output after reset. Both simulate
+Yosys's `read_slang` elaboration of the RTL, because Icarus cannot read its struct patterns (F37).
+
+`flow/flow.sh` takes sb_seq through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 with the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5 % derate, and the bench `seq_flow`
+times the routed design at each corner in its own OpenROAD session.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| testbench checks / failures | 3 345 867 / 0 | 0 failures | CI |
+| outputs unknown after reset (Icarus) | 0 | 0 | CI |
+| setup slack, slow / fast corner, 5 % derate | 8.44 / 9.27 ns | >= 0 | CI |
+| hold slack, slow / fast corner, 5 % derate | 0.270 / 0.046 ns | >= 0 | CI |
+| routing DRC, antenna, placement and electrical violations | 0 | 0 | CI |
+| cells after synthesis, their area | 637, 8596 um2 (10 758 um2 placed with the clock tree, 190 x 190 um die) | | CI |
+
+The planted logic fault `seq_below_term_in_bridge` leaves BELOW's hold on A_VL enabled through
+BRIDGE; the testbench fails it.
 
 ## Layout
 
@@ -185,7 +264,8 @@ by LVS.
 ## Set-up and the two commands
 
 On a fresh machine of this project's kind (IHP SG13G2 in `$PDK_ROOT`, ngspice 45, Verilator,
-Python 3 with numpy, pytest, gdstk and KLayout's Python module):
+Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with numpy,
+pytest, matplotlib, gdstk and KLayout's Python module; `.ci/run` installs the Python packages):
 
     make typ      # the main job: a pulse pair at typical into each of the four loads, full scale and code 1
     make check    # the test command (CI runs it): the measurement code's tests, the netlists'
@@ -208,14 +288,17 @@ outside the trim range, a non-number or an empty value is refused), `make errors
 cases that CI leaves out for their time: the open and shorted electrodes, the load past
 compliance as the review wrote it), `make star` (the pulse with 5 ohm between the
 DAC's source star and sb_bias's ground, design review R12), `make layout` (the drawn blocks and their
-sign-off, below), `make layout-png` (the layout plots in `doc/`).
-`make model LOAD=deep` is not built yet and says so.
+sign-off, below), `make layout-png` (the layout plots in `doc/`), `make model LOAD=deep` (the
+model over long pulse trains, below), `make seq-rtl` (the sequencer's testbench and reset test),
+`make flow` (the sequencer through the OpenROAD flow), `make plots` (the datasheet's plots) and
+`make datasheet RUN=build/signoff/sprig_bridge` (the datasheet's table from a sign-off run).
 
 ## Layout of the repository
 
-`spice/` the blocks; `layout/` the layout script and its plot; `rtl/` the sequencer; `benches/` the benches (plain ngspice decks, and the
-trim and compliance procedures as commands); `scripts/` tables, sizing, the trim law, the netlist
-name check and `make typ`'s summary; `tests/unit/` the measurement code's tests; `tests/cases/` the
+`spice/` the blocks; `layout/` the layout script and its plot; `rtl/` the sequencer; `flow/` its
+OpenROAD flow; `model/` the Python model; `benches/` the benches (plain ngspice decks, the trim,
+compliance and model procedures as commands, the sequencer's testbench); `scripts/` tables, sizing,
+the trim law, the netlist name check and `make typ`'s summary; `tests/unit/` the measurement code's tests; `tests/cases/` the
 electrode loads, the pad, the name check's cases and the R12 case; `tests/faults/` deliberate test bugs that the
 sign-off must catch; `signoff/` the configuration, the locked limits and the open list; `doc/` the
-design review table and the design failures met.
+datasheet with its plots and their generators, the design review table and the design failures met.

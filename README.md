@@ -111,7 +111,7 @@ Runs:
   figure that the clean-clone CI of commit 30c8fc5 printed (64.1 minutes, 462 CPU-minutes) came out
   the same to the digits shown here. Earlier clean-clone runs took 33.5 to 91.7 minutes on this
   machine, whose speed varies a great deal between runs: the `capacitive` pulse run at tt alone took
-  9.9 CPU-minutes right after this CI, against 4.2 for the same deck and cells in failure F34.
+  9.9 CPU-minutes right after this CI, against 4.2 for the same load at commit d24ad5e (F34).
 - S: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0` with `--at load=5`,
   `--at load=6` and `--at load=4 --at code=16 --at pw=200 --at vdd=3.0` on the branch that brought
   F26's fix (sb_dac schematic, trtol 7).

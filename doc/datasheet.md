@@ -90,14 +90,16 @@ sets `cfg_err`, and so does a START with pw = 0, which starts nothing.
 - Both asynchronous terms hold until sb_seq's registered state has followed through its two-flop
   synchroniser, so no command glitches at the handover.
 - If HANDOVER_OK has not come by the anodic phase's last cycle, that cycle is forced to the bridge
-  and `no_handover` is set until the next accepted START.
+  and `no_handover` is set as the phase ends. It holds until the next accepted START.
 - PASSIVE opens every switch for one cycle, then closes R_LO for pdis cycles. SHORT closes both LO
   switches for sdis cycles.
 
 With the bench timing (pw 50, gap 10, pdis 5, sdis 5 at 1 MHz) a pulse pair takes 122 clock
-cycles (122 us) from the START edge to IDLE. sb_guard forces the IDLE row and holds sb_seq in reset through GUARD_N while DVDD is
-below about 0.9 V and 2 to 4 us after the last clock edge. After a clock fault the macro stays in
-IDLE until RST_N is pulsed low.
+cycles (122 us) from the START edge to IDLE.
+
+sb_guard forces the IDLE row and holds sb_seq in reset through GUARD_N while DVDD is absent
+(it trips at 0.93 to 1.02 V over the corners) and once no clock edge has come for 2 to 4 us. After
+a clock fault the macro stays in IDLE until RST_N is pulsed low.
 
 ## Electrical characteristics
 

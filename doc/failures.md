@@ -635,3 +635,12 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - The model's tests first used `pytest.approx` with its default absolute floor of 1e-12, under
   which charges and noise of 1e-13 to 1e-9 passed with a planted factor of two. They now compare
   with no absolute floor.
+
+## F40. The datasheet table refused the comparator's offset row
+- Seen: `make datasheet RUN=build/ci_a326191` on the sign-off folder of the clean-clone CI of
+  commit a326191 stopped with "where 'tt, sigma of 10 samples' names no corner". A row with a
+  statistic over samples (comp_offset) prints one value whose place names the corner and the
+  statistic, a form that the generator had not been tried on (it was tried on `signoff sim`
+  folders of single benches).
+- Fix: doc/datasheet_data.py reads "CORNER, STATISTIC of N samples" for signoff's four statistics
+  and refuses any other form; tests cover both.

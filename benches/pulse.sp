@@ -5,8 +5,11 @@ sprig-bridge pulse bench: one cathodic-then-anodic pulse pair of the whole macro
 * 2 = capacitive, the most capacitive). Full scale by default (code 63), TRIM 8 (the code the trim
 * procedure picks at typical for the nominal circuit), pw 50, gap 10 cycles.
 * The sequencer's outputs leave through the source resistance of a kit buf_1 (2.8 kohm: the
-* slope of sg13g2_buf_1's typical delay table) and CLK, RST_N and START through the same, so an
-* output that fights its driver shows up in the supply current.
+* slope of sg13g2_buf_1's typical delay table) and RST_N and START through the same, so an
+* output that fights its driver shows up in the supply current. CLK is an input alone, loaded by
+* the guard's one MIM (~35 fF): behind 2.8 kohm its edge lags the bench's 2 ns ramp by ~0.1 ns,
+* and that tail cost ~15 of the ~83 time points of every clock cycle (doc/failures.md, F43), so
+* the ramp drives CLK directly.
 * Prints (magnitudes where the row is a lone max):
 *   net_charge_pct   |Cdl * (V(Cdl) at the end of BRIDGE - V(Cdl) at the start of CATH)|, as a
 *                    share of the cathodic phase charge; Cdl is load_cdl(load) of the load table
@@ -35,6 +38,8 @@ sprig-bridge pulse bench: one cathodic-then-anodic pulse pair of the whole macro
 .include benches/inc/seq_dig.inc
 .param code=63 load=2 pw=50 gap=10 trim=8
 .param rdrv=2.8k
+* the run ends 1 us after BRIDGE: CATH starts at 6.5 us, then pw + gap + pw cycles
+.csparam t_end = {6.5u + (2*pw + gap)*1u + 1u}
 .options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-16
 * supplies and reference ramp up from 0 in the first microsecond and the run starts from all nodes
 * at 0 (uic): the shifters, latches and guard come up through power-up as on a die, never from a
@@ -43,12 +48,11 @@ VAVDD AVDD 0 PWL(0 0 1u {vdd})
 VDVDD DVDD 0 PWL(0 0 0.2u 0 1.2u {dvdd})
 IREF 0 IREF PWL(0 0 1u 10u)
 * clock: rising edges at 0.5 us + n us
-VCLK CLKS 0 PULSE(0 {dvdd} 0.5u 2n 2n 0.498u 1u)
-RCLK CLKS CLK {rdrv}
+VCLK CLK 0 PULSE(0 {dvdd} 0.5u 2n 2n 0.498u 1u)
 VRST RSTS 0 PWL(0 0 2u 0 2.002u {dvdd})
 RRST RSTS RST_N {rdrv}
-* start is sampled at the 5.5 us edge (reset release is synchronised): armed 5.5-6.5 us, CATH 6.5-56.5,
-* GAP to 66.5, anodic phase to 116.5 us; the run ends 1 us after BRIDGE
+* start is sampled at the 5.5 us edge (reset release is synchronised): armed 5.5-6.5 us, and at pw 50,
+* gap 10: CATH 6.5-56.5, GAP to 66.5, anodic phase to 116.5 us; the run ends 1 us after BRIDGE
 VSTART STARTS 0 PWL(0 0 4.9u 0 4.902u {dvdd} 5.9u {dvdd} 5.902u 0)
 RSTART STARTS START {rdrv}
 VCDL CDLV 0 {load_cdl(load)}
@@ -72,7 +76,7 @@ save v(ELA) v(ELR) v(XDUT.D) v(AVDD) v(DVDD) i(VAVDD) i(VDVDD) i(VSENSE) v(XLOAD
 * doubles the time points. 3 keeps most of the saving; at 7 the isolated p-well's diodes stopped
 * 3 of 10 tt samples with "timestep too small" (doc/failures.md, F24)
 set xtrtol=3
-tran 2n 117.5u 0 50n uic
+tran 2n $&t_end 0 50n uic
 let npts = length(time)
 meas tran dvm avg v(DVDD) from=1.5u to=2u
 meas tran cdl find v(CDLV) at=1u

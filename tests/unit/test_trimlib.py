@@ -69,3 +69,52 @@ def test_spread():
     assert trimlib.spread_pct([101e-6, 99e-6, 100e-6]) == pytest.approx(2.0)
     with pytest.raises(ValueError):
         trimlib.spread_pct([])
+
+
+HEADER = ".param vdd=3.3\n.param dvdd=1.2\n"
+
+
+def pwl_levels(text, name):
+    """The values of source B<name> at the sweep's integer points, from the deck's text."""
+    import re
+    m = re.search(rf"^B{name} \S+ \S+ V = pwl\(v\(SIDX\), (.*)\)$", text, flags=re.M)
+    assert m, f"no pwl source B{name}"
+    nums = [float(x) for x in m.group(1).split(",")]
+    return dict(zip([int(x) for x in nums[0::2]], nums[1::2]))
+
+
+def test_deck_sets_each_setting_at_its_own_point():
+    settings = [("anod", 8, 63), ("cath", 5, 1), ("cath", 10, 62, 3.0, 1.08)]
+    text = trimlib.deck(HEADER, "cells.spice", settings, "r10k")
+    assert "dc VIDX 0 2 1" in text
+    # point 0: anodic commands high, cathodic ones low, TRIM 8 = bit 3 alone
+    assert pwl_levels(text, "A_HI")[0] == 1.2 and pwl_levels(text, "R_HI")[0] == 0
+    assert [pwl_levels(text, f"TRIM{k}")[0] for k in range(4)] == [0, 0, 0, 1.2]
+    # point 1: the cathodic phase, TRIM 5 = bits 0 and 2, CODE 1 = bit 0 alone
+    assert pwl_levels(text, "R_HI")[1] == 1.2 and pwl_levels(text, "A_DAC")[1] == 1.2
+    assert pwl_levels(text, "A_HI")[1] == 0 and pwl_levels(text, "R_DAC")[1] == 0
+    assert [pwl_levels(text, f"TRIM{k}")[1] for k in range(4)] == [1.2, 0, 1.2, 0]
+    assert [pwl_levels(text, f"CODE{k}")[1] for k in range(6)] == [1.2, 0, 0, 0, 0, 0]
+    # point 2: its own supplies, and the logic levels follow DVDD
+    assert pwl_levels(text, "AVDD")[2] == 3.0 and pwl_levels(text, "DVDD")[2] == 1.08
+    assert [pwl_levels(text, f"CODE{k}")[2] for k in range(6)] == [0, 1.08, 1.08, 1.08, 1.08, 1.08]
+    # each reading is echoed under its own phase and index
+    assert 'echo "RESULT anod 0 $&r0"' in text and 'echo "RESULT cath 2 $&r2"' in text
+
+
+def test_deck_opposing_source_follows_the_phase():
+    text = trimlib.deck(HEADER, "cells.spice", [("cath", 8, 63), ("anod", 8, 63)], "v2p2")
+    assert pwl_levels(text, "E") == {0: 2.2, 1: -2.2}
+
+
+def test_deck_lone_setting_is_a_vector():
+    text = trimlib.deck(HEADER, "cells.spice", [("cath", 8, 63)], "r10k")
+    assert "dc VIDX 0 1 1" in text
+    assert pwl_levels(text, "TRIM3") == {0: 1.2, 1: 1.2}
+
+
+def test_deck_bad_input():
+    with pytest.raises(ValueError):
+        trimlib.deck(HEADER, "cells.spice", [], "r10k")
+    with pytest.raises(ValueError):
+        trimlib.deck(HEADER, "cells.spice", [("gap", 8, 63)], "r10k")

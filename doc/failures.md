@@ -644,3 +644,65 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   folders of single benches).
 - Fix: doc/datasheet_data.py reads "CORNER, STATISTIC of N samples" for signoff's four statistics
   and refuses any other form; tests cover both.
+
+## F41. The comparator's ten offset samples cost more than ten pulse runs
+- Seen: in the clean-clone CI of commit a326191 the 14 runs of the comparator bench (four corners
+  and ten mismatch samples at tt for row comp_offset) took ~151 CPU-minutes, ~10.8 a run: every
+  sample ran the whole 8.45 us deck, of which ~6.6 us is armed and strobing (~270 accepted points
+  a strobe at reltol 1e-5), though only the offset segment bears on the sampled row. The planted
+  fault of R2 reran the same deck once more after the sign-off, ~11 minutes of wall time alone.
+- Fix: two short decks with the comparator bench's circuit and electrode source, their segments
+  taken from it unchanged in kind. benches/comp_offset.sp arms at 0.3 us and ramps D from VSET +
+  14 mV to VSET - 14 mV at the same 10 mV/us, and stops at BELOW (ngspice's `stop when`); a trip
+  outside the ramp leaves the trip's measurement empty and the run fails. Row comp_offset reads it.
+  benches/comp_unarmed.sp is the bench's first microsecond (the three unarmed combinations with D
+  40 mV below VSET); row comp_unarmed_tt, the one that the fault of R2 reruns, reads it, and row
+  comp_unarmed still reads the whole bench at every corner. The comparator bench's own decks and
+  rows are unchanged.
+- Result: `signoff sim signoff/sprig_bridge.toml comp_offset --corner tt` (nominal and ten
+  samples) took 30 CPU-minutes, eight at once, and gave sigma 2.917 mV, the same as the whole
+  bench's 2.917 mV in that CI; each sample's trip moved by at most 0.2 mV, under one strobe's
+  0.6 mV of ramp. `signoff sim ... comp_unarmed --corner tt` takes 13 CPU-seconds and gives 0
+  strobes; with the fault of R2 applied to a copy it gives 1.
+
+## F42. A trim run solved each reading from scratch
+- Seen: a trim run at ss_hot, nominal, took 55 CPU-seconds on this machine (`signoff sim
+  signoff/sprig_bridge.toml trim --corner ss_hot --samples 0`): the typical reading, then the
+  corner's 20 readings as 20 operating points, each started by dynamic gmin stepping (F30, F33).
+  The 81 trim runs of the clean-clone CI of commit a326191 took ~76 CPU-minutes.
+- Fix: benches/trimlib.py writes one DC sweep over a setting index in place of the operating
+  points: every command, code and supply source is a piecewise-linear function of the index that
+  is constant over each setting, so each point of the sweep is the operating point of its setting,
+  solved from the point before it. ngspice falls back to gmin stepping where Newton fails from
+  there (7 of 20 points at ss_hot: the phase change and the trim codes where the segmented decode
+  turns seven elements over). Sweeping in quarter steps between settings, or allowing 200
+  iterations a point, kept the same seven fallbacks.
+- Result: the same readings to the six digits that ngspice prints, the same nine figures at ss_hot
+  (trim code 9, trimmed error 0.7010 %, INL 0.0109 %, largest step 1.2183 %, AVDD spread 0.0060 %),
+  compliance at ss_cold 0.431 % as before, the model bench's current error at tt 0.0008 % as before;
+  the trim run at ss_hot took 40 CPU-seconds, its corner sweep 17 of them.
+
+## F43. The clock's driver resistance cost a sixth of every idle cycle
+- Seen: after F34 a pulse run still spent ~83 accepted points on each clock cycle in which nothing
+  else moves (`capacitive`, tt, nominal: 835 points from 10 to 20 us, the run cut at 20 us with its
+  time vector written; this and the runs below each alone or a few at once). Each of the clock's
+  four breakpoints a cycle (start and end of each 2 ns ramp) restarts the step near 5 ps, where the
+  kink in the waveform sets the truncation error, and doubling it back to the 50 ns largest step
+  takes ~14 points; the bench's 2.8 kohm in series with CLK added an exponential tail after each
+  ramp.
+- Tried, in the same cut-down run: (1) CLK straight from the 2 ns ramp, no series resistance: 686
+  points (-18 %). (2) With (1), 5 ns ramps: 616; 1 ns ramps: 722; 0.2 ns ramps with the resistance:
+  more in the whole run (20 561 against 18 539 points). (3) The XSPICE delays (adc_bridge 5 ns
+  instead of 0.5, d_cosim 5 ns, or the sequencer on a clock of its own): 822-834, no change. (4)
+  A smooth periodic clock from a B source (logistic edges, 0.4 and 1 ns time constants, no
+  breakpoints), with (1): 1015 and 977, more, as the logistic edge of F34.
+- Kept: (1). CLK's only load in the macro is the guard's MIM (~35 fF), so behind 2.8 kohm its edge
+  lagged the 2 ns ramp by ~0.1 ns; no output can fight CLK, which is what the drivers' resistance
+  is there to show. The whole tt run (`signoff sim signoff/sprig_bridge.toml pulse --corner tt
+  --samples 0 --at load=2 --at code=63`) gave 16 891 points instead of 18 539 (-9 %) and the same
+  figures: net charge 0.0437 % (0.0441), settling 0.702 / 0.716 / 0.702 %, power 0.491 mW, supply
+  current 139.0 uA, over-rail 0.0210 V, handover 43.866 us (43.867). (2)'s 5 ns ramps on top gave
+  16 492 points in the whole run (-2.4 % more) for a clock edge slower than the chip's: not kept.
+- Where the rest goes (the same tt run): the comparator's ~9 strobes before the first BELOW take
+  ~4 200 points (~470 each, within ~6 ns of each strobe's start), power-up and the armed cycle ~2 000,
+  the handover and the phase ends ~1 700, and the ~117 idle cycles ~8 000 (~69 each).

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed once before any circuit existed (R1-R12), the plan and the specification were
-read again for three cases (C1-C3), and the first cut was reviewed with block and macro runs
-(R13-R22). Each row gives the failing case, its severity, what was done, and the row, bench or
+read again for three cases (C1-C3), the first cut was reviewed with block and macro runs (R13-R22),
+and a third round and a review of its change found R23-R34 (R28-R30 and R33 stand here; R23-R27,
+R31, R32 and R34 come with the change that mends them). Each row gives the failing case, its severity, what was done, and the row, bench or
 planted fault that shows it. A row of ``signoff/sprig_bridge.toml`` is named as ``row NAME``; what is
 still open stands in ``signoff/pending`` with its reason.
 
@@ -31,8 +32,9 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - serious
      - The comparator arms only from R_DAC's gate high and DUMP's gate low at AVDD level, then
        blanks for 44-70 ns.
-     - rows ``comp_unarmed``, ``comp_blank``; planted fault ``r2_comp_armed_from_comp_en`` (arming
-       from COMP_EN alone) fails ``comp_unarmed``
+     - rows ``comp_unarmed`` (every corner), ``comp_blank``; planted fault
+       ``r2_comp_armed_from_comp_en`` (arming from COMP_EN alone) fails ``comp_unarmed_tt``, which
+       reads the comparator bench's first microsecond on its own (``benches/comp_unarmed.sp``)
    * - R3
      - ss_hot: VSET at its floor overlaps the DAC's 1 % dropout; ~70 pC lost.
      - serious
@@ -124,8 +126,9 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
        have settled before the first strobe (strobes right after arming tripped early, F18). The
        preamp's diode loads are 4u/8u (F32): offset sigma 2.34 mV over 30 samples at tt (2.91 mV
        with 2u/4u); VSET moves ~1.5 mV while strobing.
-     - rows ``comp_offset`` (tt, 10 samples), ``comp_latency`` (every corner); the comparator
-       bench takes VSET from sb_bias and D through the DAC, R_DAC and Rs
+     - rows ``comp_offset`` (tt, 10 samples, from the comparator bench's offset segment on its
+       own, ``benches/comp_offset.sp``), ``comp_latency`` (every corner); both benches take VSET
+       from sb_bias and D through the DAC, R_DAC and Rs
    * - R14
      - A load that cannot carry the current in the discharge (``resistive``) waits ~4 us for two
        clocked steps: 5 % net charge.
@@ -188,3 +191,36 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
        (doc/failures.md, F26). The open electrode still shows ELR 0.19 V above AVDD as the armed cycle
        starts.
      - the electrode bench in ``make errors``; open
+   * - R28
+     - Net charge read from CATH's start leaves out the 1.4 pC that the armed cycle moves: 1.65-1.87 %
+       at code 1 counted from IDLE.
+     - serious
+     - Not fixed yet: every bench still reads V(Cdl) from CATH's start.
+     - open; rows ``net_charge``, ``pulse_net_charge_code1`` as they are, read from IDLE once fixed
+   * - R29
+     - Measurements that cannot fail: clock-loss charge clipped at 0, unit tests that pass a doubled
+       net charge, a settling time moved by 1 us, a halved DNL or a trim error at the wrong code,
+       worst-of picks tested in one order, a clipping offset ramp, ``make typ`` judging its own copy
+       of the limits.
+     - major
+     - In part: the offset ramp spans VSET +- 14 mV (4.8 sigma of the 3 mV budget) and a trip
+       outside it leaves the run without a value (``benches/comp_offset.sp``); the trim decks'
+       settings have tests that a swapped bit, a lost sign of the opposing source or a held supply
+       fails (``tests/unit/test_trimlib.py``). The rest is not done yet.
+     - ``tests/unit``; open
+   * - R30
+     - CI does not fit a two-core machine: 243-849 CPU-minutes on clean clones.
+     - major
+     - Cheaper runs with every tolerance, sample and corner kept (doc/failures.md, F41-F43): the
+       comparator's offset samples and the fault of R2 on short decks of their own, the trim
+       readings as one DC sweep, CLK without the driver's resistance in the pulse bench. Still
+       far over 200 CPU-minutes: the README gives each bench's share from a clean-clone run.
+     - the README's CI figures; open list ``ci_time``
+   * - R33
+     - 200 CPU-minutes needs a pulse run of about 2 CPU-minutes and a trim run under 0.4.
+     - major
+     - A pulse run at tt has 16 891 accepted points (18 539 before F43), ~11 CPU-minutes alone on
+       this machine today; three rounds of attempts (F24, F34, F43) found no bench setting that
+       keeps the tolerances and removes the cost of ~675 MOS instances at ~3.6 Newton iterations a
+       point. A trim run takes ~0.7 CPU-minutes alone (F42).
+     - open list ``pulse_cost``, ``ci_time``

@@ -581,6 +581,12 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - Not fixed: choosing a trtol that suits this set of draws would only move the stop to other
   samples. Row net_charge stands on the open list for the two samples; the isolbox placed on Y at
   the top level (sb_dac_isolbox, a tool item) is where a lasting fix must start.
+- Since F43 (CLK without the driver's resistance, the same draws) both samples finish, and so did
+  all 40 net_charge samples of the clean-clone CI of commit 35ada11 (stopped on purpose once they
+  had: tt 0.0438-0.0455 %, samples 2 and 6 0.0445 %; ss_cold 0.0433-0.0465; ss_hot 0.0458-0.0478;
+  ff_hot 0.0334-0.0390). The steps moved, not the fragility: the row left the open list because
+  nothing fails under it, and a stop may come back with any change that moves the steps near the
+  well's junctions.
 
 ## F36. no_handover set although HANDOVER_OK came in time
 - Seen: the sequencer's testbench (`signoff sim signoff/sprig_bridge.toml seq_rtl --corner tt`,

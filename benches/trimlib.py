@@ -7,16 +7,13 @@ first turns $SIGNOFF_HEADER to tt models, 27 C, 3.3 V and 1.2 V with the same mi
 measures there, and then holds that code at its own corner.
 
 The circuit is the macro's bias, DAC, bridge and command level shifters, with the pads, driven by ideal
-DVDD-level command sources (the sequencer and comparator take no part in a DC reading). The readings
-of one corner, the supply variants included, are the points of one DC sweep (reltol 1e-6) over a
-setting index: every command, code and supply source is a function of the index that is constant
-over each setting, so each point is an operating point of its setting, and each later point starts
-its Newton solve from the one before (doc/failures.md, F42: the same readings to every digit printed
-at a third of the cost of one operating point each). The first point starts straight with gmin
+DVDD-level command sources (the sequencer and comparator take no part in a DC reading). Each
+reading is a DC operating point (DC operating points, reltol 1e-6). Each starts straight with gmin
 stepping (noopiter): the direct Newton solve never converged here, and at four mismatch samples the
 gmin stepping that followed its failed iterations found no solution (doc/failures.md, F30). The
 stepping divides gmin by 3 a step instead of ngspice's 10: the readings are the same to every digit
-printed and the steps take about half the Newton iterations (doc/failures.md, F33).
+printed and the steps take about half the Newton iterations (doc/failures.md, F33). The readings of
+one corner, the supply variants included, share one ngspice run.
 Every figure comes from an ngspice run made here; a run that fails or prints no measurement makes
 the command exit non-zero (no figure is invented).
 """
@@ -75,52 +72,22 @@ def typical_header(text):
 
 
 def deck(header, netlist, settings, load):
-    """Bias, DAC, bridge, shifters and pads at DC: one point of a DC sweep over the setting index for
-    each setting, a tuple (phase, trim, code) or (phase, trim, code, avdd, dvdd); the short form keeps
-    the header's supplies. The shifters' latches have a single DC solution here (FEN_N high, the input
-    drives one side down), so a point is a true reading whatever the point before it."""
-    if not settings:
-        raise ValueError("no settings to read")
+    """Bias, DAC, bridge, shifters and pads at DC: one operating point for each setting, a tuple
+    (phase, trim, code) or (phase, trim, code, avdd, dvdd); the short form keeps the header's
+    supplies. The shifters' latches have a single DC solution here (FEN_N high, the input drives
+    one side down), so an operating point is a true reading."""
     av0 = header_param(header, "vdd")
     dv0 = header_param(header, "dvdd")
-    levels = {name: [] for name in ["AVDD", "DVDD"] + [x[0] for x in SHIFTERS] + STATIC}
-    if load != "r10k":
-        levels["E"] = []
-    for setting in settings:
-        ph, trim, code = setting[:3]
-        if ph not in PHASE_CMDS:
-            raise ValueError(f"unknown phase {ph!r}")
-        av, dv = setting[3:] if len(setting) == 5 else (av0, dv0)
-        levels["AVDD"].append(av)
-        levels["DVDD"].append(dv)
-        for inp in [x[0] for x in SHIFTERS] + STATIC:
-            if inp.startswith("CODE"):
-                bit = (code >> int(inp[4:])) & 1
-            elif inp.startswith("TRIM"):
-                bit = (trim >> int(inp[4:])) & 1
-            else:
-                bit = 1 if inp in PHASE_CMDS[ph] else 0
-            levels[inp].append(dv if bit else 0)
-        if load != "r10k":
-            levels["E"].append(2.2 if ph == "cath" else -2.2)
-
-    def source(name, node, minus="0"):
-        # pwl of the index, flat over each setting (a lone setting gets a second, equal point)
-        vals = levels[name] + levels[name][-1:] * (len(settings) == 1)
-        pts = ", ".join(f"{k}, {v}" for k, v in enumerate(vals))
-        return f"B{name} {node} {minus} V = pwl(v(SIDX), {pts})"
-
     out = ["* sprig-bridge trim/compliance run (written by benches/trimlib.py)", header.rstrip(),
            f".include {netlist}",
            f".include {ROOT}/tests/cases/loads.spice",
            ".options reltol=1e-6 abstol=1e-13 vntol=1e-7 gmin=1e-15 noopiter gminfactor=3",
-           "VIDX SIDX 0 0",
-           source("AVDD", "AVDD"),
-           source("DVDD", "DVDD"),
+           "VAVDD AVDD 0 {vdd}",
+           f"VDVDD DVDD 0 {dv0}",
            "IREF 0 IREF 10u",
            "VZ VSS 0 0"]
     for inp in [x[0] for x in SHIFTERS] + STATIC:
-        out.append(source(inp, inp))
+        out.append(f"V{inp} {inp} 0 0")
     for inp, o, ob in SHIFTERS:
         out.append(f"XL{inp} {inp} {o} {ob} VSS VSS AVDD DVDD AVDD VSS sb_lshift")
     out += [
@@ -135,14 +102,26 @@ def deck(header, netlist, settings, load):
     if load == "r10k":
         out.append("RB ELR EM 10k")
     else:  # a 2.2 V source as the electrode, poled so that it opposes the phase's current
-        out.append(source("E", "ELR", "EM"))
+        out.append("VE ELR EM 2.2")
     out.append(".control")
-    # a lone setting is swept over two equal points: a one-point sweep gives a scalar, not a vector
-    out.append(f"dc VIDX 0 {max(len(settings) - 1, 1)} 1")
-    out.append("let isense = i(VSENSE)")
     for i, setting in enumerate(settings):
-        out.append(f"let r{i} = isense[{i}]")
-        out.append(f'echo "RESULT {setting[0]} {i} $&r{i}"')
+        ph, trim, code = setting[:3]
+        av, dv = setting[3:] if len(setting) == 5 else (av0, dv0)
+        out.append(f"alter VAVDD dc = {av}")
+        out.append(f"alter VDVDD dc = {dv}")
+        for inp in [x[0] for x in SHIFTERS] + STATIC:
+            if inp.startswith("CODE"):
+                bit = (code >> int(inp[4:])) & 1
+            elif inp.startswith("TRIM"):
+                bit = (trim >> int(inp[4:])) & 1
+            else:
+                bit = 1 if inp in PHASE_CMDS[ph] else 0
+            out.append(f"alter V{inp} dc = {dv if bit else 0}")
+        if load != "r10k":
+            out.append(f"alter VE dc = {2.2 if ph == 'cath' else -2.2}")
+        out.append("op")
+        out.append("let isense = i(VSENSE)")
+        out.append(f'echo "RESULT {ph} {i} $&isense"')
     out += [".endc", ".end"]
     return "\n".join(out) + "\n"
 

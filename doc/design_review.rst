@@ -204,17 +204,17 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
        of the limits.
      - major
      - In part: the offset ramp spans VSET +- 14 mV (4.8 sigma of the 3 mV budget) and a trip
-       outside it leaves the run without a value (``benches/comp_offset.sp``); the trim decks'
-       settings have tests that a swapped bit, a lost sign of the opposing source or a held supply
-       fails (``tests/unit/test_trimlib.py``). The rest is not done yet.
+       outside it leaves the run without a value (``benches/comp_offset.sp``). The rest is not
+       done yet.
      - ``tests/unit``; open
    * - R30
      - CI does not fit a two-core machine: 243-849 CPU-minutes on clean clones.
      - major
      - Cheaper runs with every tolerance, sample and corner kept (doc/failures.md, F41-F43): the
-       comparator's offset samples and the fault of R2 on short decks of their own, the trim
-       readings as one DC sweep, CLK without the driver's resistance in the pulse bench. Still
-       far over 200 CPU-minutes: the README gives each bench's share from a clean-clone run.
+       comparator's offset samples and the fault of R2 on short decks of their own, CLK without
+       the driver's resistance in the pulse bench (the trim readings as one DC sweep failed at two
+       samples and were taken back, F42). Still far over 200 CPU-minutes: the README gives each
+       bench's share from a clean-clone run.
      - the README's CI figures; open list ``ci_time``
    * - R33
      - 200 CPU-minutes needs a pulse run of about 2 CPU-minutes and a trim run under 0.4.
@@ -222,5 +222,6 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - A pulse run at tt has 16 891 accepted points (18 539 before F43), ~11 CPU-minutes alone on
        this machine today; three rounds of attempts (F24, F34, F43) found no bench setting that
        keeps the tolerances and removes the cost of ~675 MOS instances at ~3.6 Newton iterations a
-       point. A trim run takes ~0.7 CPU-minutes alone (F42).
+       point. A trim run takes ~0.9 CPU-minutes alone; one DC sweep for its readings failed at
+       two samples (F42).
      - open list ``pulse_cost``, ``ci_time``

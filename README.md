@@ -64,12 +64,12 @@ on its Y pin, which the extraction leaves out) and the other blocks as schematic
 wire loads. sb_bridge is drawn too, and its own rows are held on its extracted netlist (see Layout
 below). Every row of the specification over all corners and mismatch samples is judged by `make
 check`; what it does not meet yet is listed in `signoff/pending`. Most figures come from the
-clean-clone CI of commit a326191 (run CI below); each other figure names its run.
+clean-clone CI of commit a326191 (run CI below) and the later one of commit f324f14 (CI2); each other figure names its run.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | net charge per pulse pair, `capacitive`, full scale, tt nominal | 0.044 % | <= 1 % (stretch 0.3 %) | CI |
-| net charge, `capacitive`, 10 samples at tt / ss_cold / ss_hot / ff_hot | 0.043-0.045 (samples 2 and 6 stop, F24) / 0.044-0.046 / 0.046-0.047 / 0.033-0.038 % | <= 1 % | CI |
+| net charge, `capacitive`, 10 samples at tt / ss_cold / ss_hot / ff_hot | 0.044-0.045 / 0.043-0.047 / 0.046-0.048 / 0.033-0.039 % (every sample finishes since F43; F35) | <= 1 % | CI2 |
 | net charge, `deep` / `cortical` / `resistive`, full scale, tt | 0.283 / 0.050 / 0.106 % | <= 1 % (R14) | CI |
 | net charge, `capacitive`, code 1, tt | 0.102 % | <= 1 % | CI |
 | current error 1 us after CATH start / anodic start / handover, tt | 0.70 / 0.72 / 0.70 % | <= 5 % | CI |
@@ -80,11 +80,11 @@ clean-clone CI of commit a326191 (run CI below); each other figure names its run
 | largest excursion past a rail, `deep` / `cortical` / `resistive` / past compliance, tt | 0.018 / 0.021 / 0.021 / 0.019 V | <= 0.05 V | CI |
 | ELR above AVDD after the handover, `deep` / `cortical` / `capacitive` / `resistive`, tt | 0.011 / 0.0004 / 0.021 / 0.0003 V | <= 0.05 V | CI |
 | handover from the anodic phase's start, `capacitive` / the other three loads | 43.9 / 0.30 us | | CI |
-| accepted time points of a pulse run, `capacitive` at tt / all runs that finished | 18 539 / 14 787-20 900 | <= 150 000 (R8) | CI |
+| accepted time points of a pulse run, `capacitive` at tt / all 49 runs | 16 891 / 12 916-18 554 (18 539 at tt before F43) | <= 150 000 (R8) | CI2 |
 | comparator latency, tt / ss_cold, ss_hot, ff_hot | 70.6 / 77.3-111.0 ns | <= 150 ns | CI |
 | comparator blanking, four corners | 161-280 ns | >= 20 ns (R2) | CI |
 | BELOW to HANDOVER_OK, four corners | 109-191 ns | 50-300 ns | CI |
-| comparator offset, sigma over 10 samples, tt | 2.92 mV (2.34 mV over 30 samples; 3.24 / 2.91 mV over 10 / 30 before F32's larger preamp loads) | <= 3 mV | CI, O |
+| comparator offset, sigma over 10 samples, tt | 2.92 mV from the offset bench (F41; 2.92 mV from the whole comparator bench in CI; 2.34 mV over 30 samples; 3.24 / 2.91 mV over 10 / 30 before F32's larger preamp loads) | <= 3 mV | CI2, CI, O |
 | DAC output resistance at full scale, D 0.8-2.5 V, four corners | 1515-2287 Mohm | >= 50 Mohm (R16) | CI |
 | untrimmed DNL, 20 samples | <= 0.211 LSB | <= 0.5 LSB (stretch 0.25) | CI |
 | VSET above the DAC's dropout, 10 samples | 149.5-156.0 mV | >= 60 mV (R3) | CI |
@@ -105,13 +105,20 @@ Runs:
   (`make check`; figures read from its run logs and `spec/values.csv` in
   `build/signoff/sprig_bridge/`). It ended SIGNOFF OPEN (exit 0; every miss on the open list, the
   four planted faults caught) in 117.7 minutes and 849 CPU-minutes of user time (2.6 of system
-  time), far over the plan's 45 minutes and 200 CPU-minutes. The 49 pulse runs took ~531 of those
-  CPU-minutes (10.8 a run, eight at once), the 14 comparator runs ~151, the 81 trim runs ~76, the
-  power-up samples ~28, and the model, noise, sequencer and flow benches added here ~11. Every
-  figure that the clean-clone CI of commit 30c8fc5 printed (64.1 minutes, 462 CPU-minutes) came out
-  the same to the digits shown here. Earlier clean-clone runs took 33.5 to 91.7 minutes on this
-  machine, whose speed varies a great deal between runs: the `capacitive` pulse run at tt alone took
-  9.9 CPU-minutes right after this CI, against 4.2 for the same load at commit d24ad5e (F34).
+  time), far over the plan's 45 minutes and 200 CPU-minutes. Earlier clean-clone runs took 33.5 to
+  91.7 minutes on this machine, whose speed varies a great deal between runs: the `capacitive`
+  pulse run at tt alone took 9.9 CPU-minutes right after this CI, 11.1 on the day of the next one,
+  against 4.2 for the same load at commit d24ad5e (F34). Rows marked CI2 come from the later run
+  below; the other rows were not compared with it.
+- CI2: the clean-clone `.ci/run` of commit f324f14 (the same set-up), with the cost changes of F41
+  and F43 and the DC sweep of F42. It ended SIGNOFF FAIL: the trim bench's DC sweep found no
+  solution at tt samples 8 and 13, so rows fs_trimmed, trim_inl, trim_step and fs_dvdd had no value
+  there; every other row was as the open list says (power-up samples 4, 10 and 13 stop), net_charge
+  was met at all 40 samples, and its cost is in CI cost below. The sweep is taken back in the commit
+  after it (F42), whose own clean-clone CI has not been run: the trim bench there is the one that
+  every earlier CI ran. CI2 took 110.2 minutes and 760 CPU-minutes of user time (2.4 of system
+  time): the sign-off's rows 95.7 minutes, the four planted faults (all caught) 13.5 minutes while
+  the trim bench ran again beside them, the rest set-up and the two drawn blocks' sign-offs.
 - S: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0` with `--at load=5`,
   `--at load=6` and `--at load=4 --at code=16 --at pw=200 --at vdd=3.0` on the branch that brought
   F26's fix (sb_dac schematic, trtol 7).
@@ -124,6 +131,29 @@ Runs:
   --seed 2`, and at the other three corners with `--samples 0`, with F32's larger preamp loads
   (commit e7b3ebe); the figures before it from `--samples 30` at commit 008c3ea.
 - G2: `make layout` at commit c378be0 (sb_dac with the cascode-gate pull-downs of F31).
+
+## CI cost
+
+The plan gives CI 200 CPU-minutes (design review R30, R33), so that a two-core machine finishes
+within CI's 120 minutes. It is far from that: CI needs this machine's 8 cores, and even there it
+runs close to the 120 minutes on a slow day. The table gives each bench's budget toward the 200 and
+its cost in CI2: the sum of its runs' times, eight at once (each run is one ngspice thread, so its
+time is close to its CPU time). Three rounds of attempts on the pulse run, the bulk of it, are in
+`doc/failures.md` (F24, F34, F43); the comparator's samples (F41) and the trim readings (F42, taken
+back) are the others. What is left is in the circuit: ~675 MOS instances at ~3.6 Newton iterations
+for each of ~17 000 time points a pulse run, the clock's ~117 idle cycles and the comparator's
+strobes taking most of the points (F43).
+
+| bench | runs in CI | budget, CPU-minutes | CI2, minutes |
+|---|---|---|---|
+| pulse (44 locked runs, 5 of the project's, and the fault of R1 after the sign-off) | 49 + 1 | 100 (2 a run) | 525 (10.7 a run) + ~11 |
+| trim | 81 | 34 (0.4 a run) | 46 (0.57 a run, the DC sweep of F42; ~0.9 a run with the readings from scratch) |
+| comp, comp_offset, comp_unarmed (and the fault of R2) | 4 + 10 + 1 + 1 | 20 | 45 + 47 + 0.3 |
+| powerup | 20 | 15 | 34 |
+| guard, clockloss | 4 + 4 | 8 | 17 + 16 |
+| dnl, vset, rout, compliance, lshift, noise, model, seq, seq_rtl, seq_flow | 50 | 15 | 24 |
+| set-up (co-simulation library, unit tests, layout, sb_bridge and sb_dac sign-off) and the other two faults | | 8 | ~6 |
+| total | | 200 | 760 (user time of the whole `.ci/run`) |
 
 ## Model
 

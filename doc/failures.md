@@ -671,22 +671,24 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   0.6 mV of ramp. `signoff sim ... comp_unarmed --corner tt` takes 13 CPU-seconds and gives 0
   strobes; with the fault of R2 applied to a copy it gives 1.
 
-## F42. A trim run solved each reading from scratch
+## F42. A trim run solves each reading from scratch; a DC sweep did not hold
 - Seen: a trim run at ss_hot, nominal, took 55 CPU-seconds on this machine (`signoff sim
   signoff/sprig_bridge.toml trim --corner ss_hot --samples 0`): the typical reading, then the
   corner's 20 readings as 20 operating points, each started by dynamic gmin stepping (F30, F33).
   The 81 trim runs of the clean-clone CI of commit a326191 took ~76 CPU-minutes.
-- Fix: benches/trimlib.py writes one DC sweep over a setting index in place of the operating
-  points: every command, code and supply source is a piecewise-linear function of the index that
-  is constant over each setting, so each point of the sweep is the operating point of its setting,
-  solved from the point before it. ngspice falls back to gmin stepping where Newton fails from
-  there (7 of 20 points at ss_hot: the phase change and the trim codes where the segmented decode
-  turns seven elements over). Sweeping in quarter steps between settings, or allowing 200
-  iterations a point, kept the same seven fallbacks.
-- Result: the same readings to the six digits that ngspice prints, the same nine figures at ss_hot
-  (trim code 9, trimmed error 0.7010 %, INL 0.0109 %, largest step 1.2183 %, AVDD spread 0.0060 %),
-  compliance at ss_cold 0.431 % as before, the model bench's current error at tt 0.0008 % as before;
-  the trim run at ss_hot took 40 CPU-seconds, its corner sweep 17 of them.
+- Tried (commit 35ada11): one DC sweep over a setting index in place of the operating points, every
+  command, code and supply source a piecewise-linear function of the index, constant over each
+  setting, so that each point is the operating point of its setting solved from the point before.
+  ngspice falls back to gmin stepping where Newton fails from there (7 of 20 points at ss_hot: the
+  phase change and the trim codes where the segmented decode turns seven elements over). At ss_hot
+  it gave the same readings to the six digits printed in 40 CPU-seconds, and the 81 trim runs of
+  the clean-clone CI of commit f324f14 took ~46 CPU-minutes; but at tt samples 8 and 13 of that CI
+  the fallback started from the previous point found no solution ("singular matrix" at a node of
+  sb_dac, then gmin and source stepping failed), where an operating point from scratch finds one.
+  Sweeping in quarter steps between settings, or allowing 200 iterations a point, had kept the
+  same fallbacks at ss_hot.
+- Not kept: benches/trimlib.py is back to one operating point from scratch for each reading.
+  Running each failed reading again from scratch would keep most of the saving; not tried yet.
 
 ## F43. The clock's driver resistance cost a sixth of every idle cycle
 - Seen: after F34 a pulse run still spent ~83 accepted points on each clock cycle in which nothing

@@ -147,7 +147,7 @@ strobes taking most of the points (F43).
 | bench | runs in CI | budget, CPU-minutes | CI2, minutes |
 |---|---|---|---|
 | pulse (44 locked runs, 5 of the project's, and the fault of R1 after the sign-off) | 49 + 1 | 100 (2 a run) | 525 (10.7 a run) + ~11 |
-| trim | 81 | 34 (0.4 a run) | 46 (0.57 a run with the DC sweep of F42, since taken back; the readings from scratch took ~100, 1.23 a run, in CI) |
+| trim | 81 | 34 (0.4 a run) | 46 (0.57 a run with the DC sweep of F42, since taken back; the readings from scratch took ~76 in CI) |
 | comp, comp_offset, comp_unarmed (and the fault of R2) | 4 + 10 + 1 + 1 | 20 | 45 + 47 + 0.3 |
 | powerup | 20 | 15 | 34 |
 | guard, clockloss | 4 + 4 | 8 | 17 + 16 |

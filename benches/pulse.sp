@@ -7,7 +7,7 @@ sprig-bridge pulse bench: one cathodic-then-anodic pulse pair of the whole macro
 * The sequencer's outputs leave through the source resistance of a kit buf_1 (2.8 kohm: the
 * slope of sg13g2_buf_1's typical delay table) and RST_N and START through the same, so an
 * output that fights its driver shows up in the supply current. CLK is an input alone, loaded by
-* the guard's one MIM (~35 fF): behind 2.8 kohm its edge lags the bench's 2 ns ramp by ~0.1 ns,
+* the guard's one MIM (~35 fF, estimated from its size): behind 2.8 kohm its edge would lag the 2 ns ramp by RC ~0.1 ns (estimated, not simulated),
 * and that tail cost ~15 of the ~83 time points of every clock cycle (doc/failures.md, F43), so
 * the ramp drives CLK directly.
 * Prints (magnitudes where the row is a lone max):

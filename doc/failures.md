@@ -705,7 +705,7 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   A smooth periodic clock from a B source (logistic edges, 0.4 and 1 ns time constants, no
   breakpoints), with (1): 1015 and 977, more, as the logistic edge of F34.
 - Kept: (1). CLK's only load in the macro is the guard's MIM (~35 fF), so behind 2.8 kohm its edge
-  lagged the 2 ns ramp by ~0.1 ns; no output can fight CLK, which is what the drivers' resistance
+  lagged the 2 ns ramp by ~0.1 ns (an RC estimate from the MIM's size, not simulated); no output can fight CLK, which is what the drivers' resistance
   is there to show. The whole tt run (`signoff sim signoff/sprig_bridge.toml pulse --corner tt
   --samples 0 --at load=2 --at code=63`) gave 16 891 points instead of 18 539 (-9 %) and the same
   figures: net charge 0.0437 % (0.0441), settling 0.702 / 0.716 / 0.702 %, power 0.491 mW, supply

@@ -19,7 +19,8 @@ sprig-bridge clockloss bench: the clock stops in the cathodic phase or in the di
 *   max_vcdl_mv      the largest |V(Cdl)| over the run, mV
 *   added_pc         Cdl * (the largest |V(Cdl)| after the last edge - |V(Cdl)| at it), pC, 0 if
 *                    none: the charge the electrode took after the clock stopped
-*   charge_pc        |Cdl * V(Cdl)| at the end of the run, pC
+*   charge_pc        |Cdl * (V(Cdl) at the end of the run - V(Cdl) in IDLE before START, at
+*                    4.5 us)|, pC
 *   tran_points      accepted time points of the run
 * Tolerances as benches/pulse.sp: method gear, reltol 1e-4, abstol 100 pA, vntol 1 uV, chgtol 1e-16,
 * largest step 50 ns.
@@ -148,13 +149,14 @@ let vcm = vecmax(abs(vcdlt))*1e3
 meas tran vcdl_stop find vcdlt at=$&t_last
 let avcdl = abs(vcdlt)
 meas tran vcdl_after max avcdl from=$&t_last to=$&t_end
+meas tran vcdl_idle find vcdlt at=4.5u
 meas tran vcdl_end find vcdlt at=$&t_fin
 let vsm = abs(vcdl_stop)*1e3
 let apc = cdl*(vcdl_after - abs(vcdl_stop))*1e12
 if apc < 0
   let apc = 0
 end
-let qpc = abs(cdl*vcdl_end)*1e12
+let qpc = abs(cdl*(vcdl_end - vcdl_idle))*1e12
 
 echo "overrail_v = $&orv"
 echo "above_avdd_ela_v = $&o1"

@@ -18,7 +18,8 @@ sprig-bridge electrode bench: one whole pulse sequence into a faulty electrode, 
 *                     bridge is in the IDLE row (open switches' gate drive below 0.4 V, A_LO and
 *                     R_LO gates above 0.9 AVDD); else 0
 *   max_vcdl_mv       the largest |V(Cdl)| over the run, mV
-*   charge_pc         |Cdl * V(Cdl)| at the end of the run, pC
+*   charge_pc         |Cdl * (V(Cdl) at the end of the run - V(Cdl) in IDLE before START, at
+*                     4.5 us)|, pC
 *   charge_pct        charge_pc as a share of one phase's set charge (I_set * pw cycles)
 *   no_handover       the sequencer's flag at the end of the anodic phase
 *   handover_us       from the anodic phase's start to the handover (A_HI rising)
@@ -162,8 +163,9 @@ let fin = offs and lons and seqi
 * electrode
 let vcdlt = v(XLOAD.M) - v(ELR)
 let vcm = vecmax(abs(vcdlt))*1e3
+meas tran vcdl_idle find vcdlt at=4.5u
 meas tran vcdl_end find vcdlt at=$&t_fin
-let qpc = abs(cdl*vcdl_end)*1e12
+let qpc = abs(cdl*(vcdl_end - vcdl_idle))*1e12
 let qpct = qpc*1e-12/(iset*pw*1e-6)*100
 
 echo "overrail_v = $&orv"

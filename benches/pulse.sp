@@ -11,8 +11,10 @@ sprig-bridge pulse bench: one cathodic-then-anodic pulse pair of the whole macro
 * and that tail cost ~15 of the ~83 time points of every clock cycle (doc/failures.md, F43), so
 * the ramp drives CLK directly.
 * Prints (magnitudes where the row is a lone max):
-*   net_charge_pct   |Cdl * (V(Cdl) at the end of BRIDGE - V(Cdl) at the start of CATH)|, as a
-*                    share of the cathodic phase charge; Cdl is load_cdl(load) of the load table
+*   net_charge_pct   |Cdl * (V(Cdl) 0.9 us into PASSIVE's all-open cycle, before R_LO closes -
+*                    V(Cdl) in IDLE before START, at 4.5 us)|, as a share of the cathodic phase
+*                    charge; Cdl is load_cdl(load) of the load table. The window holds the armed
+*                    cycle and every edge of the pair
 *   settle_error_pct |I/I_set - 1| 1 us after CATH starts, 1 us after the anodic phase starts and
 *                    1 us after the handover (three values); I_set = 100 uA * code / 63
 *   power_mw         AVDD*I(AVDD) + DVDD*I(DVDD) + AVDD*IREF averaged over each phase, the larger
@@ -88,8 +90,10 @@ meas tran t_a1 when v(R_DAC)=th fall=1
 meas tran t_h when v(A_HI)=th rise=2
 meas tran qc integ i(VSENSE) from=$&t_c0 to=$&t_c1
 let vcdlt = v(XLOAD.M) - v(ELR)
-meas tran vcdl0 find vcdlt at=$&t_c0
-meas tran vcdl1 find vcdlt at=$&t_a1
+* from IDLE before START to the end of PASSIVE's all-open cycle (R_LO closes 1 us after BRIDGE ends)
+let t_open = t_a1 + 0.9u
+meas tran vcdl0 find vcdlt at=4.5u
+meas tran vcdl1 find vcdlt at=$&t_open
 let net = abs(cdl*(vcdl1 - vcdl0)/qc)*100
 meas tran codev find v(CODEV) at=1u
 let iset = 100e-6*codev/63

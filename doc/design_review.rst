@@ -186,17 +186,17 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
    * - R22
      - An open electrode pulls D and ELR ~60 mV below VSS.
      - major
-     - D in CATH not fixed. ELR's dip as SHORT starts (0.569 V, also 0.18 V past compliance) is
-       fixed in sb_bridge: R_LO 64 um and A_LO's slow turn-on in SHORT, 0.014 V on the open electrode
-       (doc/failures.md, F26). The open electrode still shows ELR 0.19 V above AVDD as the armed cycle
-       starts.
+     - D not fixed: 0.213 V below VSS as BRIDGE ends on the open electrode. ELR's dip as SHORT starts
+       (0.569 V, also 0.18 V past compliance) is fixed in sb_bridge: R_LO 64 um and A_LO's slow
+       turn-on in SHORT, 0.014 V on the open electrode (doc/failures.md, F26); ELR at the armed edge
+       0.016 V (F44).
      - the electrode bench in ``make errors``; open
    * - R28
-     - Net charge read from CATH's start leaves out the 1.4 pC that the armed cycle moves: 1.65-1.87 %
-       at code 1 counted from IDLE.
+     - Net charge counted from CATH missed the armed edge's ~1.4 pC (A_LO opened late): 1.85 % at
+       code 1.
      - serious
-     - Not fixed yet: every bench still reads V(Cdl) from CATH's start.
-     - open; rows ``net_charge``, ``pulse_net_charge_code1`` as they are, read from IDLE once fixed
+     - Counted from IDLE; HI closes after both LO open; R_LO gate 10 kohm: 0.007-0.213 % (F44).
+     - rows ``pulse_net_charge_code1``, ``pulse_net_charge_code1_tt``; fault ``bridge_hi_before_lo_off``
    * - R29
      - Measurements that cannot fail: clock-loss charge clipped at 0, unit tests that pass a doubled
        net charge, a settling time moved by 1 us, a halved DNL or a trim error at the wrong code,

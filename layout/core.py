@@ -528,26 +528,33 @@ def sb_bridge(kit):
          mos(kit, "alo", n, "ELA", "ALG", "VSS", 4, 0.5, 4),
          mos(kit, "adac", n, "ELA", "ADAC", "D", 4, 0.5, 3),
          mos(kit, "rdac", n, "ELR", "RDAC", "D", 4, 0.5, 3),
-         mos(kit, "rlo", n, "ELR", "RLO", "VSS", 4, 0.5, 16),
+         mos(kit, "rlo", n, "ELR", "RLG", "VSS", 4, 0.5, 16),
          mos(kit, "inn", n, "RLOD", "RLO", "VSS", 1, 0.5, 1),
          mos(kit, "cld", n, "VSS", "RLON", "VSS", 4, 4, 3, drain_side=-1),
-         mos(kit, "tgn", n, "ALM", "RLON", "ALO", 1, 0.5, 1, source_side=+1, reach=1.2)],
+         mos(kit, "tgn", n, "ALM", "RLON", "ALO", 1, 0.5, 1, source_side=+1, reach=1.2),
+         mos(kit, "noa", n, "LOFF", "ALG", "VSS", 1, 0.5, 1),
+         mos(kit, "nor", n, "LOFF", "RLG", "VSS", 1, 0.5, 1)],
     ], flip=False)
 
     # HI switches with their slow gates, and DUMP, mirrored about DUMP: gates and drains down
     block.row([
         [rhigh(kit, "rah", "AHI_B", "AHG", SEGMENTS, LENGTH)],
-        [mos(kit, "nah", n, "AHI_B", "AVDD", "AHG", 1, 0.5, 1, source_side=+1, reach=1.2)],
+        [mos(kit, "nah", n, "AHI_B", "LOFF", "AHG", 1, 0.5, 1, source_side=+1, reach=1.2)],
         [mos(kit, "ahi", p, "ELA", "AHG", "AVDD", 4, 0.5, 5),
          mos(kit, "dump", p, "D", "DUMP_B", "AVDD", 2, 1, 1),
          mos(kit, "rhi", p, "ELR", "RHG", "AVDD", 4, 0.5, 5)],
-        [mos(kit, "nrh", n, "RHI_B", "AVDD", "RHG", 1, 0.5, 1, source_side=+1, reach=1.2)],
+        [mos(kit, "nrh", n, "RHI_B", "LOFF", "RHG", 1, 0.5, 1, source_side=+1, reach=1.2)],
         [rhigh(kit, "rrh", "RHI_B", "RHG", SEGMENTS, LENGTH)],
         [rhigh(kit, "ral", "ALM", "ALG", 2, 7.5)],          # A_LO's gate with R_LO open, 15 um
         [rhigh(kit, "ras", "ALO", "ALG", SEGMENTS, LENGTH)],  # A_LO's gate with R_LO closed, 110 um
         [rhigh(kit, "rld", "RLON", "RLOD", SEGMENTS, LENGTH)],  # RLON's slow fall, 110 um
         [mos(kit, "inp", p, "RLON", "RLO", "AVDD", 4, 0.5, 1),
-         mos(kit, "tgp", p, "ALM", "RLO", "ALO", 1, 0.5, 1, source_side=+1, reach=1.2)],
+         mos(kit, "tgp", p, "ALM", "RLO", "ALO", 1, 0.5, 1, source_side=+1, reach=1.2),
+         mos(kit, "poa", p, "LOFM", "ALG", "AVDD", 1, 0.5, 1),
+         mos(kit, "por", p, "LOFF", "RLG", "LOFM", 1, 0.5, 1, source_side=+1, reach=1.2),
+         mos(kit, "kah", p, "AHG", "LOFF", "AVDD", 1, 1, 1),
+         mos(kit, "krh", p, "RHG", "LOFF", "AVDD", 1, 1, 1)],
+        [rhigh(kit, "rrl", "RLO", "RLG", 2, 1.5)],          # R_LO's gate, 3 um
     ], flip=True)
 
     ports = ["ELA", "ELR", "D", "VLG", "VLO", "VBN", "AHI_B", "ALO", "AVL", "ADAC",
@@ -555,7 +562,7 @@ def sb_bridge(kit):
     block.build(
         [["VSS", "VLO", "D"],
          ["VBN", "VLG", "AVL", "ALO", "ALG", "ALM", "ADAC", "RDAC", "RLO", "RLON", "RLOD", "AVDD", "ELA", "ELR", "D", "DUMP_B",
-          "AHI_B", "AHG", "RHG", "RHI_B"],
+          "AHI_B", "AHG", "RHG", "RHI_B", "LOFF", "LOFM", "RLG"],
          ["AVDD", "VSS"]],
         ring_nets={"ptap": "VSS", "ntap": "AVDD"}, ports=ports, wide={"AVDD", "VSS"})
     block.label(ports)

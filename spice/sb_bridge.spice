@@ -23,10 +23,25 @@
 * ~10 ns slow, so the switch is barely off while its gate overlap still couples charge into the
 * electrode and most of the kick leaks away through it: ELA 46-50 mV above AVDD at the end of the
 * armed cycle before, 19-21 mV after (pulse bench, tt; doc/failures.md, F17).
+* Break-before-make: the fast path's gate is LOFF, high only once both LO switches are off, and
+* while either LO conducts a keeper holds both HI gates at AVDD against XRAH and XRRH. At the armed
+* edge A_LO's gate falls ~1.5 ns after R_LO's, through the transmission gate and XRAL; both HI
+* switches wait for the same LOFF edge, so both electrodes rise together and no charge crosses the
+* electrode (doc/failures.md, F44). The handover (A_LO off since BELOW) and every HI turn-off with
+* both LO open do not wait.
 XRAH AHI_B AHG VSS rhigh w=0.5u l=110u              ; 300 kohm (220 squares) into ~35 fF of gate
-XNAH AHI_B AVDD AHG VSS sg13_hv_nmos w=1u l=0.5u    ; fast path, off above AVDD - Vtn
+XNAH AHI_B LOFF AHG VSS sg13_hv_nmos w=1u l=0.5u    ; fast path, off above AVDD - Vtn, and while a LO conducts
+XKAH AHG LOFF AVDD AVDD sg13_hv_pmos w=1u l=1u      ; keeper: 40 uA at 0.5 V below AVDD (tt) against XRAH's 11 uA; long, so XNAH wins once LOFF is up
 XRRH RHI_B RHG VSS rhigh w=0.5u l=110u
-XNRH RHI_B AVDD RHG VSS sg13_hv_nmos w=1u l=0.5u
+XNRH RHI_B LOFF RHG VSS sg13_hv_nmos w=1u l=0.5u
+XKRH RHG LOFF AVDD AVDD sg13_hv_pmos w=1u l=1u
+* LOFF = NOR(ALG, RLG) of the LO switches' own gates: NMOS inputs beside a series PMOS pair put its
+* threshold near 1.26 V (tt; 1.24-1.28 V at ff and ss), so LOFF rises only as A_LO's gate nears
+* A_LO's threshold; it drives four small gates (~15 fF)
+XNOA LOFF ALG VSS VSS sg13_hv_nmos w=1u l=0.5u
+XNOR LOFF RLG VSS VSS sg13_hv_nmos w=1u l=0.5u
+XPOA LOFM ALG AVDD AVDD sg13_hv_pmos w=1u l=0.5u
+XPOR LOFF RLG LOFM AVDD sg13_hv_pmos w=1u l=0.5u
 XAHI ELA AHG AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; A_HI: 8.8k*um/20u = 440 ohm at ss_hot, 44 mV at FS; narrow: its turn-off kicks a node at AVDD up by ~30 mV
 XRHI ELR RHG AVDD AVDD sg13_hv_pmos w=20u l=0.5u ; R_HI: as A_HI
 * A_LO's gate moves in ~2 ns through XRAL while R_LO is open (DISCH, the armed edge) and for ~60 ns
@@ -44,7 +59,12 @@ XTGP ALO RLO ALM AVDD sg13_hv_pmos w=1u l=0.5u     ; its PMOS half, for the gate
 XRAL ALM ALG VSS rhigh w=0.5u l=15u                ; ~50 kohm into ~30 fF: a 150 ps fall kicked ELA 43 mV below VSS at BELOW (ff_hot, F22)
 XRAS ALO ALG VSS rhigh w=0.5u l=110u               ; 300 kohm: A_LO's turn-on while R_LO is closed
 XALO ELA ALG VSS VSS sg13_hv_nmos w=16u l=0.5u     ; A_LO: 170 ohm; carries FS in DISCH-1, where ELA sits 17 mV below VSS
-XRLO ELR RLO VSS VSS sg13_hv_nmos w=64u l=0.5u     ; R_LO: 25 ohm (33 at ss_hot); a load left charged returns ~0.9 mA through it in SHORT, and ELR sits that times R_LO below VSS
+* R_LO's gate through XRRL: ELR floats from R_LO's turn-off until both HI switches close, and with
+* the gate straight from its shifter R_LO's turn-off kicked it 48 mV below VSS (pulse bench, tt;
+* 54 mV on `cortical` and `resistive`). Falling over ~2 ns, the channel returns most of that charge
+* while it still conducts: 19-22 mV (F44)
+XRRL RLO RLG VSS rhigh w=0.5u l=3u                 ; 10 kohm into R_LO's ~200 fF of gate
+XRLO ELR RLG VSS VSS sg13_hv_nmos w=64u l=0.5u     ; R_LO: 25 ohm (33 at ss_hot); a load left charged returns ~0.9 mA through it in SHORT, and ELR sits that times R_LO below VSS
 XADAC ELA ADAC D VSS sg13_hv_nmos w=12u l=0.5u     ; A_DAC: 2.7k*um/12u = 225 ohm, 23 mV at FS
 XRDAC ELR RDAC D VSS sg13_hv_nmos w=12u l=0.5u     ; R_DAC: as A_DAC
 XAVL ELA AVL VLO VSS sg13_hv_nmos w=12u l=0.5u     ; A_VL: 225 ohm; R_DAC + R_VL - R_HI ~ 0 at ss_hot

@@ -26,7 +26,7 @@ SystemVerilog sequencer, outside the macro, runs it from a 1 MHz clock at 1.08-1
 |---|---|---|
 | sb_bias | spice/sb_bias.spice | IREF mirror with a 15-element equal-step gain trim and a low-voltage cascode PMOS mirror; VBN, VCN; VSET (2 pF, two unit sinks); V_LO's gate |
 | sb_dac | spice/sb_dac.spice | 63 unit sinks in binary groups, each group cascoded and switched by its cascode gate, one shared output cascode in an isolated p-well; drawn, and simulated as extracted |
-| sb_bridge | spice/sb_bridge.spice | HI, LO, DAC switches per electrode; V_LO follower and VL switch on ELA; DUMP; HI gates that turn off slowly over their last 0.7 V; A_LO's gate through 50 kohm while R_LO is open and through 300 kohm once R_LO has been closed ~60 ns |
+| sb_bridge | spice/sb_bridge.spice | HI, LO, DAC switches per electrode; V_LO follower and VL switch on ELA; DUMP; HI gates that turn off slowly over their last 0.7 V and turn on only once both LO gates are low (break-before-make); A_LO's gate through 50 kohm while R_LO is open and through 300 kohm once R_LO has been closed ~60 ns; R_LO's gate through 10 kohm |
 | sb_lshift | spice/sb_lshift.spice | cross-coupled DVDD-to-AVDD shifter with force-to-IDLE inputs |
 | sb_comp | spice/sb_comp.spice | preamp and StrongARM against VSET (BELOW), armed at AVDD level, blanked ~190 ns, self-timed strobe within ~20 mV of VSET only; a continuous-time pair against V_LO (HANDOVER_OK) |
 | sb_guard | spice/sb_guard.spice | forces IDLE while DVDD is absent or the clock has stopped at either level for 2-4 us |
@@ -245,8 +245,9 @@ From a clean build folder it takes 24 s (37 CPU-seconds) on two cores.
 The NMOS switches, the V_LO follower and its standby sinks stand in one row, each in its own
 substrate ring. Above them, A_HI, DUMP and R_HI share one NWell and its ring, with the slow-gate
 NMOS and rhigh of each HI switch mirrored on either side, then A_LO's two gate resistors, RLON's
-resistor and, in a small NWell ring at the right end, the PMOS halves of R_LO's inverter and A_LO's
-transmission gate; their NMOS halves and RLON's gate capacitor end the lower row.
+resistor and, in a small NWell ring at the right end, the PMOS halves of R_LO's inverter, A_LO's
+transmission gate and the break-before-make NOR, and the HI gates' two keepers, then R_LO's gate
+resistor; the NMOS halves and RLON's gate capacitor end the lower row.
 Every device terminal rises on Metal2 into a channel of Metal3 tracks, and the nets used in more
 than one channel are joined on Metal4 at the left edge, where every port is labelled on its Metal3
 track. An inner net's track (AHG, RHG, ALG, ALM) spans its own risers only, because ALG drawn from the

@@ -82,7 +82,8 @@ sets `cfg_err`, and so does a START with pw = 0, which starts nothing.
 | SHORT | sdis | 0 | 1 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 |
 
 - The armed cycle lifts both electrodes to AVDD together, so the cathodic phase starts with the
-  active pad already charged.
+  active pad already charged. sb_bridge closes the HI switches only once both LO switches are open,
+  so no current crosses the electrode at the armed edge.
 - The anodic phase (DISCH and BRIDGE together) lasts pw cycles from its start. DISCH starts with ELA
   on VSS. BELOW moves ELA to V_LO (VSET plus about 100 mV) within gate delays, and HANDOVER_OK then
   closes A_HI at once. A load that cannot carry the current through the discharge is handed over

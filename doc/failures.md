@@ -714,3 +714,40 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - Where the rest goes (the same tt run): the comparator's ~9 strobes before the first BELOW take
   ~4 200 points (~470 each, within ~6 ns of each strobe's start), power-up and the armed cycle ~2 000,
   the handover and the phase ends ~1 700, and the ~117 idle cycles ~8 000 (~69 each).
+
+## F44. The armed edge drove ~1.4 pC through the electrode, and the benches did not count it
+- Seen: the pulse bench read V(Cdl) from CATH's start, after the armed cycle. Read from IDLE before
+  START (4.5 us) to the end of PASSIVE's all-open cycle, `signoff sim signoff/sprig_bridge.toml
+  pulse --corner tt --samples 0 --at code=1` (sb_bridge as at commit bfd7920) gave 1.85 % on
+  `capacitive` at code 1 (1 % allowed), 3.20 % on `deep`, 0.39 % on `cortical`, 0.23 % on
+  `resistive`, 1.32 % past compliance. A short run of the same deck (pw 3, gap 1) put the armed
+  cycle alone at -1.39 pC on `capacitive` (-2.37 pC on `deep`); one phase at code 1 is 78 pC.
+- Cause: at the armed edge A_HI and R_HI turn on together and R_LO opens within ~1 ns, but A_LO's
+  gate falls only through the transmission gate, which conducts once RLON has risen, and XRAL's
+  50 kohm. A_LO lets go ~1.5 ns after R_LO, so ELR rises first and up to ~0.9 mA crosses the
+  electrode in the cathodic direction, whatever the code. The open electrode's ELR 0.19 V above
+  AVDD at the armed edge (F26) had the same cause.
+- Attempt 1, break-before-make in sb_bridge: LOFF = NOR(A_LO's gate, R_LO's gate) gates the HI
+  switches' fast paths, and two PMOS keepers hold both HI gates at AVDD while either LO conducts,
+  so both HI switches close on the same LOFF edge once both LO switches are open. The short run's
+  armed cycle moved +0.03 pC (from -1.39), and ELA and ELR rose within 10 mV of each other. The full
+  tt runs then showed ELR 48 mV below VSS at the armed edge (54 mV on `cortical` and `resistive`,
+  over pulse_overrail's 0.05 V): ELR now floats from R_LO's turn-off until the HI switches close,
+  and R_LO's turn-off kicked it down; before, R_HI had pulled ELR up at once.
+- Attempt 2, kept: R_LO's gate through 10 kohm of rhigh (3 um), so it falls over ~2 ns and R_LO's
+  channel returns most of its charge while it still conducts. R_LO alone on a pad and `capacitive`
+  (a lone-device deck at tt): 79 mV below VSS with a 0.3 ns fall, 16 mV through 10 kohm. In the
+  macro ELR now dips 19 mV at tt (21-22 mV on `cortical` and `resistive`).
+- Result, `signoff sim signoff/sprig_bridge.toml pulse --corner tt --samples 0` and `--corner
+  ss_cold,ss_hot,ff_hot --samples 0 --at load=2` on this change: net charge at code 1 0.067 / 0.123
+  / 0.213 / 0.0075 % at tt / ss_cold / ss_hot / ff_hot; at full scale 0.045-0.058 % (counted from
+  IDLE); over-rail 0.021 V at tt, 0.033 V at ff_hot; settling, supply current and handover as
+  before. On the open electrode (`signoff sim signoff/sprig_bridge.toml electrode --corner tt
+  --samples 0 --at load=5,6`) ELR stays 0.016 V above AVDD at the armed edge (0.189 V with the
+  former bridge in the same bench). The R_LO resistor alone, without the interlock, leaves 0.53 %
+  at code 1 at tt: it narrows A_LO's lag behind R_LO but does not remove it.
+- Layout: the four NOR devices, two keepers and R_LO's gate resistor are drawn (30 devices and 16
+  ports match, 5013 um2, was 23 and 4479 um2); DRC and LVS clean.
+- The planted fault `bridge_hi_before_lo_off` takes both mends away (fast paths on AVDD, keepers
+  off, R_LO's gate straight from its shifter): 2.00 % at code 1 at tt, and row
+  `pulse_net_charge_code1_tt` fails with it.

@@ -64,39 +64,41 @@ on its Y pin, which the extraction leaves out) and the other blocks as schematic
 wire loads. sb_bridge is drawn too, and its own rows are held on its extracted netlist (see Layout
 below). Every row of the specification over all corners and mismatch samples is judged by `make
 check`; what it does not meet yet is listed in `signoff/pending`. Most figures come from the
-clean-clone CI of commit a326191 (run CI below) and the later one of commit f324f14 (CI2); each other figure names its run.
+clean-clone CI of commit f3c0745 (CI3, run below), the others from those of commits a326191 (CI)
+and f324f14 (CI2); each other figure names its run. Net charge is counted from IDLE before START to
+the end of PASSIVE's all-open cycle, so the armed edge is in it (F44).
 
 | figure | value | limit | run |
 |---|---|---|---|
-| net charge per pulse pair, `capacitive`, full scale, tt nominal | 0.044 % | <= 1 % (stretch 0.3 %) | CI |
-| net charge, `capacitive`, 10 samples at tt / ss_cold / ss_hot / ff_hot | 0.044-0.045 / 0.043-0.047 / 0.046-0.048 / 0.033-0.039 % (every sample finishes since F43; F35) | <= 1 % | CI2 |
-| net charge, `deep` / `cortical` / `resistive`, full scale, tt | 0.283 / 0.050 / 0.106 % | <= 1 % (R14) | CI |
-| net charge, `capacitive`, code 1, tt | 0.102 % | <= 1 % | CI |
-| current error 1 us after CATH start / anodic start / handover, tt | 0.70 / 0.72 / 0.70 % | <= 5 % | CI |
-| the same, all samples at the four corners, worst | 3.51 % | <= 5 % | CI |
-| supply power during a full-scale phase, tt | 0.491 mW | <= 1 mW | CI |
-| AVDD current by state: IDLE / armed / CATH / GAP / anodic, tt | 35.9 / 134.6 / 138.8 / 139.0 / 82.0 uA | <= 200 uA (R20) | CI |
-| largest excursion past a rail, `capacitive`, tt / all samples at the four corners | 0.021 V (ELR above AVDD after the handover) / 0.036 V (ff_hot) | <= 0.05 V | CI |
-| largest excursion past a rail, `deep` / `cortical` / `resistive` / past compliance, tt | 0.018 / 0.021 / 0.021 / 0.019 V | <= 0.05 V | CI |
-| ELR above AVDD after the handover, `deep` / `cortical` / `capacitive` / `resistive`, tt | 0.011 / 0.0004 / 0.021 / 0.0003 V | <= 0.05 V | CI |
-| handover from the anodic phase's start, `capacitive` / the other three loads | 43.9 / 0.30 us | | CI |
-| accepted time points of a pulse run, `capacitive` at tt / all 49 runs | 16 891 / 12 916-18 554 (18 539 at tt before F43) | <= 150 000 (R8) | CI2 |
-| comparator latency, tt / ss_cold, ss_hot, ff_hot | 70.6 / 77.3-111.0 ns | <= 150 ns | CI |
-| comparator blanking, four corners | 161-280 ns | >= 20 ns (R2) | CI |
-| BELOW to HANDOVER_OK, four corners | 109-191 ns | 50-300 ns | CI |
-| comparator offset, sigma over 10 samples, tt | 2.92 mV from the offset bench (F41; 2.92 mV from the whole comparator bench in CI; 2.34 mV over 30 samples; 3.24 / 2.91 mV over 10 / 30 before F32's larger preamp loads) | <= 3 mV | CI2, CI, O |
-| DAC output resistance at full scale, D 0.8-2.5 V, four corners | 1515-2287 Mohm | >= 50 Mohm (R16) | CI |
-| untrimmed DNL, 20 samples | <= 0.211 LSB | <= 0.5 LSB (stretch 0.25) | CI |
-| VSET above the DAC's dropout, 10 samples | 149.5-156.0 mV | >= 60 mV (R3) | CI |
-| full-scale error after trim, 20 samples x four corners | -0.73 ... +0.59 % | +-2 % | CI |
-| current error with 2.2 V across the electrode, ss_cold | 0.43 % | <= 5 % | CI |
-| guard clock timeout (stopped high / low), four corners | 2.65-3.23 us | 2-4 us | CI |
-| guard DVDD trip / release, four corners | 0.932-1.023 / 0.965-1.057 V | >= 0.9 / <= 1.08 V | CI |
-| power-up with DVDD absent, 20 samples, tt: over-rail / charge left | <= 3.4 uV / <= 0.0017 pC over 17 samples; samples 4, 10 and 13 stop at the guard's release (F27): missed | 0.05 V / 1 pC (R4) | CI |
-| clock stopped high / low in CATH, high / low in the discharge, tt: to the IDLE row | 2.75 / 2.97 / 2.76 / 2.94 us | 2-4 us (R7) | CI |
-| the same four cases: largest excursion past a rail | 0.019 / 0.019 / 0.034 / 0.031 V (0.055 V, D below VSS, before F31's fix) | <= 0.05 V | CI |
-| shorted electrode, current error in both phases, tt | 0.66 % | <= 5 % | S |
-| open electrode, largest excursion past a rail, tt | 0.191 V (ELR above AVDD at the armed cycle's start): missed | <= 0.05 V (R22) | S |
+| net charge per pulse pair, `capacitive`, full scale, tt nominal | 0.053 % | <= 1 % (stretch 0.3 %) | CI3 |
+| net charge, `capacitive`, 10 samples at tt / ss_cold / ss_hot / ff_hot | 0.052-0.054 / 0.054-0.056 / 0.057-0.058 / 0.041-0.045 % | <= 1 % | CI3 |
+| net charge, `deep` / `cortical` / `resistive`, full scale, tt | 0.275 / 0.072 / 0.138 % | <= 1 % (R14) | CI3 |
+| net charge, `capacitive`, code 1, tt / ss_cold / ss_hot / ff_hot | 0.067 / 0.123 / 0.213 / 0.0075 % (1.85 % at tt with the bridge before F44) | <= 1 % | CI3 |
+| current error 1 us after CATH start / anodic start / handover, tt | 0.70 / 0.72 / 0.70 % | <= 5 % | CI3 |
+| the same, all samples at the four corners, worst | 3.51 % | <= 5 % | CI3 |
+| supply power during a full-scale phase, tt | 0.491 mW | <= 1 mW | CI3 |
+| AVDD current by state: IDLE / armed / CATH / GAP / anodic, tt | 35.9 / 119.6 / 138.8 / 139.0 / 82.0 uA | <= 200 uA (R20) | CI3 |
+| largest excursion past a rail, `capacitive`, tt / all samples at the four corners | 0.021 V (ELR above AVDD after the handover) / 0.036 V (ff_hot) | <= 0.05 V | CI3 |
+| largest excursion past a rail, `deep` / `cortical` / `resistive` / past compliance, tt | 0.019 / 0.022 / 0.022 / 0.020 V | <= 0.05 V | CI3 |
+| ELR above AVDD after the handover, `deep` / `cortical` / `capacitive` / `resistive`, tt | 0.010 / 0.0004 / 0.021 / 0.0002 V | <= 0.05 V | CI3 |
+| handover from the anodic phase's start, `capacitive` / the other three loads | 43.9 / 0.30 us | | CI3 |
+| accepted time points of a pulse run, `capacitive` at tt / all 52 runs | 17 001 / 12 879-18 435 (18 539 at tt before F43) | <= 150 000 (R8) | CI3 |
+| comparator latency, tt / ss_cold, ss_hot, ff_hot | 70.6 / 77.3-111.0 ns | <= 150 ns | CI3 |
+| comparator blanking, four corners | 161-280 ns | >= 20 ns (R2) | CI3 |
+| BELOW to HANDOVER_OK, four corners | 109-191 ns | 50-300 ns | CI3 |
+| comparator offset, sigma over 10 samples, tt | 2.46 mV from the offset bench (2.92 mV over the ten draws before F44's seven devices moved them, F41; 2.34 mV over 30 samples; 3.24 / 2.91 mV over 10 / 30 before F32's larger preamp loads) | <= 3 mV | CI3, CI2, O |
+| DAC output resistance at full scale, D 0.8-2.5 V, four corners | 1515-2287 Mohm | >= 50 Mohm (R16) | CI3 |
+| untrimmed DNL, 20 samples | <= 0.211 LSB | <= 0.5 LSB (stretch 0.25) | CI3 |
+| VSET above the DAC's dropout, 10 samples | 149.4-156.2 mV | >= 60 mV (R3) | CI3 |
+| full-scale error after trim, 20 samples x four corners | -0.73 ... +0.59 % | +-2 % | CI3 |
+| current error with 2.2 V across the electrode, ss_cold | 0.43 % | <= 5 % | CI3 |
+| guard clock timeout (stopped high / low), four corners | 2.65-3.23 us | 2-4 us | CI3 |
+| guard DVDD trip / release, four corners | 0.932-1.023 / 0.965-1.057 V | >= 0.9 / <= 1.08 V | CI3 |
+| power-up with DVDD absent, 20 samples, tt: over-rail / charge left | <= 2.1 uV / <= 0.0017 pC over 19 samples; sample 10 stops at the guard's release (F27): missed | 0.05 V / 1 pC (R4) | CI3 |
+| clock stopped high / low in CATH, high / low in the discharge, tt: to the IDLE row | 2.75 / 2.97 / 2.76 / 2.94 us | 2-4 us (R7) | CI3 |
+| the same four cases: largest excursion past a rail | 0.020 / 0.020 / 0.034 / 0.032 V (0.055 V, D below VSS, before F31's fix) | <= 0.05 V | CI3 |
+| shorted electrode, current error in both phases, tt | 0.66 % | <= 5 % | E |
+| open electrode, largest excursion past a rail, tt | 0.213 V (D below VSS as BRIDGE ends; ELR 0.016 V above AVDD at the armed edge, 0.189 V before F44): missed | <= 0.05 V (R22) | E |
 | load past compliance, code 16, pw 200, 3.0 V, tt: over-rail / charge left | 0.024 V / 1016 pC | <= 0.05 V (C2) | S |
 | net charge with 5 ohm between the DAC's star and sb_bias's ground, tt | 0.0442 % (0.0444 % without) | moves < 0.02 % (R12) | M |
 
@@ -119,12 +121,20 @@ Runs:
   every earlier CI ran. CI2 took 110.2 minutes and 760 CPU-minutes of user time (2.4 of system
   time): the sign-off's rows 95.7 minutes, the four planted faults (all caught) 13.5 minutes while
   the trim bench ran again beside them, the rest set-up and the two drawn blocks' sign-offs.
+- CI3: the clean-clone `.ci/run` of commit f3c0745 (the same set-up; F44's bridge and the net
+  charge counted from IDLE). It ended SIGNOFF OPEN (exit 0): spec 60 of 66, the six power-up rows
+  on the open list (sample 10 stops), all 40 net_charge samples and every other row met, the five
+  planted faults caught, sb_bridge and sb_dac SIGNOFF PASS. It took 46.4 minutes and 330
+  CPU-minutes of user time (1.2 of system time): the sign-off's rows 41.4 minutes, the faults 4.4
+  minutes. The machine ran ~2.5 times faster than for CI2: a pulse run took 4.2 minutes on average
+  against 10.7. `make datasheet RUN=build/ci_f3c0745` made the datasheet's table from its sign-off
+  folder, copied there.
+- E: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0 --at load=5,6` with
+  F44's bridge (the tree of commit f3c0745).
 - S: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0` with `--at load=5`,
   `--at load=6` and `--at load=4 --at code=16 --at pw=200 --at vdd=3.0` on the branch that brought
   F26's fix (sb_dac schematic, trtol 7).
 - M: `make star` at commit af6dd99's cells (sb_dac extracted, sb_bridge before F26's fix).
-- F: `make layout` (layout/core.py, then `signoff run signoff/sb_bridge.toml`) on the branch that
-  brought the layout; area, devices and wiring again on the branch that brought F26's fix.
 - G: `make layout` (layout/core.py, then `signoff run signoff/sb_bridge.toml` and
   `signoff/sb_dac.toml`) on the branch that drew sb_dac.
 - O: `signoff sim signoff/sprig_bridge.toml comp` at tt with `--samples 10` and with `--samples 20
@@ -135,25 +145,26 @@ Runs:
 ## CI cost
 
 The plan gives CI 200 CPU-minutes (design review R30, R33), so that a two-core machine finishes
-within CI's 120 minutes. It is far from that: CI needs this machine's 8 cores, and even there it
-runs close to the 120 minutes on a slow day. The table gives each bench's budget toward the 200 and
-its cost in CI2: the sum of its runs' times, eight at once (each run is one ngspice thread, so its
-time is close to its CPU time). Three rounds of attempts on the pulse run, the bulk of it, are in
+within CI's 120 minutes. It is far from that: CI needs this machine's 8 cores. CI3 took 330
+CPU-minutes (46 minutes) on a fast day, CI2 760 (110 minutes) on a slow one; on two cores, CI3's
+work alone would take ~165 minutes. The table gives each bench's budget toward the 200 and its cost
+in both runs: the sum of its runs' times, eight at once (each run is one ngspice thread, so its time
+is close to its CPU time). Three rounds of attempts on the pulse run, the bulk of it, are in
 `doc/failures.md` (F24, F34, F43); the comparator's samples (F41) and the trim readings (F42, taken
-back) are the others. What is left is in the circuit: ~675 MOS instances at ~3.6 Newton iterations
+back) are the others. What is left is in the circuit: ~680 MOS instances at ~3.6 Newton iterations
 for each of ~17 000 time points a pulse run, the clock's ~117 idle cycles and the comparator's
 strobes taking most of the points (F43).
 
-| bench | runs in CI | budget, CPU-minutes | CI2, minutes |
-|---|---|---|---|
-| pulse (44 locked runs, 5 of the project's, and the fault of R1 after the sign-off) | 49 + 1 | 100 (2 a run) | 525 (10.7 a run) + ~11 |
-| trim | 81 | 34 (0.4 a run) | 46 (0.57 a run with the DC sweep of F42, since taken back; the readings from scratch took ~76 in CI) |
-| comp, comp_offset, comp_unarmed (and the fault of R2) | 4 + 10 + 1 + 1 | 20 | 45 + 47 + 0.3 |
-| powerup | 20 | 15 | 34 |
-| guard, clockloss | 4 + 4 | 8 | 17 + 16 |
-| dnl, vset, rout, compliance, lshift, noise, model, seq, seq_rtl, seq_flow | 50 | 15 | 24 |
-| set-up (co-simulation library, unit tests, layout, sb_bridge and sb_dac sign-off) and the other two faults | | 8 | ~6 |
-| total | | 200 | 760 (user time of the whole `.ci/run`) |
+| bench | runs in CI3 | budget, CPU-minutes | CI2, minutes | CI3, minutes |
+|---|---|---|---|---|
+| pulse (44 locked runs, 8 of the project's, and the faults of R1 and F44 after the sign-off; CI2 ran 49 and one fault) | 52 + 2 | 100 (2 a run) | 525 (10.7 a run) + ~11 | 218 (4.2 a run) + ~9 |
+| trim | 81 | 34 (0.4 a run) | 46 (0.57 a run with the DC sweep of F42, since taken back) | 44 (0.54 a run, readings from scratch) |
+| comp, comp_offset, comp_unarmed (and the fault of R2) | 4 + 10 + 1 + 1 | 20 | 45 + 47 + 0.3 | 14.5 + 15.4 + 0.1 |
+| powerup | 20 | 15 | 34 | 13.3 |
+| guard, clockloss | 4 + 4 | 8 | 17 + 16 | 5.4 + 5.9 |
+| dnl, vset, rout, compliance, lshift, noise, model, seq, seq_rtl, seq_flow | 50 | 15 | 24 | 9.3 |
+| set-up (co-simulation library, unit tests, layout, sb_bridge and sb_dac sign-off) and the other three faults | | 8 | ~6 | ~4 |
+| total | | 200 | 760 (user time of the whole `.ci/run`) | 330 |
 
 ## Model
 
@@ -257,12 +268,12 @@ HI gates' rhigh, XRAS and XRLD are eight straight segments of 13.75 um in series
 
 | figure | value | limit | run |
 |---|---|---|---|
-| area, 107.2 x 41.8 um | 4479 um2 | | F |
-| DRC (kit deck), LVS | no violation, 23 devices and 16 ports match | | F |
-| wiring capacitance, extracted | 302 fF | | F |
-| A_DAC, R_DAC on-resistance at 100 uA, four corners, extracted | 171-265 ohm | <= 1 kohm | F |
-| A_HI, R_HI on-resistance at 100 uA, four corners, extracted | 255-434 ohm | <= 1 kohm | F |
-| A_VL on-resistance at 100 uA, four corners, extracted | 157-234 ohm | <= 1 kohm | F |
+| area, 114.6 x 43.8 um | 5013 um2 | | CI3 |
+| DRC (kit deck), LVS | no violation, 30 devices and 16 ports match | | CI3 |
+| wiring capacitance, extracted | 367 fF | | CI3 |
+| A_DAC, R_DAC on-resistance at 100 uA, four corners, extracted | 171-265 ohm | <= 1 kohm | CI3 |
+| A_HI, R_HI on-resistance at 100 uA, four corners, extracted | 255-434 ohm | <= 1 kohm | CI3 |
+| A_VL on-resistance at 100 uA, four corners, extracted | 157-234 ohm | <= 1 kohm | CI3 |
 
 The planted layout fault `lay_ahi_gate_on_shifter` (A_HI's gate drawn on AHI_B) is caught by LVS.
 

@@ -36,8 +36,8 @@ XRRH RHI_B RHG VSS rhigh w=0.5u l=110u
 XNRH RHI_B LOFF RHG VSS sg13_hv_nmos w=1u l=0.5u
 XKRH RHG LOFF AVDD AVDD sg13_hv_pmos w=1u l=1u
 * LOFF = NOR(ALG, RLG) of the LO switches' own gates: NMOS inputs beside a series PMOS pair put its
-* threshold near 1.26 V (tt; 1.24-1.28 V at ff and ss), so LOFF rises only as A_LO's gate nears
-* A_LO's threshold; it drives four small gates (~15 fF)
+* threshold for ALG, once RLG is low, near 1.26 V (tt; 1.19-1.35 V at the other corners): LOFF rises only
+* as A_LO's gate nears A_LO's threshold; it drives four small gates (~15 fF)
 XNOA LOFF ALG VSS VSS sg13_hv_nmos w=1u l=0.5u
 XNOR LOFF RLG VSS VSS sg13_hv_nmos w=1u l=0.5u
 XPOA LOFM ALG AVDD AVDD sg13_hv_pmos w=1u l=0.5u
@@ -61,9 +61,9 @@ XRAS ALO ALG VSS rhigh w=0.5u l=110u               ; 300 kohm: A_LO's turn-on wh
 XALO ELA ALG VSS VSS sg13_hv_nmos w=16u l=0.5u     ; A_LO: 170 ohm; carries FS in DISCH-1, where ELA sits 17 mV below VSS
 * R_LO's gate through XRRL: ELR floats from R_LO's turn-off until both HI switches close, and with
 * the gate straight from its shifter R_LO's turn-off kicked it 48 mV below VSS (pulse bench, tt;
-* 54 mV on `cortical` and `resistive`). Falling over ~2 ns, the channel returns most of that charge
+* 54 mV on `cortical` and `resistive`). Falling over ~3 ns, the channel returns most of that charge
 * while it still conducts: 19-22 mV (F44)
-XRRL RLO RLG VSS rhigh w=0.5u l=3u                 ; 10 kohm into R_LO's ~200 fF of gate
+XRRL RLO RLG VSS rhigh w=0.5u l=3u                 ; 10 kohm (tt) into R_LO's gate, 155 fF with ELR at VSS: 3.2 ns from 90 to 10 %
 XRLO ELR RLG VSS VSS sg13_hv_nmos w=64u l=0.5u     ; R_LO: 25 ohm (33 at ss_hot); a load left charged returns ~0.9 mA through it in SHORT, and ELR sits that times R_LO below VSS
 XADAC ELA ADAC D VSS sg13_hv_nmos w=12u l=0.5u     ; A_DAC: 2.7k*um/12u = 225 ohm, 23 mV at FS
 XRDAC ELR RDAC D VSS sg13_hv_nmos w=12u l=0.5u     ; R_DAC: as A_DAC

@@ -734,7 +734,7 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   tt runs then showed ELR 48 mV below VSS at the armed edge (54 mV on `cortical` and `resistive`,
   over pulse_overrail's 0.05 V): ELR now floats from R_LO's turn-off until the HI switches close,
   and R_LO's turn-off kicked it down; before, R_HI had pulled ELR up at once.
-- Attempt 2, kept: R_LO's gate through 10 kohm of rhigh (3 um), so it falls over ~2 ns and R_LO's
+- Attempt 2, kept: R_LO's gate through 10 kohm of rhigh (3 um), so it falls over ~3 ns and R_LO's
   channel returns most of its charge while it still conducts. R_LO alone on a pad and `capacitive`
   (a lone-device deck at tt): 79 mV below VSS with a 0.3 ns fall, 16 mV through 10 kohm. In the
   macro ELR now dips 19 mV at tt (21-22 mV on `cortical` and `resistive`).

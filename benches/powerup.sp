@@ -23,12 +23,17 @@ sprig-bridge powerup bench: AVDD ramps up with DVDD absent, DVDD comes up later,
 *   i_el_max_ua       the largest |electrode current| after AVDD reached 2.5 V, uA
 *   tran_points       accepted time points of the run
 * Tolerances as benches/pulse.sp: method gear, reltol 1e-4, abstol 100 pA, vntol 1 uV, chgtol 1e-16,
-* largest step 50 ns.
+* largest step 50 ns; the KLU solver.
 .include spice/sprig_bridge.spice
 .include tests/cases/loads.spice
 .include benches/inc/seq_dig.inc
 .param load=2 rdrv=2.8k
 .options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-16
+* KLU in place of ngspice's default sparse solver: with the default, 8 of 60 mismatch samples stopped
+* with "timestep too small" as the guard's DVDD detector let go; with KLU all 60 finish, at ~10 %
+* more time points (doc/failures.md, F27). The pulse bench keeps the default: a pulse run at ff_hot
+* took ~50 % more points with KLU
+.options klu
 VAVDD AVDD 0 PWL(0 0 10u {vdd})
 VDVDD DVDD 0 PWL(0 0 10.5u 0 16.5u {dvdd})
 IREF 0 IREF PWL(0 0 10u 10u)

@@ -447,9 +447,30 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   accepted, so the solver finds no solution next to the last accepted one at any step. The next
   lever is the circuit: the snap sets sb, FORCE, GUARD_N and the ten shifters' release within one
   step, and the sequencer's input bridge sees GUARD_N at that instant.
-- Not fixed: the rows powerup_* fail while a sample stops (a run that can't finish fails), and
-  stand on the open list. The DVDD ramp of 0.2 V/us stays in the bench, so the detector lets go
-  while DVDD still rises as it would on a supply of that kind.
+- Sample 10 of `signoff sim signoff/sprig_bridge.toml powerup --corner tt` with F44's bridge, rerun
+  alone: the last accepted point has X at 1.17 V and xb at 0.07 V (DVDD 1.086 V), before anything
+  downstream of xb moves, and every step from there fails. With `--seed 2` and `--seed 3` six more
+  samples stopped: 8 of 60. Each of these eight, rerun alone with one change: without the
+  hysteresis device XMH5, all finish; without the pads' ESD diodes and the isolbox, two still stop;
+  with the sequencer's GUARD_N input tied high, one still stops; with 5 fF on xb, one; with 20 fF
+  on xb, none (and 120 of 120 samples over the default draw and seeds 1 to 5); with the KLU solver
+  in place of the default sparse one, none.
+- Attempt 4, not kept: the 20 fF MIM on xb. A clean-clone CI of the tree with it met every powerup
+  row, but three of the twelve pulse runs at ff_hot (nominal, samples 2 and 3) then stopped with
+  "timestep too small" at 99.2-99.4 us, while the comparator's near detector's output NO rose toward
+  its inverter's threshold with NEAR still low (the nominal run, rerun alone): the fragility of F35,
+  moved by a change to a node that does not move in those runs. The nominal run, rerun alone with
+  KLU, finished (net charge 0.0439 %, over-rail 0.032 V) but took 26 181 time points against 17 176
+  to 17 879 for the samples that finished with the default solver.
+- Fix: the power-up bench uses the KLU solver (`.options klu`); the circuit is unchanged. With the
+  default draw and seeds 2 and 3, `signoff sim signoff/sprig_bridge.toml powerup --corner tt`
+  finished 60 of 60 samples, every powerup row met, at 2 757-2 937 time points a sample against
+  2 497-2 652 for the 52 that finished with the default solver. The pulse, clock-loss and electrode
+  benches keep the default solver for their cost, and with it the fragility of F35. The DVDD ramp of
+  0.2 V/us stays in the bench, so the detector lets go while DVDD still rises as it would on a
+  supply of that kind.
+- With every sample finished, the row powerup_vcdl read max_vcdl_mv (~0.01 mV) as a figure that
+  lacks its prefix; the power-up bench lists it in as_printed, as it is printed in mV.
 
 ## F28. sb_dac's first layout: vias of one net overlapping in part
 - Seen: `signoff run signoff/sb_dac.toml`, first run: 22 DRC errors V2.a (Via2 width) where two

@@ -31,8 +31,9 @@ sprig-bridge powerup bench: AVDD ramps up with DVDD absent, DVDD comes up later,
 .options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-16
 * KLU in place of ngspice's default sparse solver: with the default, 8 of 60 mismatch samples stopped
 * with "timestep too small" as the guard's DVDD detector let go; with KLU all 60 finish, at ~10 %
-* more time points (doc/failures.md, F27). The pulse bench keeps the default: a pulse run at ff_hot
-* took ~50 % more points with KLU
+* more time points and ~2.3 times the CPU time (79 s against 35 s for one sample alone;
+* doc/failures.md, F27). The pulse bench keeps the default: a pulse run at ff_hot took ~50 % more
+* points with KLU
 .options klu
 VAVDD AVDD 0 PWL(0 0 10u {vdd})
 VDVDD DVDD 0 PWL(0 0 10.5u 0 16.5u {dvdd})

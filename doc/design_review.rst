@@ -45,7 +45,7 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - serious
      - sb_guard senses DVDD in the AVDD domain and forces every shifter to the IDLE row.
      - rows ``lshift_forced``, ``guard_powerup``, ``guard_dvdd_trip``; rows ``powerup_*`` (the
-       macro, 20 samples at tt): 19 samples met, one stops at the guard's release (F27), open
+       macro, 20 samples at tt, the bench on the KLU solver since F27): all met
    * - R5
      - Code 1 from IDLE: ELA's pad charge returns through a switch, ~4.7 % net charge.
      - serious

@@ -59,14 +59,17 @@ is forced to the bridge and no_handover is set.
 The integrator's datasheet, with the pins, the command sequence, the electrical characteristics over
 the four corners, power, area, the noise estimate and the trim procedure, is `doc/datasheet.md`.
 
-The macro's benches hold sb_dac as drawn and extracted (with the isolbox of its isolated p-well
-on its Y pin, which the extraction leaves out) and the other blocks as schematics with estimated
-wire loads. sb_bridge is drawn too, and its own rows are held on its extracted netlist (see Layout
+The macro's benches hold sb_dac as drawn and extracted (with the isolbox of its isolated p-well on
+its Y pin, which the extraction leaves out) and the other blocks as schematics with estimated wire
+loads. sb_bridge is drawn too, and its own rows are held on its extracted netlist (see Layout
 below). Every row of the specification over all corners and mismatch samples is judged by `make
-check`; what it does not meet yet is listed in `signoff/pending`. Most figures come from the
-clean-clone CI of commit f3c0745 (CI3, run below), the others from those of commits a326191 (CI)
-and f324f14 (CI2); each other figure names its run. Net charge is counted from IDLE before START to
-the end of PASSIVE's all-open cycle, so the armed edge is in it (F44).
+check`; its sign-off ended SIGNOFF PASS in the clean-clone CI of commit 06c1d16 (CI7, run below),
+and what the rows do not cover yet is listed in `signoff/pending`. Most figures come from the
+clean-clone CI of commit f3c0745 (CI3): CI7 ran the same circuit, and every row's figures other than
+the power-up rows' came out as in CI3 (the datasheet's generated table). The others come from the
+CIs of commits a326191 (CI) and f324f14 (CI2); each other figure names its run. Net charge is
+counted from IDLE before START to the end of PASSIVE's all-open cycle, so the armed edge is in it
+(F44).
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -94,7 +97,7 @@ the end of PASSIVE's all-open cycle, so the armed edge is in it (F44).
 | current error with 2.2 V across the electrode, ss_cold | 0.43 % | <= 5 % | CI3 |
 | guard clock timeout (stopped high / low), four corners | 2.65-3.23 us | 2-4 us | CI3 |
 | guard DVDD trip / release, four corners | 0.932-1.023 / 0.965-1.057 V | >= 0.9 / <= 1.08 V | CI3 |
-| power-up with DVDD absent, 20 samples, tt: over-rail / charge left | <= 2.1 uV / <= 0.0017 pC over 19 samples; sample 10 stops at the guard's release (F27): missed | 0.05 V / 1 pC (R4) | CI3 |
+| power-up with DVDD absent, 20 samples, tt: over-rail / double layer / charge left | <= 2.1 uV / <= 0.0098 mV / <= 0.0017 pC over all 20 samples (the bench on the KLU solver; before, sample 10 stopped at the guard's release, F27) | 0.05 V / 1 mV / 1 pC (R4) | CI7 |
 | clock stopped high / low in CATH, high / low in the discharge, tt: to the IDLE row | 2.75 / 2.97 / 2.76 / 2.94 us | 2-4 us (R7) | CI3 |
 | the same four cases: largest excursion past a rail | 0.020 / 0.020 / 0.034 / 0.032 V (0.055 V, D below VSS, before F31's fix) | <= 0.05 V | CI3 |
 | shorted electrode, current error in both phases, tt | 0.66 % | <= 5 % | E |
@@ -127,8 +130,15 @@ Runs:
   planted faults caught, sb_bridge and sb_dac SIGNOFF PASS. It took 46.4 minutes and 330
   CPU-minutes of user time (1.2 of system time): the sign-off's rows 41.4 minutes, the faults 4.4
   minutes. The machine ran ~2.5 times faster than for CI2: a pulse run took 4.2 minutes on average
-  against 10.7. `make datasheet RUN=build/ci_f3c0745` made the datasheet's table from its sign-off
-  folder, copied there.
+  against 10.7. The clean-clone CIs of commits 6a25e65 and 807fe57 (documents and comments only)
+  ended as CI3 did.
+- CI7: the clean-clone `.ci/run` of commit 06c1d16 (the same set-up; the power-up bench on the KLU
+  solver). It ended SIGNOFF PASS (exit 0): spec 66 of 66, all 20 power-up samples met, every other
+  figure as in CI3, the five planted faults caught (222 s), sb_bridge and sb_dac SIGNOFF PASS. It
+  took 46.3 minutes and 339 CPU-minutes of user time (1.1 of system time). `make datasheet
+  RUN=build/ci_06c1d16` made the datasheet's table from its sign-off folder, copied there. CI6, of
+  a tree with a 20 fF MIM in sb_guard in place of the solver change (not kept), met every power-up
+  row but stopped three pulse runs at ff_hot (F27, F35).
 - E: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0 --at load=5,6` with
   F44's bridge (the tree of commit f3c0745).
 - S: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0` with `--at load=5`,
@@ -146,25 +156,29 @@ Runs:
 
 The plan gives CI 200 CPU-minutes (design review R30, R33), so that a two-core machine finishes
 within CI's 120 minutes. It is far from that: CI needs this machine's 8 cores. CI3 took 330
-CPU-minutes (46 minutes) on a fast day, CI2 760 (110 minutes) on a slow one; on two cores, CI3's
-work alone would take ~165 minutes. The table gives each bench's budget toward the 200 and its cost
-in both runs: the sum of its runs' times, eight at once (each run is one ngspice thread, so its time
-is close to its CPU time). Three rounds of attempts on the pulse run, the bulk of it, are in
-`doc/failures.md` (F24, F34, F43); the comparator's samples (F41) and the trim readings (F42, taken
-back) are the others. What is left is in the circuit: ~680 MOS instances at ~3.6 Newton iterations
-for each of ~17 000 time points a pulse run, the clock's ~117 idle cycles and the comparator's
-strobes taking most of the points (F43).
+CPU-minutes (46 minutes) on a fast day, CI7 339 (46 minutes), CI2 760 (110 minutes) on a slow one;
+on two cores, CI7's work alone would take ~170 minutes. The table gives each bench's budget toward
+the 200 and its cost in each run: the sum of its runs' times, eight at once (each run is one ngspice
+thread, so its time is close to its CPU time). Three rounds of attempts on the pulse run, the bulk
+of it, are in `doc/failures.md` (F24, F34, F43); the comparator's samples (F41) and the trim
+readings (F42, taken back) are the others. What is left is in the circuit: ~680 MOS instances at
+~3.6 Newton iterations for each of ~17 000 time points a pulse run, the clock's ~117 idle cycles and
+the comparator's strobes taking most of the points (F43).
 
-| bench | runs in CI3 | budget, CPU-minutes | CI2, minutes | CI3, minutes |
-|---|---|---|---|---|
-| pulse (44 locked runs, 8 of the project's, and the faults of R1 and F44 after the sign-off; CI2 ran 49 and one fault) | 52 + 2 | 100 (2 a run) | 525 (10.7 a run) + ~11 | 218 (4.2 a run) + ~9 |
-| trim | 81 | 34 (0.4 a run) | 46 (0.57 a run with the DC sweep of F42, since taken back) | 44 (0.54 a run, readings from scratch) |
-| comp, comp_offset, comp_unarmed (and the fault of R2) | 4 + 10 + 1 + 1 | 20 | 45 + 47 + 0.3 | 14.5 + 15.4 + 0.1 |
-| powerup | 20 | 15 | 34 | 13.3 |
-| guard, clockloss | 4 + 4 | 8 | 17 + 16 | 5.4 + 5.9 |
-| dnl, vset, rout, compliance, lshift, noise, model, seq, seq_rtl, seq_flow | 50 | 15 | 24 | 9.3 |
-| set-up (co-simulation library, unit tests, layout, sb_bridge and sb_dac sign-off) and the other three faults | | 8 | ~6 | ~4 |
-| total | | 200 | 760 (user time of the whole `.ci/run`) | 330 |
+| bench | runs in CI3 | budget, CPU-minutes | CI2, minutes | CI3, minutes | CI7, minutes |
+|---|---|---|---|---|---|
+| pulse (44 locked runs, 8 of the project's, and the faults of R1 and F44 after the sign-off; CI2 ran 49 and one fault) | 52 + 2 | 100 (2 a run) | 525 (10.7 a run) + ~11 | 218 (4.2 a run) + ~9 | 215 (4.1 a run) |
+| trim | 81 | 34 (0.4 a run) | 46 (0.57 a run with the DC sweep of F42, since taken back) | 44 (0.54 a run, readings from scratch) | not counted |
+| comp, comp_offset, comp_unarmed (and the fault of R2) | 4 + 10 + 1 + 1 | 20 | 45 + 47 + 0.3 | 14.5 + 15.4 + 0.1 | 14.8 + 15.3 + 0.1 |
+| powerup | 20 | 15 | 34 | 13.3 | 30.0 (KLU, F27) |
+| guard, clockloss | 4 + 4 | 8 | 17 + 16 | 5.4 + 5.9 | 5.5 + 6.6 |
+| dnl, vset, rout, compliance, lshift, noise, model, seq, seq_rtl, seq_flow | 50 | 15 | 24 | 9.3 | 5.5 for dnl, vset, rout, lshift, noise, seq; the rest not counted |
+| set-up (co-simulation library, unit tests, layout, sb_bridge and sb_dac sign-off) and the other three faults | | 8 | ~6 | ~4 | |
+| total | | 200 | 760 (user time of the whole `.ci/run`) | 330 | 339 |
+
+CI7's column is each deck bench's run folders, from the deck's writing to its log's last line, eight
+at once; the command benches (trim, compliance, model, seq_rtl, seq_flow) and the faults were not
+counted there.
 
 ## Model
 

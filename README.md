@@ -134,7 +134,7 @@ Runs:
   ended as CI3 did.
 - CI7: the clean-clone `.ci/run` of commit 06c1d16 (the same set-up; the power-up bench on the KLU
   solver). It ended SIGNOFF PASS (exit 0): spec 66 of 66, all 20 power-up samples met, every other
-  figure as in CI3, the five planted faults caught (222 s), sb_bridge and sb_dac SIGNOFF PASS. It
+  row's figures as in CI3, the five planted faults caught (222 s), sb_bridge and sb_dac SIGNOFF PASS. It
   took 46.3 minutes and 339 CPU-minutes of user time (1.1 of system time). `make datasheet
   RUN=build/ci_06c1d16` made the datasheet's table from its sign-off folder, copied there. CI6, of
   a tree with a 20 fF MIM in sb_guard in place of the solver change (not kept), met every power-up

@@ -449,7 +449,7 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   step, and the sequencer's input bridge sees GUARD_N at that instant.
 - Sample 10 of `signoff sim signoff/sprig_bridge.toml powerup --corner tt` with F44's bridge, rerun
   alone: the last accepted point has X at 1.17 V and xb at 0.07 V (DVDD 1.086 V), before anything
-  downstream of xb moves, and every step from there fails. With `--seed 2` and `--seed 3` six more
+  downstream of xb moves, and every step from there fails. With `--seed 2` and `--seed 3` seven more
   samples stopped: 8 of 60. Each of these eight, rerun alone with one change: without the
   hysteresis device XMH5, all finish; without the pads' ESD diodes and the isolbox, two still stop;
   with the sequencer's GUARD_N input tied high, one still stops; with 5 fF on xb, one; with 20 fF
@@ -460,8 +460,8 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   "timestep too small" at 99.2-99.4 us, while the comparator's near detector's output NO rose toward
   its inverter's threshold with NEAR still low (the nominal run, rerun alone): the fragility of F35,
   moved by a change to a node that does not move in those runs. The nominal run, rerun alone with
-  KLU, finished (net charge 0.0439 %, over-rail 0.032 V) but took 26 181 time points against 17 176
-  to 17 879 for the samples that finished with the default solver.
+  KLU, finished (net charge 0.0439 %, over-rail 0.032 V) but took 26 181 time points
+  against 17 176 and 17 879 for samples 4 and 1, which finished with the default solver.
 - Fix: the power-up bench uses the KLU solver (`.options klu`); the circuit is unchanged. With the
   default draw and seeds 2 and 3, `signoff sim signoff/sprig_bridge.toml powerup --corner tt`
   finished 60 of 60 samples, every powerup row met, at 2 757-2 937 time points a sample against

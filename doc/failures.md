@@ -467,10 +467,11 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   finished 60 of 60 samples, every powerup row met, at 2 757-2 937 time points a sample against
   2 497-2 652 for the 52 that finished with the default solver, and ~2.3 times the CPU time (seed 2's
   sample 1 alone: 79 s against 35 s; the 20 runs of the power-up bench took 30.0 minutes in the
-  clean-clone CI of commit 06c1d16, 13.3 in that of commit f3c0745). The pulse, clock-loss and
-  electrode benches keep the default solver for their cost, and with it the fragility of F35. The
-  DVDD ramp of 0.2 V/us stays in the bench, so the detector lets go while DVDD still rises as it
-  would on a supply of that kind.
+  clean-clone CI of commit 06c1d16, 13.3 in that of commit f3c0745). Why the default solver finds no
+  solution there was not found, so this mends the bench's solving, not a cause in the circuit. The
+  pulse, clock-loss and electrode benches keep the default solver for their cost, and the pulse
+  bench with it the fragility of F35. The DVDD ramp of 0.2 V/us stays in the bench, so the detector
+  lets go while DVDD still rises as it would on a supply of that kind.
 - With every sample finished, the row powerup_vcdl read max_vcdl_mv (~0.01 mV) as a figure that
   lacks its prefix; the power-up bench lists it in as_printed, as it is printed in mV.
 
@@ -610,13 +611,12 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   ff_hot 0.0334-0.0390). The steps moved, not the fragility: the row left the open list because
   nothing fails under it, and a stop may come back with any change that moves the steps near the
   well's junctions.
-- It came back twice with changes that leave every pulse run's circuit as it was: a 20 fF MIM on the
-  guard's xb, a node that does not move in a pulse run, stopped three of the twelve runs at ff_hot
-  in a clean-clone CI (F27, attempt 4), and sb_bridge's extracted layout in place of its schematic
-  stopped ff_hot sample 6 (`signoff sim signoff/sprig_bridge.toml pulse --corner ff_hot`). The
-  first of them, the nominal run rerun alone, stops where the comparator's near detector's output
-  NO rises toward its inverter's threshold; with the KLU solver it ran through at ~50 % more time
-  points (F27).
+- It came back twice: a 20 fF MIM on the guard's xb, a node that does not move in a pulse run,
+  stopped three of the twelve runs at ff_hot in a clean-clone CI (F27, attempt 4), and sb_bridge's
+  extracted layout in place of its schematic stopped ff_hot sample 6 (`signoff sim
+  signoff/sprig_bridge.toml pulse --corner ff_hot`). The first of them, the nominal run rerun alone,
+  stops where the comparator's near detector's output NO rises toward its inverter's threshold; with
+  the KLU solver it ran through at ~50 % more time points (F27).
 
 ## F36. no_handover set although HANDOVER_OK came in time
 - Seen: the sequencer's testbench (`signoff sim signoff/sprig_bridge.toml seq_rtl --corner tt`,

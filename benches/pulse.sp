@@ -2,7 +2,7 @@ sprig-bridge pulse bench: one cathodic-then-anodic pulse pair of the whole macro
 * Holds the whole macro (spice/sprig_bridge.spice) with the sequencer co-simulated through d_cosim
 * (benches/inc/seq_dig.inc; build it with `make cosim`), a 1 MHz clock, the electrode pads (1 pF and
 * the kit's ESD diodes) on ELA and ELR, and a Randles load chosen by `load` (tests/cases/loads.spice;
-* 2 = capacitive, the most capacitive). Full scale by default (code 63), TRIM 8 (the code the trim
+* 2 = capacitive, the most capacitive). Full scale by default (code 63), TRIM 7 (the code the trim
 * procedure picks at typical for the nominal circuit), pw 50, gap 10 cycles.
 * The sequencer's outputs leave through the source resistance of a kit buf_1 (2.8 kohm: the
 * slope of sg13g2_buf_1's typical delay table) and RST_N and START through the same, so an
@@ -38,7 +38,7 @@ sprig-bridge pulse bench: one cathodic-then-anodic pulse pair of the whole macro
 .include spice/sprig_bridge.spice
 .include tests/cases/loads.spice
 .include benches/inc/seq_dig.inc
-.param code=63 load=2 pw=50 gap=10 trim=8
+.param code=63 load=2 pw=50 gap=10 trim=7
 .param rdrv=2.8k
 * the run ends 1 us after BRIDGE: CATH starts at 6.5 us, then pw + gap + pw cycles
 .csparam t_end = {6.5u + (2*pw + gap)*1u + 1u}

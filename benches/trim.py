@@ -8,8 +8,12 @@ A signoff command bench (cells sb_lshift, sb_bias, sb_dac, sb_bridge). Prints, a
   trimmed_error_pct    full-scale error from 100 uA at trim_code, this corner, once per phase (signed)
   trim_inl_pct         trim-code INL over TRIM 0..15 (endpoint line, % of mid-range FS, magnitude)
   trim_step_max_pct    the largest step between adjacent trim codes (% of FS)
+  trim_span_below_pct  how far FS at TRIM 0 lies below the mid-range FS (%)
+  trim_span_above_pct  how far FS at TRIM 15 lies above the mid-range FS (%)
   fs_dvdd_pct          at tt only: FS spread over DVDD 1.08 / 1.20 / 1.32 V at trim_code (magnitude)
   fs_avdd_pct          FS spread over AVDD 3.0 / 3.6 V at trim_code, this corner (magnitude)
+With iref_scale in the header (a row's `at`), the reference current is 10 uA times it, in the
+reading at typical and at the corner: the procedure on a part whose IREF is off its nominal.
 """
 import sys
 from pathlib import Path
@@ -49,6 +53,9 @@ def main():
     inl, step = trimlib.trim_linearity(fs)
     print(f"trim_inl_pct = {inl:.4f}")
     print(f"trim_step_max_pct = {step:.4f}")
+    below, above = trimlib.trim_span(fs)
+    print(f"trim_span_below_pct = {below:.4f}")
+    print(f"trim_span_above_pct = {above:.4f}")
     print(f"fs_avdd_pct = {trimlib.spread_pct([r[('cath', 18)], r[('cath', 19)]]):.4f}")
     if dvdds:
         print(f"fs_dvdd_pct = {trimlib.spread_pct([r[('cath', 20 + k)] for k in range(3)]):.4f}")

@@ -51,6 +51,17 @@ def header_param(text, name):
     return float(m.group(1))
 
 
+def reference_scale(text):
+    """The bench's reference current against its 10 uA: the header's iref_scale (a row's `at`
+    parameter, the trim procedure with IREF off its nominal), 1 without one."""
+    if not re.search(r"^\.param\s+iref_scale\s*=", text, flags=re.M):
+        return 1.0
+    scale = header_param(text, "iref_scale")
+    if not 0.5 < scale < 1.5:
+        sys.exit(f"error: iref_scale {scale} is no reference current offset")
+    return scale
+
+
 def typical_header(text):
     """The same header turned to the typical corner, keeping the seed and mismatch libraries."""
     subs = [
@@ -84,7 +95,7 @@ def deck(header, netlist, settings, load):
            ".options reltol=1e-6 abstol=1e-13 vntol=1e-7 gmin=1e-15 noopiter gminfactor=3",
            "VAVDD AVDD 0 {vdd}",
            f"VDVDD DVDD 0 {dv0}",
-           "IREF 0 IREF 10u",
+           f"IREF 0 IREF {10e-6 * reference_scale(header):.6g}",
            "VZ VSS 0 0"]
     for inp in [x[0] for x in SHIFTERS] + STATIC:
         out.append(f"V{inp} {inp} 0 0")
@@ -156,6 +167,18 @@ def trim_linearity(fs):
     inl = max(abs(fs[k] - (fs[0] + (fs[15] - fs[0]) * k / 15)) for k in range(16)) / mid * 100
     step = max(abs(fs[k + 1] - fs[k]) for k in range(15)) / mid * 100
     return inl, step
+
+
+def trim_span(fs):
+    """How far full scale at TRIM 0 lies below, and at TRIM 15 above, the mid-range full scale (the
+    mean of codes 7 and 8), in %, from the full scale at each trim code 0..15; a trim that runs
+    the wrong way gives negative figures."""
+    if len(fs) != 16:
+        raise ValueError(f"need the full scale at 16 trim codes, got {len(fs)}")
+    if min(fs) <= 0:
+        raise ValueError("a full-scale current at some trim code is not positive")
+    mid = (fs[7] + fs[8]) / 2
+    return (1 - fs[0] / mid) * 100, (fs[15] / mid - 1) * 100
 
 
 def spread_pct(values):

@@ -1,10 +1,17 @@
+   * - R34
+     - A segmented decode turns seven elements over at three codes: the largest step reaches
+       1.418 % at 4 sigma of a 1.333 % mean step.
+     - major
+     - A thermometer decode (each code adds one element) and 2u/50u elements (sigma(I)/I 0.54 %
+       against ~1 % at 2u/25u), F45.
+     - rows ``trim_step`` with ``trim_span_below`` and ``trim_span_above``, 20 samples
 Design review
 =============
 
 The plan was reviewed once before any circuit existed (R1-R12), the plan and the specification were
 read again for three cases (C1-C3), the first cut was reviewed with block and macro runs (R13-R22),
-and a third round and a review of its change found R23-R34 (R28-R30 and R33 stand here; R23-R27,
-R31, R32 and R34 come with the change that mends them). Each row gives the failing case, its severity, what was done, and the row, bench or
+and a third round and a review of its change found R23-R34 (R27-R30, R33 and R34 stand here; R23-R26,
+R31 and R32 come with the change that mends them). Each row gives the failing case, its severity, what was done, and the row, bench or
 planted fault that shows it. A row of ``signoff/sprig_bridge.toml`` is named as ``row NAME``; what is
 still open stands in ``signoff/pending`` with its reason.
 
@@ -78,7 +85,7 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
    * - R9
      - A binary trim carry toggles four elements at once: ~21 % of samples fail +-2 %.
      - serious
-     - 15 equal trim elements.
+     - 15 equal trim elements, switched one a code (R34).
      - rows ``trim_inl``, ``trim_step``, ``fs_trimmed``
    * - R10
      - DVDD-gated CODE switches in the current path move full scale by 7-9 %.
@@ -191,6 +198,15 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
        turn-on in SHORT, 0.014 V on the open electrode (doc/failures.md, F26); ELR at the armed edge
        0.016 V (F44).
      - the electrode bench in ``make errors``; open
+   * - R27
+     - The trim spans -9.4 / +8.3 %, not +-10 %, with steps of ~1.18 % where the law assumes
+       1.325 %; every sample reads near the mid code, so ``fs_trimmed`` cannot see it.
+     - serious
+     - Input, base and elements all 2u wide (a wide base carried 12 % more per element), 66
+       base elements against 15, so TRIM 0 and 15 lie 10.2 % from the mid code; the law's base
+       fitted to the simulated table (doc/failures.md, F45).
+     - rows ``trim_span_below``, ``trim_span_above`` (20 samples), ``fs_trimmed_iref`` (IREF 8 %
+       low and high), ``model_code``
    * - R28
      - Net charge counted from CATH missed the armed edge's ~1.4 pC (A_LO opened late): 1.85 % at
        code 1.
@@ -225,3 +241,10 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
        point. A trim run takes ~0.9 CPU-minutes alone; one DC sweep for its readings failed at
        two samples (F42).
      - open list ``pulse_cost``, ``ci_time``
+   * - R34
+     - A segmented decode turns seven elements over at three codes: the largest step reaches
+       1.418 % at 4 sigma of a 1.333 % mean step.
+     - major
+     - A thermometer decode (each code adds one element) and 2u/50u elements (sigma(I)/I 0.54 %
+       against ~1 % at 2u/25u), F45.
+     - rows ``trim_step`` with ``trim_span_below`` and ``trim_span_above``, 20 samples

@@ -69,3 +69,62 @@ def test_spread():
     assert trimlib.spread_pct([101e-6, 99e-6, 100e-6]) == pytest.approx(2.0)
     with pytest.raises(ValueError):
         trimlib.spread_pct([])
+
+
+def test_span_of_a_straight_law():
+    # 90 + k uA: mid-range 97.5 uA, TRIM 0 and 15 at -7.5 and +7.5 uA
+    below, above = trimlib.trim_span(ideal_law())
+    assert below == pytest.approx(7.5 / 97.5 * 100)
+    assert above == pytest.approx(7.5 / 97.5 * 100)
+
+
+def test_span_of_a_reversed_trim_is_negative():
+    below, above = trimlib.trim_span(ideal_law()[::-1])
+    assert below < 0 and above < 0
+
+
+def test_span_follows_each_end():
+    # a short code 0 widens only the low side, a short code 15 narrows only the high side
+    fs = ideal_law()
+    below, above = trimlib.trim_span([fs[0] - 1e-6] + fs[1:])
+    assert below == pytest.approx(8.5 / 97.5 * 100) and above == pytest.approx(7.5 / 97.5 * 100)
+    below, above = trimlib.trim_span(fs[:15] + [fs[15] - 1e-6])
+    assert below == pytest.approx(7.5 / 97.5 * 100) and above == pytest.approx(6.5 / 97.5 * 100)
+
+
+def test_span_against_the_mean_of_codes_7_and_8():
+    # a bump at code 8 alone moves the mid-range by half of it
+    fs = ideal_law()
+    bumped = fs[:8] + [fs[8] + 2e-6] + fs[9:]
+    below, _ = trimlib.trim_span(bumped)
+    assert below == pytest.approx((1 - 90 / 98.5) * 100)
+
+
+def test_span_bad_input():
+    with pytest.raises(ValueError):
+        trimlib.trim_span(ideal_law()[1:])
+    with pytest.raises(ValueError):
+        trimlib.trim_span(ideal_law()[:15] + [-1e-6])
+
+
+HEADER = "* tt\n.temp 27\n.param vdd=3.3\n.param dvdd=1.2\n"
+
+
+def test_reference_scale_from_the_header():
+    assert trimlib.reference_scale(HEADER) == 1.0
+    assert trimlib.reference_scale(HEADER + ".param iref_scale=1.08\n") == pytest.approx(1.08)
+    assert trimlib.reference_scale(HEADER + ".param iref_scale=0.92\n") == pytest.approx(0.92)
+
+
+def test_reference_scale_reaches_the_deck():
+    for scale, source in ((1.0, "IREF 0 IREF 1e-05"), (1.08, "IREF 0 IREF 1.08e-05"),
+                          (0.92, "IREF 0 IREF 9.2e-06")):
+        text = HEADER + (f".param iref_scale={scale}\n" if scale != 1.0 else "")
+        assert source in trimlib.deck(text, "cells.spice", [("cath", 8, 63)], "r10k").splitlines()
+
+
+def test_reference_scale_refuses_a_garbled_value():
+    with pytest.raises(SystemExit):
+        trimlib.reference_scale(HEADER + ".param iref_scale=abc\n")
+    with pytest.raises(SystemExit):
+        trimlib.reference_scale(HEADER + ".param iref_scale=10\n")

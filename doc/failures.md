@@ -781,3 +781,35 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
 - The planted fault `bridge_hi_before_lo_off` takes both mends away (fast paths on AVDD, keepers
   off, R_LO's gate straight from its shifter): 2.00 % at code 1 at tt, and row
   `pulse_net_charge_code1_tt` fails with it.
+
+## F45. The trim spanned +-8.9 % with a wide base, and a segmented decode had no step margin
+- Seen: the model bench's fit to sb_bias's trim table at tt gave a step of 1.186 % and a span of
+  -8.90 / +8.90 % about the mid code (commit 638f0f1), against the specification's -10 / +10 %,
+  while scripts/trimlaw.py assumed 1.325 % (design review R27). An operating point of sb_bias alone
+  at tt showed why: a 2u/25u trim element carried 0.879 of the current that the 135u/25u base
+  carried per 2u of width, at the same gate and nearly the same drain voltage. Drawn as 67.5
+  fingers of the element (m=67.5, a scratch run), the base carried 1.0001 of it: a width effect of
+  the wide device, which the first cut's sizing by W/L did not see. The segmented decode (three
+  segments of four elements above two binary bits) turned seven elements over at codes 3-4, 7-8
+  and 11-12, which at a 1.333 % mean step leaves 4 sigma of the largest step over the 1.4 % row
+  (R34).
+- Fix: every device on the input diode's gate is 2u wide under a 1u/2u cascode finger. The 15
+  elements are 2u/50u (sigma(I)/I 0.54 % in the model bench's mismatch deck at tt, ~1 % at
+  2u/25u), switched by a thermometer decode of static DVDD gates on their cascode gates (each code
+  adds one element). Base and input are 2u/25u fingers, two elements' worth each (1.000 of two
+  elements to 0.3 % at tt, ss and ff from -40 to 125 C, a scratch run), 33 for the base's 66
+  elements and 38 plus one element for the input's 77. With 66 against 15 the mean step is 1.361 %
+  and TRIM 0 and 15 lie 10.2 % from the mid code, which leaves margin for 4 sigma on both the span
+  and the step. The trim law's base is the straight-line fit to the simulated table (66.08, the
+  model bench at tt).
+- On the way: the same base and input drawn as 2u/50u fingers doubled the gate area on the
+  input diode's gate (~15 800 um2). The bias then took ~5 us to settle after IREF, past the pulse
+  bench's reset at 2 us, so sb_guard's latch stayed set and every ff_hot pulse run gave no
+  pulse (`signoff sim signoff/sprig_bridge.toml pulse --corner ff_hot`). The 2u/25u fingers keep
+  ~5200 um2 there (the first cut had ~8100), and the guard lets go at ~2 us at ff_hot.
+- Result, `signoff sim signoff/sprig_bridge.toml trim --corner tt` (20 samples, the nominal run
+  and IREF 8 % low and high): span 10.14-10.28 % on each side, largest step 1.365-1.385 % (mean
+  1.361 %, sigma 0.57 % of a step over the 300 steps, 1.392 % at 4 sigma), trim INL 0.008-0.027 %,
+  trimmed error -0.68 to +0.63 %; codes 14 and 2 with IREF 8 % low and high, trimmed to +0.34 and
+  +0.13 %. FS spread over DVDD 0.013-0.019 % (0.005 % before: the elements' drains now follow DVDD
+  through their cascodes). The decode adds 72 MOS to the macro.

@@ -42,7 +42,11 @@ sprig-bridge pulse bench: one cathodic-then-anodic pulse pair of the whole macro
 .param rdrv=2.8k
 * the run ends 1 us after BRIDGE: CATH starts at 6.5 us, then pw + gap + pw cycles
 .csparam t_end = {6.5u + (2*pw + gap)*1u + 1u}
-.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-16
+* rshunt puts 1 Tohm from every node to ground (1 pA a volt, ~5e-8 of a phase's charge on Cdl).
+* Without it, samples stop with "timestep too small" near BELOW or the handover, wherever a change
+* moves the steps (doc/failures.md, F35); the three that stopped in the clean-clone CI of commit
+* cc0eefb ran through with it, and the nominal runs moved by 0.001 % in net charge.
+.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-16 rshunt=1e12
 * supplies and reference ramp up from 0 in the first microsecond and the run starts from all nodes
 * at 0 (uic): the shifters, latches and guard come up through power-up as on a die, never from a
 * metastable operating point

@@ -617,6 +617,26 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   signoff/sprig_bridge.toml pulse --corner ff_hot`). The first of them, the nominal run rerun alone,
   stops where the comparator's near detector's output NO rises toward its inverter's threshold; with
   the KLU solver it ran through at ~50 % more time points (F27).
+- A third form, with F45's sb_bias and the pulse bench still at TRIM 8: ff_hot sample 10 did not
+  stop, but one accepted step of 3.1 ns (99.3194 to 99.3225 us) took BELOW and HANDOVER_OK high
+  together, although HANDOVER_OK is armed only ~120 ns after BELOW. The sequencer handed over with
+  ELA still on VSS and 0.41 V stored, and ELR went 0.422 V above AVDD (`signoff sim
+  signoff/sprig_bridge.toml pulse --corner ff_hot`). The same run on the KLU solver, alone, gave
+  BELOW at 33.32 us, the handover at 43.88 us and 0.032 V over the rail (26 701 time points against
+  12 794), as the other samples do: the sparse solver's step, not the circuit. At TRIM 7, the
+  trim procedure's code at typical that the bench now holds, the sample ran through with the
+  default solver (BELOW 33.31 us, 0.033 V).
+- With F45's sb_bias at TRIM 7, the clean-clone CI of commit cc0eefb stopped three of the 40
+  net_charge runs: ff_hot samples 6 and 8 at 99.20 and 110.24 us (the isolbox's p-well diode on Y,
+  near BELOW and at the handover) and ss_cold sample 1 at 97.32 us (the comparator's node runn).
+  Rerun alone with `.options rshunt=1e12` (1 Tohm from every node to ground), all three ran through
+  (net charge 0.0373 / 0.0427 / 0.0544 %, over-rail 0.031 / 0.037 / 0.019 V, handover at
+  43.7-43.8 us), and six runs that had finished moved by at most 0.0010 % in net charge and 0.0013
+  V over the rail (tt, ss_cold, ss_hot, ff_hot, tt code 1, tt sample 1). BELOW itself moved by up
+  to 0.47 us between the two (ff_hot nominal 32.86 against 33.33 us, 13 259 against 17 556 points):
+  which strobe first reads D below VSET depends on the steps, in either solver setting, and the
+  V_LO stage after BELOW keeps the rows alike. The pulse bench now carries rshunt; the cause of
+  the stops is still not found.
 
 ## F36. no_handover set although HANDOVER_OK came in time
 - Seen: the sequencer's testbench (`signoff sim signoff/sprig_bridge.toml seq_rtl --corner tt`,
@@ -813,3 +833,7 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   trimmed error -0.68 to +0.63 %; codes 14 and 2 with IREF 8 % low and high, trimmed to +0.34 and
   +0.13 %. FS spread over DVDD 0.013-0.019 % (0.005 % before: the elements' drains now follow DVDD
   through their cascodes). The decode adds 72 MOS to the macro.
+- The benches that run the whole macro (pulse, electrode, clock-loss, power-up) now hold TRIM 7,
+  the procedure's code at typical for the nominal circuit (full scale 99.52 uA); at TRIM 8 it reads
+  100.88 uA. The vset, comparator, DNL, output-resistance and noise benches stay at TRIM 8, the
+  reading code, the higher of the two currents.

@@ -1,6 +1,6 @@
 sprig-bridge clockloss bench: the clock stops in the cathodic phase or in the discharge
 * The whole macro (spice/sprig_bridge.spice) with sb_seq co-simulated through d_cosim (build it with
-* `make cosim`), the electrode pads on ELA and ELR and the `capacitive` load, full scale, TRIM 7,
+* `make cosim`), the electrode pads on ELA and ELR and the `capacitive` load, full scale, TRIM 8,
 * pw 14, gap 1 cycles. Start is sampled at the 5.5 us edge: armed 5.5-6.5 us, CATH 6.5-20.5 us,
 * GAP to 21.5 us, then the anodic phase (the discharge lasts ~8 us on this load).
 * `stop` picks the case: the clock stops after its rising edge 2 us into CATH (0, 1) or 1 us into
@@ -51,7 +51,7 @@ RSTART STARTS START {rdrv}
 VCDL CDLV 0 {load_cdl(load)}
 XSEQ CLK RST_N GUARD_N START BELOW HANDOVER_OK A_HI A_LO A_VL A_DAC R_HI R_LO R_DAC DUMP COMP_EN
 + DAC_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BUSY ST0 ST1 ST2
-+ HANDOVER NO_HANDOVER CFG_ERR DVDD sb_seq_dig code=63 trim=7 pw={pw} gap={gap} pdis=2 sdis=2
++ HANDOVER NO_HANDOVER CFG_ERR DVDD sb_seq_dig code=63 trim=8 pw={pw} gap={gap} pdis=2 sdis=2
 + rdrv={rdrv}
 XDUT AVDD 0 DVDD IREF ELA ELR CLK RST_N A_HI A_LO A_VL A_DAC R_HI R_LO R_DAC DUMP COMP_EN DAC_EN
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BELOW HANDOVER_OK CLK_FAULT GUARD_N

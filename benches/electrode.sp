@@ -2,10 +2,10 @@ sprig-bridge electrode bench: one whole pulse sequence into a faulty electrode, 
 * The whole macro (spice/sprig_bridge.spice) with sb_seq co-simulated through d_cosim (build it with
 * `make cosim`), the electrode pads on ELA and ELR and a load chosen by `load` from
 * tests/cases/loads.spice: 5 an open electrode, 6 a shorted electrode, 4 the load driven past
-* compliance. TRIM 7 (the trim procedure's code at typical); code, pw and gap are parameters (full
-* scale, 4 and 1 cycles by default), pdis and sdis 1 cycle each. Start is sampled at the 5.5 us
-* edge: armed 5.5-6.5 us, CATH for pw cycles, GAP, the anodic phase for pw cycles, PASSIVE (one
-* open cycle, then pdis), SHORT, IDLE; the run ends 1 us into IDLE.
+* compliance. TRIM 8; code, pw and gap are parameters (full scale, 4 and 1 cycles by default), pdis
+* and sdis 1 cycle each. Start is sampled at the 5.5 us edge: armed 5.5-6.5 us, CATH for pw
+* cycles, GAP, the anodic phase for pw cycles, PASSIVE (one open cycle, then pdis), SHORT, IDLE;
+* the run ends 1 us into IDLE.
 * CLK, RST_N and START come from drivers on DVDD through 2.8 kohm (a kit buf_1's source resistance).
 * Prints (magnitudes where the row is a lone max):
 *   overrail_v        the largest excursion of ELA, ELR or D above AVDD or below VSS (0 if none),
@@ -29,7 +29,7 @@ sprig-bridge electrode bench: one whole pulse sequence into a faulty electrode, 
 .include spice/sprig_bridge.spice
 .include tests/cases/loads.spice
 .include benches/inc/seq_dig.inc
-.param load=6 code=63 pw=4 gap=1 pdis=1 sdis=1 trim=7
+.param load=6 code=63 pw=4 gap=1 pdis=1 sdis=1 trim=8
 .param rdrv=2.8k
 .param t_end = {6.5u + (2*pw + gap + 2 + pdis + sdis)*1u}
 .csparam t_end = {t_end}

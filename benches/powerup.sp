@@ -49,7 +49,7 @@ RSTART 0 START {rdrv}
 VCDL CDLV 0 {load_cdl(load)}
 XSEQ CLK RST_N GUARD_N START BELOW HANDOVER_OK A_HI A_LO A_VL A_DAC R_HI R_LO R_DAC DUMP COMP_EN
 + DAC_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BUSY ST0 ST1 ST2
-+ HANDOVER NO_HANDOVER CFG_ERR DVDD sb_seq_dig code=63 trim=7 pw=10 gap=2 pdis=2 sdis=2
++ HANDOVER NO_HANDOVER CFG_ERR DVDD sb_seq_dig code=63 trim=8 pw=10 gap=2 pdis=2 sdis=2
 + rdrv={rdrv}
 XDUT AVDD 0 DVDD IREF ELA ELR CLK RST_N A_HI A_LO A_VL A_DAC R_HI R_LO R_DAC DUMP COMP_EN DAC_EN
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 BELOW HANDOVER_OK CLK_FAULT GUARD_N

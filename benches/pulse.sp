@@ -2,7 +2,7 @@ sprig-bridge pulse bench: one cathodic-then-anodic pulse pair of the whole macro
 * Holds the whole macro (spice/sprig_bridge.spice) with the sequencer co-simulated through d_cosim
 * (benches/inc/seq_dig.inc; build it with `make cosim`), a 1 MHz clock, the electrode pads (1 pF and
 * the kit's ESD diodes) on ELA and ELR, and a Randles load chosen by `load` (tests/cases/loads.spice;
-* 2 = capacitive, the most capacitive). Full scale by default (code 63), TRIM 7 (the code the trim
+* 2 = capacitive, the most capacitive). Full scale by default (code 63), TRIM 8 (the code the trim
 * procedure picks at typical for the nominal circuit), pw 50, gap 10 cycles.
 * The sequencer's outputs leave through the source resistance of a kit buf_1 (2.8 kohm: the
 * slope of sg13g2_buf_1's typical delay table) and RST_N and START through the same, so an
@@ -38,15 +38,11 @@ sprig-bridge pulse bench: one cathodic-then-anodic pulse pair of the whole macro
 .include spice/sprig_bridge.spice
 .include tests/cases/loads.spice
 .include benches/inc/seq_dig.inc
-.param code=63 load=2 pw=50 gap=10 trim=7
+.param code=63 load=2 pw=50 gap=10 trim=8
 .param rdrv=2.8k
 * the run ends 1 us after BRIDGE: CATH starts at 6.5 us, then pw + gap + pw cycles
 .csparam t_end = {6.5u + (2*pw + gap)*1u + 1u}
-* rshunt puts 1 Tohm from every node to ground (1 pA a volt, ~5e-8 of a phase's charge on Cdl).
-* Without it, samples stop with "timestep too small" near BELOW or the handover, wherever a change
-* moves the steps (doc/failures.md, F35); the three that stopped in the clean-clone CI of commit
-* cc0eefb ran through with it, and the nominal runs moved by 0.001 % in net charge.
-.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-16 rshunt=1e12
+.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-16
 * supplies and reference ramp up from 0 in the first microsecond and the run starts from all nodes
 * at 0 (uic): the shifters, latches and guard come up through power-up as on a die, never from a
 * metastable operating point

@@ -1,10 +1,3 @@
-   * - R34
-     - A segmented decode turns seven elements over at three codes: the largest step reaches
-       1.418 % at 4 sigma of a 1.333 % mean step.
-     - major
-     - A thermometer decode (each code adds one element) and 2u/50u elements (sigma(I)/I 0.54 %
-       against ~1 % at 2u/25u), F45.
-     - rows ``trim_step`` with ``trim_span_below`` and ``trim_span_above``, 20 samples
 Design review
 =============
 
@@ -85,7 +78,7 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
    * - R9
      - A binary trim carry toggles four elements at once: ~21 % of samples fail +-2 %.
      - serious
-     - 15 equal trim elements, switched one a code (R34).
+     - 15 equal trim elements.
      - rows ``trim_inl``, ``trim_step``, ``fs_trimmed``
    * - R10
      - DVDD-gated CODE switches in the current path move full scale by 7-9 %.
@@ -202,11 +195,12 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - The trim spans -9.4 / +8.3 %, not +-10 %, with steps of ~1.18 % where the law assumes
        1.325 %; every sample reads near the mid code, so ``fs_trimmed`` cannot see it.
      - serious
-     - Input, base and elements all 2u wide (a wide base carried 12 % more per element), 66
-       base elements against 15, so TRIM 0 and 15 lie 10.2 % from the mid code; the law's base
-       fitted to the simulated table (doc/failures.md, F45).
+     - Not fixed in the tree: a wide base carries 12 % more per element than a 2u element. The
+       fix (every device on the input diode's gate 2u wide, 66 base elements against 15, the
+       law's base fitted to the simulated table: 10.2 % each side) met every trim row in a
+       clean-clone CI but waits for the pulse bench's stops (doc/failures.md, F45, F35).
      - rows ``trim_span_below``, ``trim_span_above`` (20 samples), ``fs_trimmed_iref`` (IREF 8 %
-       low and high), ``model_code``
+       low and high), ``model_code``; both span rows on the open list
    * - R28
      - Net charge counted from CATH missed the armed edge's ~1.4 pC (A_LO opened late): 1.85 % at
        code 1.
@@ -245,6 +239,7 @@ rows rest on is missed), **minor** (a flag or a measurement is wrong, no row fai
      - A segmented decode turns seven elements over at three codes: the largest step reaches
        1.418 % at 4 sigma of a 1.333 % mean step.
      - major
-     - A thermometer decode (each code adds one element) and 2u/50u elements (sigma(I)/I 0.54 %
-       against ~1 % at 2u/25u), F45.
-     - rows ``trim_step`` with ``trim_span_below`` and ``trim_span_above``, 20 samples
+     - Not fixed in the tree: a thermometer decode (each code adds one element) and 2u/50u
+       elements (sigma(I)/I 0.54 % against ~1 % at 2u/25u) come with R27's fix (F45).
+     - rows ``trim_step`` with ``trim_span_below`` and ``trim_span_above``, 20 samples; both span
+       rows on the open list

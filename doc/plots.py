@@ -159,7 +159,7 @@ def plot_pulse(run):
         axes.axvline(below, color=MUTED, lw=0.8, ls=":")
     volts.annotate("BELOW", (below, 0.92), xycoords=("data", "axes fraction"), xytext=(-4, 0),
                    textcoords="offset points", ha="right", fontsize=7, color=MUTED)
-    figure.suptitle("One pulse pair into the capacitive load, full scale (code 63), TRIM 7, tt", fontsize=10)
+    figure.suptitle("One pulse pair into the capacitive load, full scale (code 63), TRIM 8, tt", fontsize=10)
     footer(figure, f"signoff sim ... pulse --corner tt --samples 0 --at load=2 --at code=63 ({run})")
     figure.tight_layout(rect=(0, 0.03, 1, 0.97))
     save(figure, "sb_pulse.png")

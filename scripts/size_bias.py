@@ -2,8 +2,8 @@
 """Sizes of sb_bias (spice/sb_bias.spice), printed with the numbers behind them.
 
 Reads the gm/ID tables of `make tables` through scripts/gmid.py and the trim law of
-scripts/trimlaw.py. Targets (architecture, Budgets): trim of equal elements spanning at least
--10 / +10 % of the mid code at 4 sigma, steps <= 1.4 % and trim INL <= 0.15 % of FS at 4 sigma; the trim cascodes saturated at 3.0 V (low-voltage cascode
+scripts/trimlaw.py. Targets (architecture, Budgets): trim of equal elements with steps <= 1.4 % and
+trim INL <= 0.15 % of FS at 4 sigma; the trim cascodes saturated at 3.0 V (low-voltage cascode
 mirror); VSET above the DAC's 1 % dropout by >= 60 mV after offset and latency, and stiff against
 the comparator's kickback; V_LO = VSET + ~100 mV and <= 0.8 V.
 """
@@ -16,36 +16,32 @@ from size_dac import gm_id_at_density, vgs_at_density, IU
 
 N, P = "sg13_hv_nmos", "sg13_hv_pmos"
 IREF = 10e-6
-EL_W, EL_L = 2.0, 50.0            # one trim element, and the finger of the input and the base
+EL_W, EL_L = 2.0, 25.0            # one trim element
 RSH_RPPD = 260.0                  # rppd sheet resistance, ohm/sq (kit documentation, nominal)
 CMIM_F = 1.5e-15                  # cmim capacitance per um2 (kit documentation, nominal)
 Q_W, Q_L = 1.0, 7.0               # XQ, cascode bias diode
-QS_W, QS_L = 4.0, 12.0            # XQS, its sink on the input diode's gate
+QS_W, QS_L = 4.0, 5.0             # XQS, its sink on the input diode's gate
 CV_SIDE = 36.5                    # XCV, VSET decoupling
 
 
 def main():
     i_el = IREF / trimlaw.N_IN
     print("sb_bias sizes (tt tables)")
-    mid = trimlaw.N_DRAWN + 7.5
-    print("trim law: I_sum = IREF*(%d + k)/%d drawn; step at mid = 1/%.1f = %.3f %% of FS (budget 1.4 %%),"
-          % (trimlaw.N_DRAWN, trimlaw.N_IN, mid, 100 / mid))
-    print("          span 7.5/%.1f = %.2f %% each side of the mid code (specification 10 %%)" % (mid, 750 / mid))
+    print("trim law: I_sum = IREF*(%.1f + k)/%.2f; step at mid = 1/(%.1f+7.5) = %.3f %% of FS (budget 1.4 %%)"
+          % (trimlaw.N_BASE, trimlaw.N_IN, trimlaw.N_BASE, 100 / (trimlaw.N_BASE + 7.5)))
     dens = i_el / EL_W * EL_L      # A per square
-    print("element  W=%gu L=%gu at %.4f uA: %.3f uA/sq, moderate inversion" % (EL_W, EL_L, i_el * 1e6, dens * 1e6))
+    print("element  W=%gu L=%gu at %.4f uA: %.3f uA/sq (the DAC unit's is %.3f uA/sq, so XIN ~ VBN)"
+          % (EL_W, EL_L, i_el * 1e6, dens * 1e6, IU * 1e6))
     g = gm_id_at_density(N, 8, i_el / EL_W * EL_L / 8, vds=1.0)  # nearest tabled L (8 um), same density
     svt = gmid.sigma_vt_mv(N, EL_W, EL_L)
     se = g * svt / 1e3
     print("         gm/ID ~%.1f /V (L=8 table at equal density), sigma(VT) %.2f mV -> sigma(I)/I %.2f %%"
           % (g, svt, se * 100))
-    print("         (the model bench's mismatch deck at tt: 0.49 %, trim_element_sigma_pct)")
-    print("         step at 4 sigma %.3f %%; span at 4 sigma %.2f %% (7.5 elements against the base)"
-          % (100 / mid * (1 + 4 * se), 750 / mid * (1 - 4 * se / math.sqrt(7.5))))
-    inl = 4 * math.sqrt(8) * se / mid * 100
-    print("         trim INL at 4 sigma ~ 4*sqrt(8)*sigma_e/%.1f = %.3f %% of FS (budget 0.15 %%)" % (mid, inl))
-    print("input    %d x W=%gu L=%gu, base %d x the same finger: gain only, trimmed; cascodes 1u/2u fingers"
-          % (trimlaw.N_IN, EL_W, EL_L, trimlaw.N_DRAWN))
-    isum = IREF * mid / trimlaw.N_IN
+    inl = 4 * math.sqrt(8) * se / (trimlaw.N_BASE + 7.5) * 100
+    print("         trim INL at 4 sigma ~ 4*sqrt(8)*sigma_e/75 = %.3f %% of FS (budget 0.15 %%)" % inl)
+    print("input    W=%.2fu L=%gu (%.2f elements' worth), base W=%.1fu (67.5 elements): gain only, trimmed"
+          % (EL_W * trimlaw.N_IN, EL_L, trimlaw.N_IN, EL_W * trimlaw.N_BASE))
+    isum = IREF * (trimlaw.N_BASE + 7.5) / trimlaw.N_IN
     gp = gm_id_at_density(P, 4, isum / 32)
     vgs_a = vgs_at_density(P, 4, isum / 32)
     vgs_b = vgs_at_density(P, 1, isum / 32)

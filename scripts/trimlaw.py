@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
-"""The trim law of sprig-bridge: the one place that holds it.
+"""The designed trim law of sprig-bridge: the one place that holds it.
 
-sb_bias mirrors IREF into I_sum, whose trim part is k (0..15) equal elements switched on by a
-thermometer decode of TRIM, beside a base that is always on. Full scale follows I_sum, so at any
-code FS(k) = FS(8) * (N_BASE + k) / (N_BASE + 8), with N_BASE the base in elements. sb_bias draws
-66 base elements, but its elements sit at a lower drain voltage than the base's, so N_BASE is the
-straight-line fit to the simulated trim table (`signoff sim signoff/sprig_bridge.toml model --corner
-tt`, figure trim_base_steps, nominal sample): a step of 1/(N_BASE + 7.5) = 1.359 % of full scale at
-the mid code, and a span of -10.19 / +10.19 % about it.
+sb_bias mirrors IREF into I_sum = IREF * (N_BASE + k) / N_IN, where k (0..15) is the number of equal
+trim elements switched on by TRIM (thermometer-coded in sb_bias). Full scale follows I_sum, so at
+any code FS(k) = FS(8) * (N_BASE + k) / (N_BASE + 8): steps of 1/(N_BASE + 7.5) = 1.333 % of full
+scale at mid-range, FS from 0.9 to 1.1 of nominal.
 
 Production: full scale is read once at TRIM = 8 (the reading `measured`, in amperes); the code is
 the k that brings FS nearest to 100 uA.
@@ -16,9 +13,8 @@ the k that brings FS nearest to 100 uA.
 """
 import sys
 
-N_BASE = 66.08       # the always-on part in elements, fitted to the simulated table at tt
-N_DRAWN = 66         # base elements drawn in sb_bias
-N_IN = 77            # elements in the IREF input diode
+N_BASE = 67.5        # base elements in sb_bias (always on)
+N_IN = 78.75         # elements' worth in the IREF input diode
 READ_CODE = 8        # the code at which production reads full scale
 TARGET = 100e-6      # full scale, A
 

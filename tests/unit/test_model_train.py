@@ -48,7 +48,7 @@ def test_an_unknown_load_is_rejected(capsys):
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from test_model_pulse import CAPACITOR, TIMING, macro  # noqa: E402
-from model import bias, corner, mismatch, procedure  # noqa: E402
+from model import bias, corner, mismatch  # noqa: E402
 
 
 def approx(expected, **tolerance):
@@ -70,15 +70,15 @@ def test_a_noisy_train_into_a_capacitor():
 def die_corner(unit=0.0, reference=0.0, element=0.0):
     m = macro()
     k = np.arange(16)
-    # a reference table that follows the production law, reading 99.0 uA at 8
-    iref = 9.9e-6 * (procedure.trimlaw.N_BASE + k) / (procedure.trimlaw.N_BASE + 8)
+    # a reference table that follows the designed law: base 67.5 steps, reading 99.34 uA at 8
+    iref = 9.934e-6 * (67.5 + k) / 75.5
     pattern = (k[:, None] > np.arange(15)[None, :]).astype(int)
     the_bias = bias.Bias(iref=iref, vbn=np.zeros(16), vcn=np.zeros(16), vset=np.full(16, 0.4),
                          vlg=np.full(16, 1.4), elements=pattern, element_names=[f"xe{j}" for j in range(15)],
                          nodes={})
     the_dac = m.dac
     the_dac.iref_read = iref[8]
-    the_dac.fs = the_dac.fs * 99.0e-6 / 100e-6
+    the_dac.fs = the_dac.fs * 99.34e-6 / 100e-6
     return corner.Corner(name="tt", avdd=3.3, dvdd=1.2, trim_code=9, bench_resistor=10e3, bias=the_bias,
                          dac=the_dac, bridge=m.bridge, pad=m.pad, comparator=m.comparator,
                          spread=mismatch.Spread(unit=unit, reference=reference, element=element, draws=0))
@@ -86,11 +86,9 @@ def die_corner(unit=0.0, reference=0.0, element=0.0):
 
 def test_dies_without_spread_all_trim_alike():
     dies = train.draws(die_corner(), 50, np.random.default_rng(1))
-    # reading 99.0 uA: k = 74.08 * 100 / 99.0 - 66.08 = 8.75 picks code 9, one step up
-    base = procedure.trimlaw.N_BASE
-    assert procedure.code_for(99.0e-6) == 9
-    assert np.allclose(dies.trimmed_pct, (99.0 * (base + 9) / (base + 8) / 100 - 1) * 100, atol=1e-3)
-    assert np.allclose(dies.untrimmed_pct, -1.0, atol=1e-3)
+    # reading 99.34 uA picks code 9 in the designed law: 99.34 * 76.5 / 75.5
+    assert np.allclose(dies.trimmed_pct, (99.34 * 76.5 / 75.5 / 100 - 1) * 100, atol=1e-3)
+    assert np.allclose(dies.untrimmed_pct, -0.66, atol=1e-3)
     assert np.allclose(dies.dnl, 0, atol=1e-9)
     assert dies.law_flips == 0 and dies.out_of_trim == 0
 
@@ -99,7 +97,7 @@ def test_dies_spread_as_drawn():
     dies = train.draws(die_corner(unit=0.015, reference=0.005), 4000, np.random.default_rng(1))
     # full scale: the reference, 63 DAC units against 6 reference units
     sigma = np.sqrt(0.005 ** 2 + 0.015 ** 2 / 63 + 0.015 ** 2 / 6) * 100
-    assert np.std(dies.untrimmed_pct) == approx(sigma * 0.990, rel=0.05)
+    assert np.std(dies.untrimmed_pct) == approx(sigma * 0.9934, rel=0.05)
     # the DAC's own units move full scale with them: correlation sqrt((1/63) / (1/63 + 1/6))
     dac_only = train.draws(die_corner(unit=0.015), 4000, np.random.default_rng(1))
     assert np.corrcoef(dac_only.dac_pct, dac_only.untrimmed_pct)[0, 1] == approx(

@@ -14,8 +14,8 @@ def test_nominal_reading_keeps_mid_code():
 
 
 def test_known_low_reading():
-    # 93.1 uA at code 8: k = 74.08 * 100 / 93.1 - 66.08 = 13.49 -> 13
-    assert trimlaw.code_for(93.1e-6) == 13
+    # 93.1 uA at code 8: k = 75.5 * 100 / 93.1 - 67.5 = 13.60 -> 14
+    assert trimlaw.code_for(93.1e-6) == 14
 
 
 def test_high_reading_lowers_the_code():
@@ -53,7 +53,7 @@ def test_command_prints_code():
     r = subprocess.run([sys.executable, str(ROOT / "scripts" / "trimlaw.py"), "93.1e-6"],
                        capture_output=True, text=True)
     assert r.returncode == 0
-    assert "trim_code = 13" in r.stdout
+    assert "trim_code = 14" in r.stdout
 
 
 def test_command_without_argument():

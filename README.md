@@ -39,7 +39,7 @@ SystemVerilog sequencer, outside the macro, runs it from a 1 MHz clock at 1.08-1
 |---|---|---|---|
 | AVDD, VSS | supply | 3.0-3.6 V, 0 V | analog supply; VSS is the DAC's source star |
 | DVDD | supply | 1.08-1.32 V | the logic supply of sb_seq |
-| IREF | in | ~1.7 V (1.43-1.89 V over the corners) | 10 uA sunk into the pin from a reference |
+| IREF | in | ~1.4 V | 10 uA sunk into the pin from a reference |
 | ELA, ELR | analog | 0 V to AVDD | active and return electrodes, through the pads |
 | CLK | in | DVDD | the 1 MHz clock that also clocks sb_seq |
 | RST_N | in | DVDD | the system reset; low clears a latched clock fault |

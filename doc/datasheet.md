@@ -42,7 +42,7 @@ runs it from a 1 MHz clock.
 | AVDD | supply | 3.0-3.6 V | analog supply |
 | VSS | supply | 0 V | ground; the DAC's source star joins it at the pin |
 | DVDD | supply | 1.08-1.32 V | logic supply of the shifters' inputs, the comparator's outputs and sb_seq |
-| IREF | input | AVDD | 10 uA reference current sunk into the pin (the pin sits near 1.7 V, 1.43 V at ff_hot and 1.89 V at ss_cold) |
+| IREF | input | AVDD | 10 uA reference current sunk into the pin (the pin sits near 1.4 V) |
 | ELA | analog | AVDD | active electrode, through its pad |
 | ELR | analog | AVDD | return electrode, through its pad |
 | CLK | input | DVDD | 1 MHz clock, shared with sb_seq and watched by sb_guard |
@@ -240,14 +240,14 @@ Full scale is trimmed once on the tester at typical conditions (3.3 V, 1.2 V, 27
 3. Store the code in the chip's configuration and apply it as TRIM at every pulse. The code is held
    at every supply and temperature.
 
-The trim law is linear in the code. Each code adds one equal element of sb_bias's mirror (a
-thermometer decode), so full scale at code k is the reading times (N + k) / (N + 8), with N the
-elements' worth that is always on. N = 66.08 is fitted to the simulated trim table at typical
-(the model bench), against 66 drawn. A step is then 1.36 % of full scale, and TRIM 0 and TRIM 15
-lie 10.2 % below and above the mid code. Over 20 mismatch samples at typical the span was 10.14 %
-at the least and the largest step 1.385 % (the trim rows in the table above). With the reference
-current 8 % low or high the procedure picked codes 14 and 2 and trimmed to +0.34 and +0.13 %
-(row fs_trimmed_iref).
+The trim law is linear in the code: each code adds one equal element of sb_bias's mirror, so
+full scale at code k is the reading times (N + k) / (N + 8), with N the elements that are always
+on. We design for a step of 1.33 % of full scale and a span of -10 % to +10 % about the mid code.
+The circuit as it stands gives a step of 1.19 % and a span of -8.9 % to +8.9 % at typical, and
+the law still assumes the designed step. Every mismatch sample is trimmed within the
+specification's 2 % because the readings fall near the middle of the range (fs_trimmed in the
+table above). The rows trim_span_below and trim_span_above hold the span against the
+specification's 10 % on each side, and stand on the open list with the correction.
 
 ## Plots
 

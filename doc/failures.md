@@ -635,8 +635,10 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   V over the rail (tt, ss_cold, ss_hot, ff_hot, tt code 1, tt sample 1). BELOW itself moved by up
   to 0.47 us between the two (ff_hot nominal 32.86 against 33.33 us, 13 259 against 17 556 points):
   which strobe first reads D below VSET depends on the steps, in either solver setting, and the
-  V_LO stage after BELOW keeps the rows alike. The pulse bench now carries rshunt; the cause of
-  the stops is still not found.
+  V_LO stage after BELOW keeps the rows alike. In the clean-clone CI of commit 2b8fc51 (the pulse
+  bench with rshunt) tt sample 2 then stopped at 98.69 us in the same isolbox diode, before that
+  CI was stopped with 33 of its 52 pulse runs done: rshunt moved the stops too. It was taken out
+  again with F45's sb_bias, and the cause of the stops is still not found.
 
 ## F36. no_handover set although HANDOVER_OK came in time
 - Seen: the sequencer's testbench (`signoff sim signoff/sprig_bridge.toml seq_rtl --corner tt`,
@@ -802,7 +804,7 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   off, R_LO's gate straight from its shifter): 2.00 % at code 1 at tt, and row
   `pulse_net_charge_code1_tt` fails with it.
 
-## F45. The trim spanned +-8.9 % with a wide base, and a segmented decode had no step margin
+## F45. The trim spans +-8.9 % with a wide base, and a segmented decode has no step margin
 - Seen: the model bench's fit to sb_bias's trim table at tt gave a step of 1.186 % and a span of
   -8.90 / +8.90 % about the mid code (commit 638f0f1), against the specification's -10 / +10 %,
   while scripts/trimlaw.py assumed 1.325 % (design review R27). An operating point of sb_bias alone
@@ -837,3 +839,16 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   the procedure's code at typical for the nominal circuit (full scale 99.52 uA); at TRIM 8 it reads
   100.88 uA. The vset, comparator, DNL, output-resistance and noise benches stay at TRIM 8, the
   reading code, the higher of the two currents.
+- Not landed: the clean-clone CI of commit cc0eefb (this sb_bias, TRIM 7) ended SIGNOFF FAIL only
+  because three of the 40 net_charge runs stopped with "timestep too small" (F35), 403 CPU-minutes
+  and 58.6 minutes. Every other row was met and the five planted faults were caught: spans
+  10.16-10.28 / 10.14-10.28 %, largest step 1.365-1.385 %, trim INL <= 0.027 %, trimmed error
+  -0.80 to +0.73 % over 20 samples at four corners, 0.134 / 0.341 % with IREF 8 % high / low,
+  VSET margin 153.8-160.3 mV (that CI's spec/values.csv). model_trim_inl read 0.318 % with its
+  planted fault in a separate run (`signoff sim signoff/sprig_bridge.toml model --corner tt` on a
+  patched copy). The DAC's mismatch draws moved with sb_bias's device count, and the stretch row
+  dnl_stretch missed at 0.442 LSB (4 of 20 samples over 0.25; dnl's 0.5 was met). With rshunt in
+  the pulse bench another sample stopped (F35). The sb_bias of commit f27881b is back in the tree with its trim of +-8.9 %;
+  commit cc0eefb holds the change, and it waits for the pulse bench to run through at every
+  sample. The rows trim_span_below, trim_span_above and fs_trimmed_iref stay in the configuration
+  and on the open list.

@@ -63,8 +63,11 @@ The macro's benches hold sb_dac as drawn and extracted (with the isolbox of its 
 its Y pin, which the extraction leaves out) and the other blocks as schematics with estimated wire
 loads. sb_bridge is drawn too, and its own rows are held on its extracted netlist (see Layout
 below). Every row of the specification over all corners and mismatch samples is judged by `make
-check`; its sign-off ended SIGNOFF PASS in the clean-clone CI of commit 06c1d16 (CI7, run below),
-and what the rows do not cover yet is listed in `signoff/pending`. Most figures come from the
+check`; its sign-off ended SIGNOFF PASS in the clean-clone CI of commit 06c1d16 (CI7, run below).
+Since the rows on the trim's span came in (design review R27), it ends SIGNOFF OPEN (CI12): the
+trim spans 8.8-9.0 % on each side of its mid code against the specification's 10 %, and both rows
+stand in `signoff/pending` with the fix that waits there (doc/failures.md, F45), beside what the
+rows do not cover yet. Most figures come from the
 clean-clone CI of commit f3c0745 (CI3): CI7 ran the same circuit, and every row's figures other than
 the power-up rows' came out as in CI3 (the datasheet's generated table). The others come from the
 CIs of commits a326191 (CI) and f324f14 (CI2); each other figure names its run. Net charge is
@@ -94,6 +97,8 @@ counted from IDLE before START to the end of PASSIVE's all-open cycle, so the ar
 | untrimmed DNL, 20 samples | <= 0.211 LSB | <= 0.5 LSB (stretch 0.25) | CI3 |
 | VSET above the DAC's dropout, 10 samples | 149.4-156.2 mV | >= 60 mV (R3) | CI3 |
 | full-scale error after trim, 20 samples x four corners | -0.73 ... +0.59 % | +-2 % | CI3 |
+| trim span below / above the mid code (TRIM 0 and 15 against the mean of 7 and 8), 20 samples, tt | 8.83-8.95 / 8.83-8.96 %: missed | >= 10 % (R27) | CI12 |
+| full-scale error after trim with IREF 8 % low / high, tt | -1.07 / +0.96 % (codes 15 and 3) | +-2 % (R27) | CI12, S2 |
 | current error with 2.2 V across the electrode, ss_cold | 0.43 % | <= 5 % | CI3 |
 | guard clock timeout (stopped high / low), four corners | 2.65-3.23 us | 2-4 us | CI3 |
 | guard DVDD trip / release, four corners | 0.932-1.023 / 0.965-1.057 V | >= 0.9 / <= 1.08 V | CI3 |
@@ -139,6 +144,20 @@ Runs:
   RUN=build/ci_06c1d16` made the datasheet's table from its sign-off folder, copied there. CI6, of
   a tree with a 20 fF MIM in sb_guard in place of the solver change (not kept), met every power-up
   row but stopped three pulse runs at ff_hot (F27, F35).
+- CI10: the clean-clone `.ci/run` of commit cc0eefb (the same set-up; F45's sb_bias, a trim of
+  +-10.2 % on a thermometer decode, and the macro's benches at TRIM 7). It ended SIGNOFF FAIL:
+  spec 68 of 69, three of the 40 net_charge runs stopped with "timestep too small" (F35); every
+  other row was met, the trim rows included, and the five planted faults were caught. It took
+  58.6 minutes and 403 CPU-minutes of user time, with other simulations beside it. CI11, of commit
+  2b8fc51 (the pulse bench with rshunt), was stopped after 33 of its 52 pulse runs, one of which
+  had stopped (F35). Neither change is in the tree (doc/failures.md, F45).
+- CI12: the clean-clone `.ci/run` of commit e871ae8 (the same set-up; CI9's circuit and benches,
+  and the trim bench's span figures and IREF offsets). It ended SIGNOFF OPEN (exit 0): spec 67 of
+  69, the two span rows missed and on the open list, every other row's figures as in CI7 (the
+  datasheet's generated table), the five planted faults caught (287 s), sb_bridge and sb_dac
+  SIGNOFF PASS. It took 52.1 minutes and 377 CPU-minutes of user time (1.3 of system time).
+  `make datasheet RUN=build/ci_e871ae8` made the datasheet's table from its sign-off folder.
+- S2: `signoff sim signoff/sprig_bridge.toml trim --corner tt` on the tree of commit e871ae8.
 - E: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0 --at load=5,6` with
   F44's bridge (the tree of commit f3c0745).
 - S: `signoff sim signoff/sprig_bridge.toml electrode --corner tt --samples 0` with `--at load=5`,
@@ -156,7 +175,8 @@ Runs:
 
 The plan gives CI 200 CPU-minutes (design review R30, R33), so that a two-core machine finishes
 within CI's 120 minutes. It is far from that: CI needs this machine's 8 cores. CI3 took 330
-CPU-minutes (46 minutes) on a fast day, CI7 339 (46 minutes), CI2 760 (110 minutes) on a slow one;
+CPU-minutes (46 minutes) on a fast day, CI7 339 (46 minutes), CI12 377 (52 minutes, the same circuit
+with two more trim runs), CI2 760 (110 minutes) on a slow one;
 on two cores, CI7's work alone would take ~170 minutes. The table gives each bench's budget toward
 the 200 and its cost in each run: the sum of its runs' times, eight at once (each run is one ngspice
 thread, so its time is close to its CPU time). Three rounds of attempts on the pulse run, the bulk
@@ -165,18 +185,18 @@ readings (F42, taken back) are the others. What is left is in the circuit: ~680 
 ~3.6 Newton iterations for each of ~17 000 time points a pulse run, the clock's ~117 idle cycles and
 the comparator's strobes taking most of the points (F43).
 
-| bench | runs in CI3 | budget, CPU-minutes | CI2, minutes | CI3, minutes | CI7, minutes |
-|---|---|---|---|---|---|
-| pulse (44 locked runs, 8 of the project's, and the faults of R1 and F44 after the sign-off; CI2 ran 49 and one fault) | 52 + 2 | 100 (2 a run) | 525 (10.7 a run) + ~11 | 218 (4.2 a run) + ~9 | 215 (4.1 a run) |
-| trim | 81 | 34 (0.4 a run) | 46 (0.57 a run with the DC sweep of F42, since taken back) | 44 (0.54 a run, readings from scratch) | not counted |
-| comp, comp_offset, comp_unarmed (and the fault of R2) | 4 + 10 + 1 + 1 | 20 | 45 + 47 + 0.3 | 14.5 + 15.4 + 0.1 | 14.8 + 15.3 + 0.1 |
-| powerup | 20 | 15 | 34 | 13.3 | 30.0 (KLU, F27) |
-| guard, clockloss | 4 + 4 | 8 | 17 + 16 | 5.4 + 5.9 | 5.5 + 6.6 |
-| dnl, vset, rout, compliance, lshift, noise, model, seq, seq_rtl, seq_flow | 50 | 15 | 24 | 9.3 | 5.5 for dnl, vset, rout, lshift, noise, seq; the rest not counted |
-| set-up (co-simulation library, unit tests, layout, sb_bridge and sb_dac sign-off) and the other three faults | | 8 | ~6 | ~4 | |
-| total | | 200 | 760 (user time of the whole `.ci/run`) | 330 | 339 |
+| bench | runs in CI3 | budget, CPU-minutes | CI2, minutes | CI3, minutes | CI7, minutes | CI12, minutes |
+|---|---|---|---|---|---|---|
+| pulse (44 locked runs, 8 of the project's, and the faults of R1 and F44 after the sign-off; CI2 ran 49 and one fault) | 52 + 2 | 100 (2 a run) | 525 (10.7 a run) + ~11 | 218 (4.2 a run) + ~9 | 215 (4.1 a run) | 239 (4.6 a run) |
+| trim | 81 | 34 (0.4 a run) | 46 (0.57 a run with the DC sweep of F42, since taken back) | 44 (0.54 a run, readings from scratch) | not counted | not counted |
+| comp, comp_offset, comp_unarmed (and the fault of R2) | 4 + 10 + 1 + 1 | 20 | 45 + 47 + 0.3 | 14.5 + 15.4 + 0.1 | 14.8 + 15.3 + 0.1 | 16.5 + 18.1 + 0.1 |
+| powerup | 20 | 15 | 34 | 13.3 | 30.0 (KLU, F27) | 33.7 (KLU) |
+| guard, clockloss | 4 + 4 | 8 | 17 + 16 | 5.4 + 5.9 | 5.5 + 6.6 | 6.3 + 6.9 |
+| dnl, vset, rout, compliance, lshift, noise, model, seq, seq_rtl, seq_flow | 50 | 15 | 24 | 9.3 | 5.5 for dnl, vset, rout, lshift, noise, seq; the rest not counted | 5.9 for dnl, vset, rout, lshift, noise, seq; the rest not counted |
+| set-up (co-simulation library, unit tests, layout, sb_bridge and sb_dac sign-off) and the other three faults | | 8 | ~6 | ~4 | | |
+| total | | 200 | 760 (user time of the whole `.ci/run`) | 330 | 339 | 377 |
 
-CI7's column is each deck bench's run folders, from the deck's writing to its log's last line, eight
+CI7's and CI12's columns are each deck bench's run folders, from the deck's writing to its log's last line, eight
 at once; the command benches (trim, compliance, model, seq_rtl, seq_flow) and the faults were not
 counted there.
 

@@ -624,8 +624,8 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   signoff/sprig_bridge.toml pulse --corner ff_hot`). The same run on the KLU solver, alone, gave
   BELOW at 33.32 us, the handover at 43.88 us and 0.032 V over the rail (26 701 time points against
   12 794), as the other samples do: the sparse solver's step, not the circuit. At TRIM 7, the
-  trim procedure's code at typical that the bench now holds, the sample ran through with the
-  default solver (BELOW 33.31 us, 0.033 V).
+  trim procedure's code at typical for that circuit, the sample ran through with the default
+  solver (BELOW 33.31 us, 0.033 V).
 - With F45's sb_bias at TRIM 7, the clean-clone CI of commit cc0eefb stopped three of the 40
   net_charge runs: ff_hot samples 6 and 8 at 99.20 and 110.24 us (the isolbox's p-well diode on Y,
   near BELOW and at the handover) and ss_cold sample 1 at 97.32 us (the comparator's node runn).
@@ -809,46 +809,46 @@ Each entry: what failed, the run that showed it, its cause, and the fix.
   -8.90 / +8.90 % about the mid code (commit 638f0f1), against the specification's -10 / +10 %,
   while scripts/trimlaw.py assumed 1.325 % (design review R27). An operating point of sb_bias alone
   at tt showed why: a 2u/25u trim element carried 0.879 of the current that the 135u/25u base
-  carried per 2u of width, at the same gate and nearly the same drain voltage. Drawn as 67.5
-  fingers of the element (m=67.5, a scratch run), the base carried 1.0001 of it: a width effect of
-  the wide device, which the first cut's sizing by W/L did not see. The segmented decode (three
-  segments of four elements above two binary bits) turned seven elements over at codes 3-4, 7-8
-  and 11-12, which at a 1.333 % mean step leaves 4 sigma of the largest step over the 1.4 % row
-  (R34).
-- Fix: every device on the input diode's gate is 2u wide under a 1u/2u cascode finger. The 15
-  elements are 2u/50u (sigma(I)/I 0.54 % in the model bench's mismatch deck at tt, ~1 % at
-  2u/25u), switched by a thermometer decode of static DVDD gates on their cascode gates (each code
-  adds one element). Base and input are 2u/25u fingers, two elements' worth each (1.000 of two
-  elements to 0.3 % at tt, ss and ff from -40 to 125 C, a scratch run), 33 for the base's 66
-  elements and 38 plus one element for the input's 77. With 66 against 15 the mean step is 1.361 %
-  and TRIM 0 and 15 lie 10.2 % from the mid code, which leaves margin for 4 sigma on both the span
-  and the step. The trim law's base is the straight-line fit to the simulated table (66.08, the
-  model bench at tt).
-- On the way: the same base and input drawn as 2u/50u fingers doubled the gate area on the
-  input diode's gate (~15 800 um2). The bias then took ~5 us to settle after IREF, past the pulse
-  bench's reset at 2 us, so sb_guard's latch stayed set and every ff_hot pulse run gave no
-  pulse (`signoff sim signoff/sprig_bridge.toml pulse --corner ff_hot`). The 2u/25u fingers keep
-  ~5200 um2 there (the first cut had ~8100), and the guard lets go at ~2 us at ff_hot.
-- Result, `signoff sim signoff/sprig_bridge.toml trim --corner tt` (20 samples, the nominal run
-  and IREF 8 % low and high): span 10.14-10.28 % on each side, largest step 1.365-1.385 % (mean
-  1.361 %, sigma 0.57 % of a step over the 300 steps, 1.392 % at 4 sigma), trim INL 0.008-0.027 %,
-  trimmed error -0.68 to +0.63 %; codes 14 and 2 with IREF 8 % low and high, trimmed to +0.34 and
-  +0.13 %. FS spread over DVDD 0.013-0.019 % (0.005 % before: the elements' drains now follow DVDD
-  through their cascodes). The decode adds 72 MOS to the macro.
-- The benches that run the whole macro (pulse, electrode, clock-loss, power-up) now hold TRIM 7,
-  the procedure's code at typical for the nominal circuit (full scale 99.52 uA); at TRIM 8 it reads
-  100.88 uA. The vset, comparator, DNL, output-resistance and noise benches stay at TRIM 8, the
-  reading code, the higher of the two currents.
+  carried per 2u of width, at the same gate and nearly the same drain voltage. Drawn as 67.5 fingers
+  of the element (m=67.5, a scratch run), the base carried 1.0001 of it: a width effect of the wide
+  device, which the first cut's sizing by W/L did not see. The segmented decode (three segments of
+  four elements above two binary bits) turned seven elements over at codes 3-4, 7-8 and 11-12, which
+  at a 1.333 % mean step leaves 4 sigma of the largest step over the 1.4 % row (R34).
+- Fix, in commit cc0eefb (not in the tree, see the last point): every device on the input diode's
+  gate is 2u wide under a 1u/2u cascode finger. The 15 elements are 2u/50u (sigma(I)/I 0.54 % in the
+  model bench's mismatch deck at tt, ~1 % at 2u/25u), switched by a thermometer decode of static
+  DVDD gates on their cascode gates (each code adds one element). Base and input are 2u/25u fingers,
+  two elements' worth each (1.000 of two elements to 0.3 % at tt, ss and ff from -40 to 125 C, a
+  scratch run), 33 for the base's 66 elements and 38 plus one element for the input's 77. With 66
+  against 15 the mean step is 1.361 % and TRIM 0 and 15 lie 10.2 % from the mid code, which leaves
+  margin for 4 sigma on both the span and the step. The trim law's base is the straight-line fit to
+  the simulated table (66.08, the model bench at tt).
+- On the way: the same base and input drawn as 2u/50u fingers doubled the gate area on the input
+  diode's gate (~15 800 um2). The bias then took ~5 us to settle after IREF, past the pulse bench's
+  reset at 2 us, so sb_guard's latch stayed set and every ff_hot pulse run gave no pulse (`signoff
+  sim signoff/sprig_bridge.toml pulse --corner ff_hot`). The 2u/25u fingers keep ~5200 um2 there
+  (the first cut had ~8100), and the guard lets go at ~2 us at ff_hot.
+- Result, `signoff sim signoff/sprig_bridge.toml trim --corner tt` (20 samples, the nominal run and
+  IREF 8 % low and high): span 10.14-10.28 % on each side, largest step 1.365-1.385 % (mean 1.361 %,
+  sigma 0.57 % of a step over the 300 steps, 1.392 % at 4 sigma), trim INL 0.008-0.027 %, trimmed
+  error -0.68 to +0.63 %; codes 14 and 2 with IREF 8 % low and high, trimmed to +0.34 and +0.13 %.
+  FS spread over DVDD 0.013-0.019 % (0.005 % before: the elements' drains now follow DVDD through
+  their cascodes). The decode adds 72 MOS to the macro.
+- With it the benches that run the whole macro (pulse, electrode, clock-loss, power-up) held TRIM 7,
+  the procedure's code at typical for the nominal circuit (full scale 99.52 uA; 100.88 uA at TRIM
+  8). The vset, comparator, DNL, output-resistance and noise benches stayed at TRIM 8, the reading
+  code, the higher of the two currents.
 - Not landed: the clean-clone CI of commit cc0eefb (this sb_bias, TRIM 7) ended SIGNOFF FAIL only
   because three of the 40 net_charge runs stopped with "timestep too small" (F35), 403 CPU-minutes
   and 58.6 minutes. Every other row was met and the five planted faults were caught: spans
-  10.16-10.28 / 10.14-10.28 %, largest step 1.365-1.385 %, trim INL <= 0.027 %, trimmed error
-  -0.80 to +0.73 % over 20 samples at four corners, 0.134 / 0.341 % with IREF 8 % high / low,
-  VSET margin 153.8-160.3 mV (that CI's spec/values.csv). model_trim_inl read 0.318 % with its
-  planted fault in a separate run (`signoff sim signoff/sprig_bridge.toml model --corner tt` on a
-  patched copy). The DAC's mismatch draws moved with sb_bias's device count, and the stretch row
-  dnl_stretch missed at 0.442 LSB (4 of 20 samples over 0.25; dnl's 0.5 was met). With rshunt in
-  the pulse bench another sample stopped (F35). The sb_bias of commit f27881b is back in the tree with its trim of +-8.9 %;
-  commit cc0eefb holds the change, and it waits for the pulse bench to run through at every
-  sample. The rows trim_span_below, trim_span_above and fs_trimmed_iref stay in the configuration
-  and on the open list.
+  10.16-10.28 / 10.14-10.28 %, largest step 1.365-1.385 %, trim INL <= 0.027 %, trimmed error -0.80
+  to +0.73 % over 20 samples at four corners, 0.134 / 0.341 % with IREF 8 % high / low, VSET margin
+  153.8-160.3 mV (that CI's spec/values.csv). model_trim_inl read 0.318 % with its planted fault in
+  a separate run (`signoff sim signoff/sprig_bridge.toml model --corner tt` on a patched copy). The
+  DAC's mismatch draws moved with sb_bias's device count, and the stretch row dnl_stretch missed at
+  0.442 LSB (4 of 20 samples over 0.25; dnl's 0.5 was met). With rshunt in the pulse bench another
+  sample stopped (F35). The sb_bias of commit f27881b is back in the tree with its trim of +-8.9 %;
+  commit cc0eefb holds the change, which waits for the pulse bench to run through at every sample.
+  The rows trim_span_below and trim_span_above stay in the configuration and on the open list;
+  fs_trimmed_iref is met with this tree's sb_bias (-1.07 / +0.96 % with IREF 8 % low / high, the
+  law's assumed step against the circuit's).
